@@ -1,0 +1,58 @@
+Haylet wake-up with the sequencer
+* ------------------------------------------------------------------
+* wakeup.sp  Power-down release to ready and settled outputs
+* ------------------------------------------------------------------
+.include cells/haylet_integ_a.spice
+.include cells/haylet_integ_b.spice
+.include cells/haylet_filter.spice
+.include benches/haylet_macro.inc
+
+* ------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vvcm  vcm_src 0 0.9
+rvcm  vcm_src vcm 1k
+
+* ------------------------------------------------------------------
+* Logic inputs
+* ------------------------------------------------------------------
+vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+rclk clk_src clk 100
+vpd  pd_src 0 pwl(0 {dvdd} 5u {dvdd} 5.01u 0)
+rpd  pd_src pd 100
+vrst rst_src 0 {dvdd}
+rrst rst_src rst_n 100
+cready ready 0 10f
+
+* ------------------------------------------------------------------
+* Input held at 0.5 V differential, 1 kohm each side, 5 pF loads
+* ------------------------------------------------------------------
+vinp src_p 0 1.15
+vinn src_n 0 0.65
+rinp src_p inp 1k
+rinn src_n inn 1k
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+* Programmed counts, defaults unless a row sets them
+.param settle_count = 16
+.param ready_count  = 160
+
+xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd ready haylet_macro
++ settle={settle_count} ready_cnt={ready_count}
+
+.control
+save v(outp) v(outn) v(pd) v(ready) v(dvdd)
+tran 0.2u 450u 0 0.2u
+let vod = v(outp) - v(outn)
+let voc = (v(outp) + v(outn)) / 2
+let pd = v(pd)
+let ready = v(ready)
+let dvdd = v(dvdd)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat vod voc pd ready dvdd
+.endc
+.end

@@ -1,0 +1,139 @@
+* ------------------------------------------------------------------
+* haylet_bias.spice  Constant-gm bias with start-up and ready flag
+* ------------------------------------------------------------------
+* Beta multiplier with the core NMOS pair in weak inversion. The
+* source resistor is the filter's own high-sheet poly (1.41 um units,
+* 361 um long), so I = n Ut ln(K) / R and gm = ln(K) / R follow 1/R of
+* the filter resistors (Haylet architecture, section 1). The current is
+* PTAT over R by design.
+*
+* Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
+
+.subckt haylet_bias avdd avss pd ibias_a ibias_b bias_ok
+
+* ------------------------------------------------------------------
+* Core
+* ------------------------------------------------------------------
+* xn1 runs near 0.05 uA per square, xn2 thirteen times lower. Both stay
+* in weak inversion at every corner: in transients at all five corners
+* the gm/Id of xn1 is at least 0.90 of that of an xn2 unit.
+
+* PMOS mirror, strong inversion for matching at 0.25 uA a unit
+xp1_0     ncascode pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_1     ncascode pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_0     pbias    pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_1     pbias    pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* weak-inversion pair, K = 13 separate units
+xn1       nbias    nbias avss  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2_0     ndrain   nbias rtop  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2_1     ndrain   nbias rtop  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2_2     ndrain   nbias rtop  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2_3     ndrain   nbias rtop  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2_4     ndrain   nbias rtop  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2_5     ndrain   nbias rtop  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2_6     ndrain   nbias rtop  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2_7     ndrain   nbias rtop  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2_8     ndrain   nbias rtop  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2_9     ndrain   nbias rtop  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2_10    ndrain   nbias rtop  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2_11    ndrain   nbias rtop  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2_12    ndrain   nbias rtop  avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Cascode xn2 with its drain held one Vgs above nbias, LVT to keep
+* headroom at 1.62 V. Without it DIBL of xn2 moved the current by 2.7%
+* between 1.62 and 1.98 V at tt, with it by 0.5%.
+xcas1     ncascode ncascode nbias  avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcas2_0   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcas2_1   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcas2_2   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcas2_3   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* source resistor, two filter units, 1.0 uA at the outputs with K = 13
+xr0       rtop     rmid  avss sky130_fd_pr__res_high_po_1p41 l=361
+xr1       rmid     avss  avss sky130_fd_pr__res_high_po_1p41 l=361
+
+* ------------------------------------------------------------------
+* Outputs
+* ------------------------------------------------------------------
+* Four core units each, 1.0 uA into the OTA's bias diode at tt. L = 8
+* keeps the current within 1.2% over 0.3 V to avdd - 0.5 V at the pin
+* at every corner, so no cascode is needed.
+xouta_0   ibias_a  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xouta_1   ibias_a  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xouta_2   ibias_a  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xouta_3   ibias_a  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutb_0   ibias_b  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutb_1   ibias_b  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutb_2   ibias_b  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutb_3   ibias_b  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------
+* Ratioed node start: a weak LVT pull-up against a copy of xn1. The
+* pull-up gates sit on ncascode, so it is strong at zero current and
+* nearly off once the core runs (31 nA at tt, 132 nA at ff_hot). LVT
+* keeps it working below 1 V of avdd, where start also clears sense.
+xstart_pu0  start_p1 pd       avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xstart_pu1  start_p2 ncascode start_p1 avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xstart_pu2  start    ncascode start_p2 avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xstart_sink start    nbias    avss     avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
+xstart_invn start_b  start    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xstart_invp start_b  start    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* Kick ncascode up from avdd rather than pull pbias down. Pulling pbias
+* overshot to 2.7 times the final current at ff_cold. With L = 4 the
+* kick peaks at 3.3 to 9.8 uA and the outputs overshoot by under 1%.
+xkick       ncascode start_b  avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------
+* Ready flag
+* ------------------------------------------------------------------
+* Half a branch copied against four xn1 units over four resistor units.
+* The degenerated sink grows only logarithmically, so the copy wins at a
+* fixed fraction of the final current, ln(8)/ln(13) by the weak-inversion
+* law, at every corner.
+xsense_p   sense    pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
+xsense_n0  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
+xsense_n1  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
+xsense_n2  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
+xsense_n3  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
+xsense_r0  sense_r0 sense_r1 avss     sky130_fd_pr__res_high_po_1p41 l=361
+xsense_r1  sense_r1 sense_r2 avss     sky130_fd_pr__res_high_po_1p41 l=361
+xsense_r2  sense_r2 sense_r3 avss     sky130_fd_pr__res_high_po_1p41 l=361
+xsense_r3  sense_r3 avss     avss     sky130_fd_pr__res_high_po_1p41 l=361
+xsense_rst sense    start    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* Gate load on sense holds the flag back until the current has settled.
+* It rose at least 1.0 us after the current entered its 5% band in 30
+* mismatch samples at each corner (startup testbench, case 1).
+xsense_cap avss     sense    avss     avss sky130_fd_pr__nfet_01v8     w=4    l=2   ad=1.16   as=1.16   pd=8.58  ps=8.58
+
+* Headroom check. xhead_tri matches xp1 and conducts once xp1 nears
+* triode (ncascode a threshold above pbias), which holds the flag low
+* while a slow avdd ramp starves the core. Nothing may pull headroom
+* above ncascode, because the well of xhead_tri sits on ncascode: a
+* pull-up here drew 12 uA through its drain junction with pd high (tt).
+xhead_tri  headroom pbias    ncascode ncascode sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhead_n    headroom nbias    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* bias_ok = sense and not headroom
+xflag_invn sense_b  sense    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xflag_invp sense_b  sense    avdd     avdd sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xflag_p1   flag_mid sense_b  avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xflag_p2   bias_ok  headroom flag_mid avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xflag_n1   bias_ok  sense_b  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xflag_n2   bias_ok  headroom avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------
+xpd_invn  pd_b     pd       avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpd_invp  pd_b     pd       avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xpd_nbias nbias    pd       avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpd_pbias pbias    pd_b     avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xpd_start start    pd       avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpd_sense sense    pd       avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+.ends haylet_bias

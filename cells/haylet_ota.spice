@@ -1,0 +1,91 @@
+* ------------------------------------------------------------------
+* haylet_ota.spice  Fully differential two-stage Miller OTA
+* ------------------------------------------------------------------
+
+.subckt haylet_ota avdd avss pd vcm ibias inp inn outp outn
+
+* ------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------
+* The bias block's constant-gm current follows 1/R of the filter's
+* poly. The input pair runs in weak inversion, so its gm follows 1/R
+* too, and GBW = gm1/(2 pi Cc) with MIM Cc follows 1/(R C) like the
+* filter pole. Every current below is mirrored from ibias.
+
+xmb    ibias ibias avss  avss sky130_fd_pr__nfet_01v8     w=4   l=2          ad=1.16  as=1.16  pd=8.58   ps=8.58   $ reference diode, same as the bias bench stand-in
+
+* ------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------
+* The header cuts the leakage of the wide LVT second stage, which is
+* the largest path from avdd at ff_hot with its gates at avdd.
+
+xinvp  pdb   pd    avdd  avdd sky130_fd_pr__pfet_01v8     w=1   l=0.5        ad=0.29  as=0.29  pd=2.58   ps=2.58   $ minimum, static
+xinvn  pdb   pd    avss  avss sky130_fd_pr__nfet_01v8     w=1   l=0.5        ad=0.29  as=0.29  pd=2.58   ps=2.58   $ minimum, static
+xsib   ibias pd    avss  avss sky130_fd_pr__nfet_01v8     w=1   l=0.5        ad=0.29  as=0.29  pd=2.58   ps=2.58   $ mirror gates to avss
+xscm   cmfb  pdb   avdd  avdd sky130_fd_pr__pfet_01v8     w=1   l=0.5        ad=0.29  as=0.29  pd=2.58   ps=2.58   $ loads off
+xsref  cmref pdb   avdd  avdd sky130_fd_pr__pfet_01v8     w=1   l=0.5        ad=0.29  as=0.29  pd=2.58   ps=2.58   $ error amplifier off
+xsg1   g1    pdb   avdd  avdd sky130_fd_pr__pfet_01v8     w=1   l=0.5        ad=0.29  as=0.29  pd=2.58   ps=2.58   $ second stage off
+xsg2   g2    pdb   avdd  avdd sky130_fd_pr__pfet_01v8     w=1   l=0.5        ad=0.29  as=0.29  pd=2.58   ps=2.58   $ second stage off
+xhd    avdd2 pd    avdd  avdd sky130_fd_pr__pfet_01v8     w=30  l=0.35       ad=8.7   as=8.7   pd=60.58  ps=60.58  $ wide, so its drop is small beside the headroom
+
+* ------------------------------------------------------------------
+* First stage
+* ------------------------------------------------------------------
+* The loads carry all of the first-stage current under cmfb, and the
+* bleeds pull g1 and g2 low when the pair is off. Together they leave
+* no stable state with the outputs at a rail, which fixed loads had.
+
+xmt    tailc ibias avss  avss sky130_fd_pr__nfet_01v8     w=16  l=2          ad=4.64  as=4.64  pd=32.58  ps=32.58  $ four times the reference
+xmtc   tail  ibias tailc avss sky130_fd_pr__nfet_01v8_lvt w=40  l=1          ad=11.6  as=11.6  pd=80.58  ps=80.58  $ cascode, LVT leaves Vds for xmt
+xm1    g1    inp   tail  avss sky130_fd_pr__nfet_01v8_lvt w=100 l=4   nf=10  ad=29    as=29    pd=200.58 ps=200.58 $ weak inversion, large area for flicker
+xm2    g2    inn   tail  avss sky130_fd_pr__nfet_01v8_lvt w=100 l=4   nf=10  ad=29    as=29    pd=200.58 ps=200.58 $ weak inversion, large area for flicker
+
+xl1    g1    cmfb  avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=12  l=3          ad=3.48  as=3.48  pd=24.58  ps=24.58  $ Vdsat under Vsg of xm5 at ff_hot
+xl2    g2    cmfb  avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=12  l=3          ad=3.48  as=3.48  pd=24.58  ps=24.58  $ Vdsat under Vsg of xm6 at ff_hot
+xbl1   g1    ibias avss  avss sky130_fd_pr__nfet_01v8     w=1   l=16         ad=0.29  as=0.29  pd=2.58   ps=2.58   $ small beside the loads, long for low noise
+xbl2   g2    ibias avss  avss sky130_fd_pr__nfet_01v8     w=1   l=16         ad=0.29  as=0.29  pd=2.58   ps=2.58   $ small beside the loads, long for low noise
+
+* ------------------------------------------------------------------
+* Second stage
+* ------------------------------------------------------------------
+
+xm5    outp  g1    avdd2 avdd sky130_fd_pr__pfet_01v8_lvt w=144 l=1.2 nf=12  ad=41.76 as=41.76 pd=288.58 ps=288.58 $ weak inversion for gm, L for gain
+xm6    outn  g2    avdd2 avdd sky130_fd_pr__pfet_01v8_lvt w=144 l=1.2 nf=12  ad=41.76 as=41.76 pd=288.58 ps=288.58 $ weak inversion for gm, L for gain
+xm7    outp  ibias avss  avss sky130_fd_pr__nfet_01v8     w=88  l=4   nf=8   ad=25.52 as=25.52 pd=176.58 ps=176.58 $ sets gm2 for the phase margin
+xm8    outn  ibias avss  avss sky130_fd_pr__nfet_01v8     w=88  l=4   nf=8   ad=25.52 as=25.52 pd=176.58 ps=176.58 $ sets gm2 for the phase margin
+
+* ------------------------------------------------------------------
+* Miller compensation
+* ------------------------------------------------------------------
+* Rz is poly like the filter and sits above 1/gm2 at every corner,
+* so the zero stays in the left half plane. Bottom plates on outp, outn.
+
+xrz1   g1    z1    avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ left-half-plane zero
+xrz2   g2    z2    avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ left-half-plane zero
+xcc1   z1    outp  sky130_fd_pr__cap_mim_m3_1 w=36 l=36                                                         $ sets GBW with gm1
+xcc2   z2    outn  sky130_fd_pr__cap_mim_m3_1 w=36 l=36                                                         $ sets GBW with gm1
+
+* ------------------------------------------------------------------
+* Common-mode feedback
+* ------------------------------------------------------------------
+* The error amplifier's diode on the sense side is cmfb, so a high
+* output common mode lowers cmfb and raises g1 and g2. The bypass
+* capacitors carry the sense past the poly's own capacitance.
+
+xrs1a  outp  s1a   avss sky130_fd_pr__res_high_po_1p41 l=1805                                                   $ 15 units of 361 um a side
+xrs1b  s1a   s1b   avss sky130_fd_pr__res_high_po_1p41 l=1805
+xrs1c  s1b   cms   avss sky130_fd_pr__res_high_po_1p41 l=1805
+xrs2a  outn  s2a   avss sky130_fd_pr__res_high_po_1p41 l=1805
+xrs2b  s2a   s2b   avss sky130_fd_pr__res_high_po_1p41 l=1805
+xrs2c  s2b   cms   avss sky130_fd_pr__res_high_po_1p41 l=1805
+xcs1   cms   outp  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                         $ common-mode phase margin
+xcs2   cms   outn  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                         $ common-mode phase margin
+
+xme    etail ibias avss  avss sky130_fd_pr__nfet_01v8     w=8   l=2          ad=2.32  as=2.32  pd=16.58  ps=16.58  $ twice the reference
+xe1    cmfb  cms   etail avss sky130_fd_pr__nfet_01v8_lvt w=1   l=4          ad=0.29  as=0.29  pd=2.58   ps=2.58   $ low gm sets the loop bandwidth
+xe2    cmref vcm   etail avss sky130_fd_pr__nfet_01v8_lvt w=1   l=4          ad=0.29  as=0.29  pd=2.58   ps=2.58   $ low gm sets the loop bandwidth
+xd1    cmfb  cmfb  avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=3          ad=1.6   as=1.6   pd=11.58  ps=11.58  $ ratio to xl1 centres the output at vcm
+xd2    cmref cmref avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=3          ad=1.6   as=1.6   pd=11.58  ps=11.58  $ matches xd1
+
+.ends haylet_ota

@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------
+# post.py  Figures from the bench waveforms
+# ------------------------------------------------------------------
+"""Run as `python3 -m haylet.post BENCH` after the deck, in the project root.
+
+It reads the files that the deck wrote into $SIGNOFF_DIR and prints
+figures as `name = number`.
+"""
+
+import math
+import os
+import pathlib
+import sys
+
+from haylet import settle, spectrum, waveform
+
+TONE_HZ = 1e3
+ALIAS_HZ = 40e3
+WINDOW_V = 10e-3
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def thd(folder):
+    record = waveform.read_wrdata(folder / "thd.dat", ["vod", "vfloor"])
+    figure = spectrum.thd_db(record["time"], record["vod"], TONE_HZ, periods=2)
+    floor = spectrum.thd_db(record["time"], record["vfloor"], TONE_HZ, periods=2)
+    amplitude = spectrum.tone_amplitude(record["time"], record["vod"], TONE_HZ, periods=2)
+    emit("thd_db", figure)
+    emit("thd_floor_db", floor)
+    emit("thd_floor_margin_db", figure - floor)
+    emit("vout_pp_v", 2.0 * amplitude)
+
+
+def function(folder):
+    record = waveform.read_wrdata(folder / "function.dat", ["vod", "vid"])
+    time, vod, vid = record["time"], record["vod"], record["vid"]
+    gain = spectrum.tone_amplitude(time, vod, TONE_HZ, periods=2) / \
+        spectrum.tone_amplitude(time, vid, TONE_HZ, periods=2)
+    alias = spectrum.tone_amplitude(time, vod, ALIAS_HZ, periods=80) / \
+        spectrum.tone_amplitude(time, vid, ALIAS_HZ, periods=80)
+    emit("gain_db", 20.0 * math.log10(gain))
+    emit("gain_40k_db", 20.0 * math.log10(alias))
+
+
+def wakeup(folder):
+    record = waveform.read_wrdata(folder / "wakeup.dat", ["vod", "voc", "pd", "ready", "dvdd"])
+    time = record["time"]
+    half = float(record["dvdd"][-1]) / 2.0
+    released = settle.crossing(time, record["pd"], half, rising=False)
+    ready = settle.crossing(time, record["ready"], half, rising=True, after=released)
+    differential = settle.settled_at(time, record["vod"], WINDOW_V)
+    common = settle.settled_at(time, record["voc"], WINDOW_V)
+    valid = max(differential, common)
+    emit("t_wake_us", (max(ready, valid) - released) * 1e6)
+    emit("t_ready_us", (ready - released) * 1e6)
+    emit("t_valid_us", (valid - released) * 1e6)
+    emit("ready_after_settle_us", (ready - valid) * 1e6)
+
+
+BENCHES = {"thd": thd, "function": function, "wakeup": wakeup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m haylet.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    BENCHES[argv[1]](pathlib.Path(folder))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------
+# settle.py  Settling and edge times
+# ------------------------------------------------------------------
+import numpy as np
+
+
+class SettleError(ValueError):
+    """A record that can't give the asked time."""
+
+
+def _arrays(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise SettleError("record too short or mismatched")
+    return time, values
+
+
+def crossing(time, values, level, rising, after=None):
+    """First time the record crosses level in the given direction."""
+    time, values = _arrays(time, values)
+    above = values > level
+    if rising:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    for index in edges:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if after is None or at >= after:
+            return at
+    direction = "rising" if rising else "falling"
+    raise SettleError(f"no {direction} crossing of {level}")
+
+
+def settled_at(time, values, band, final=None, hold=None):
+    """Time after which the record stays within band of its final value.
+
+    The final value is the mean of the last `hold` seconds (default: the
+    last sample). The record must end inside its window.
+    """
+    time, values = _arrays(time, values)
+    if band <= 0:
+        raise SettleError("band must be positive")
+    if final is None:
+        if hold is None:
+            final = values[-1]
+        else:
+            final = float(np.mean(values[time >= time[-1] - hold]))
+
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if outside.size == 0:
+        return time[0]
+    last = outside[-1]
+    if last == values.size - 1:
+        raise SettleError("record ends outside the band")
+    return time[last + 1]

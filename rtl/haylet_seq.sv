@@ -1,0 +1,148 @@
+// ------------------------------------------------------------------
+// haylet_seq.sv  Power-up sequencer of the Haylet filter
+// ------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module haylet_seq (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    input  logic       bias_ok,
+    input  logic [7:0] settle_count,
+    input  logic [7:0] ready_count,
+    output logic       bias_en,
+    output logic       clamp,
+    output logic       ready
+);
+
+    // ------------------------------------------------------------------
+    // Count limits
+    // ------------------------------------------------------------------
+
+    localparam logic [7:0] READY_MIN  = 8'd150;
+    localparam logic [7:0] READY_MAX  = 8'd246;
+    localparam logic [7:0] SETTLE_MIN = 8'd4;
+    localparam logic [7:0] TOTAL_MAX  = 8'd250;
+
+    logic [7:0] ready_limit;
+    logic [7:0] settle_max;
+    logic [7:0] settle_limit;
+
+    always_comb begin
+        if (ready_count < READY_MIN)
+            ready_limit = READY_MIN;
+        else if (ready_count > READY_MAX)
+            ready_limit = READY_MAX;
+        else
+            ready_limit = ready_count;
+
+        settle_max = TOTAL_MAX - ready_limit;
+
+        if (settle_count < SETTLE_MIN)
+            settle_limit = SETTLE_MIN;
+        else if (settle_count > settle_max)
+            settle_limit = settle_max;
+        else
+            settle_limit = settle_count;
+    end
+
+    // ------------------------------------------------------------------
+    // Hold and synchronisers
+    // ------------------------------------------------------------------
+
+    // hold is a plain OR of two pins and resets every flip-flop
+    // asynchronously, so the filter is clamped with the clock stopped.
+    // While run is low every flip-flop outside the synchronisers keeps
+    // its reset value, so the release of hold needs no timing.
+    logic hold;
+    assign hold = pd | ~rst_n;
+
+    logic [1:0] hold_sync;
+    logic [1:0] bias_sync;
+    logic       run;
+    logic       bias_seen;
+
+    always_ff @(posedge clk or posedge hold) begin
+        if (hold) begin
+            hold_sync <= 2'b11;
+            bias_sync <= 2'b00;
+        end else begin
+            hold_sync <= {hold_sync[0], 1'b0};
+            bias_sync <= {bias_sync[0], bias_ok};
+        end
+    end
+
+    assign run       = ~hold_sync[1];
+    assign bias_seen = bias_sync[1];
+
+    // ------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------
+
+    typedef enum logic [1:0] {
+        OFF    = 2'd0,
+        WAIT   = 2'd1,
+        SETTLE = 2'd2,
+        ACTIVE = 2'd3
+    } state_t;
+
+    state_t     state;
+    logic [7:0] count;
+
+    always_ff @(posedge clk or posedge hold) begin
+        if (hold) begin
+            state   <= OFF;
+            count   <= 8'd0;
+            bias_en <= 1'b0;
+            clamp   <= 1'b1;
+            ready   <= 1'b0;
+        end else begin
+            case (state)
+                OFF: begin
+                    if (run) begin
+                        state   <= WAIT;
+                        bias_en <= 1'b1;
+                    end
+                end
+
+                WAIT: begin
+                    if (bias_seen) begin
+                        state <= SETTLE;
+                        count <= 8'd1;
+                    end
+                end
+
+                SETTLE: begin
+                    if (!bias_seen) begin
+                        state <= WAIT;
+                        count <= 8'd0;
+                    end else if (count >= settle_limit) begin
+                        state <= ACTIVE;
+                        count <= 8'd1;
+                        clamp <= 1'b0;
+                    end else begin
+                        count <= count + 8'd1;
+                    end
+                end
+
+                ACTIVE: begin
+                    // Losing the bias clamps the outputs again and
+                    // restarts the wait, with bias_en left high.
+                    if (!bias_seen) begin
+                        state <= WAIT;
+                        count <= 8'd0;
+                        clamp <= 1'b1;
+                        ready <= 1'b0;
+                    end else if (!ready) begin
+                        if (count >= ready_limit)
+                            ready <= 1'b1;
+                        else
+                            count <= count + 8'd1;
+                    end
+                end
+            endcase
+        end
+    end
+
+endmodule
