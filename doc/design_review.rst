@@ -64,8 +64,9 @@ cover.
      - One asynchronous hold term, pd or not rst_n, clears bias_en,
        ready and the counters and sets the clamp. The start follows
        the synchronised level of hold.
-     - The sequencer's self-checking bench and reset test are not built
-       yet and stand in the pending list.
+     - The sequencer holds this in its RTL, and the system benches start
+       it from hold. Its self-checking bench and reset test are not
+       built yet and stand in the pending list.
    * - DR-5
      - The sequencer could not see avdd, so with avdd late it raised
        ready over an unpowered filter. With dvdd at 0 V the level
@@ -74,14 +75,18 @@ cover.
      - The bias block gives bias_ok, shifted down to dvdd. The counts
        run only while it is high, and its fall re-clamps the filter.
        The shifters rest in the power-down state with dvdd at 0 V.
-     - Runs outside CI with avdd late and with dvdd at 0 V are not run
-       yet.
+     - The supply_order bench holds the power-down network with avdd or
+       dvdd at 0 V, each latch from both states, at every corner in CI.
+       The pdn bench drops avdd during operation and prints when ready
+       falls. Whole-filter runs with avdd late and with dvdd at 0 V,
+       outside CI, are not run yet.
    * - DR-6
      - Counts summing over 297 cycles broke the 300 us wake-up, and a
        settle count of 0 opened the clamp before the bias settled.
      - Medium
      - The counts saturate (see DR-7 for the order).
-     - See DR-7.
+     - The rows of DR-7. Counts of 0 and 255 both saturate to the
+       largest legal sum of 250 cycles, which counts_wakeup holds.
    * - DR-7
      - The saturation of DR-6 left ready_count free down to 0. Counts of
        16 and 0 raise ready about 135 us before the outputs settle at the
@@ -90,8 +95,8 @@ cover.
      - High
      - ready_count saturates first, to 150 to 246, and settle_count then
        to 4 to 250 minus ready_count.
-     - The wakeup bench at counts 0 and 255 at the slow corners, with
-       rows on the wake-up time and on ready_after_settle_us.
+     - The wakeup bench at counts 0 and 255 at ss_cold and ss_hot, with
+       the project rows counts_wakeup and counts_ready_lag, in CI.
    * - DR-8
      - With dvdd up and avdd at 0 V both inputs of the bias_ok shifter
        are low, so its latch keeps or picks either state. A stored 1
@@ -100,8 +105,9 @@ cover.
      - High
      - The bias_ok shifter settles to 0 with both inputs low, by a weak
        pull-down on its dvdd side.
-     - Runs of the power-down network from both initial latch states
-       with avdd at 0 V, and with avdd lost during operation.
+     - The project row no_avdd_ready on the supply_order bench, from
+       both latch states at every corner, and the pdn bench's avdd loss,
+       both in CI.
 
 3 Checked and found sound
 =========================
