@@ -36,8 +36,8 @@ cover.
        8% high, because the kit narrows the body and adds a head
        resistance. The -3 dB frequency then fell to 6.8 kHz at ss_hot.
      - High
-     - The unit is sized by its simulated value at tt (83.42 kohm for
-       361 um of the 1.41 um poly).
+     - The unit is sized by its simulated value at tt (84.41 kohm for
+       365.3 um of the 1.41 um poly, from the passives bench).
      - The passives bench prints one unit at each corner, and the f3db
        row runs at every corner. Both run in CI.
    * - DR-2
@@ -77,8 +77,9 @@ cover.
        The shifters rest in the power-down state with dvdd at 0 V.
      - The supply_order bench holds the power-down network with avdd or
        dvdd at 0 V, each latch from both states, at every corner in CI.
-       The pdn bench drops avdd during operation and prints when ready
-       falls. Whole-filter runs with avdd late and with dvdd at 0 V,
+       The pdn bench drops avdd during operation, and the rows
+       avdd_loss_ready and avdd_loss_clamp hold ready and the clamp to
+       it. Whole-filter runs with avdd late and with dvdd at 0 V,
        outside CI, are not run yet.
    * - DR-6
      - Counts summing over 297 cycles broke the 300 us wake-up, and a
@@ -103,11 +104,12 @@ cover.
        lets the sequencer raise ready over an unpowered filter, and a
        fast loss of avdd can keep ready high.
      - High
-     - The bias_ok shifter settles to 0 with both inputs low, by a weak
-       pull-down on its dvdd side.
+     - The bias_ok shifter settles with bias_ok_d low when both inputs
+       are low, by a weak default pull-up on its inverted node.
      - The project row no_avdd_ready on the supply_order bench, from
-       both latch states at every corner, and the pdn bench's avdd loss,
-       both in CI.
+       both latch states at every corner, and the rows avdd_loss_ready
+       and avdd_loss_clamp on the pdn bench, which drops avdd during
+       operation, all in CI.
 
 3 Checked and found sound
 =========================
@@ -116,4 +118,5 @@ The reading also worked through the headroom of the NMOS input pair at
 ss_cold, the Q shift from finite bandwidth under the constant-gm bias,
 differential stability with the 5 pF load, the noise and distortion
 budgets, the active current, and the CPU time of CI. None of these
-failed on paper, and each has its row in CI.
+failed on paper. Each has a row in CI but the CPU time, which the CI
+script prints.

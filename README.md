@@ -78,8 +78,10 @@ The project needs the tools below on the PATH. `.ci/run` installs the Debian and
 | signoff | The project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending. |
 | ngspice 45 with XSPICE and d_cosim | Every bench |
 | Icarus Verilog | The sequencer, built for d_cosim |
-| Python 3.11 with numpy, scipy and pytest | The measurement package haylet/ and its tests |
+| Python 3.11 with numpy and pytest | The measurement package haylet/ and its tests |
 | SKY130 PDK under PDK_ROOT | Device models and the sky130_fd_sc_hd buffer |
+
+The present measurements need only numpy. scipy, which the specification names beside it, is not installed until a measurement imports it.
 
 ## 5 Files
 
