@@ -14,7 +14,9 @@ any circuit was drawn, and again in a second reading of the plan. Each
 row below is a case in which the plan, as first written, failed. The
 plan carries every fix, and no limit of the specification was eased.
 The last column says which bench or run covers the case and whether it
-has been run yet.
+has been run yet. Figures in the failing cases are those of the
+readings, worked by hand and on single kit units. Figures in the fix
+column come from the schematic benches named there.
 
 2 Findings
 ==========

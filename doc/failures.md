@@ -1,6 +1,6 @@
 # Haylet design failures
 
-Each note gives a failure met while the first transistor-level cut was built, its cause and its fix. Figures name the bench and corner of the schematic run that showed them.
+Each note gives a failure met while the first transistor-level cut was built, its cause and its fix. Every figure comes from a schematic simulation at the corner named. Where a committed bench gave it, the note names that bench. The others come from scratch decks run once while the block was designed, and those decks are not kept.
 
 ## 1 OTA
 
