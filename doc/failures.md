@@ -17,7 +17,7 @@ Fix: loads of 12/3 um (saturation voltage near 0.17 V), longer second-stage devi
 ### 1.3 Common-mode loop with a right-half-plane pole
 The output common mode reaches the inputs through the 20 pF integrating capacitors, and the output conductance of the tail turned that path into a positive loop. With the CMFB loop opened the response had a right-half-plane pole near 5 to 15 kHz, and the phase margin read 20 to 34 degrees.
 
-Fix: an LVT cascode on the tail, gated from ibias, removes the pole. A 1 pF sense bypass and a lower error-pair gm then gave 78 to 90 degrees in the OTA's own bench.
+Fix: an LVT cascode on the tail, gated from ibias, removes the pole. A 1 pF sense bypass and a lower error-pair gm then gave 78 to 90 degrees in a scratch deck of the OTA alone. In the filter, the loop bench gives 79.9 to 87.2 degrees over the five corners (signoff run of 2026-12-24).
 
 ### 1.4 Power-down leakage of 88 nA
 With pd high the wide LVT second stage leaked 88 nA at ff_hot with its gates at avdd.
