@@ -61,44 +61,42 @@ def wire_loads(sides):
     return lines
 
 
-def integrator_a():
-    lines = [HEADER.format(name="haylet_integ_a", title="Lossy integrator with input, damping and feedback"),
-             ".subckt haylet_integ_a avdd avss pd vcm ibias inp inn fbp fbn outp outn gp gn", ""]
+def integrator(name, title, ports, resistors):
+    """One integrator: OTA, the resistor pairs given, capacitors and loads.
+
+    Each resistor pair is (label, prefix, positive ends, negative ends,
+    units), with the ends of each string as a pair of nets.
+    """
+    lines = [HEADER.format(name=name, title=title), f".subckt {name} {ports}", ""]
     lines += ["* amplifier",
               "xota avdd avss pd vcm ibias gp gn outp outn haylet_ota", ""]
-    lines += ["* input resistor R1"]
-    lines += resistor_string("r1p", "inp", "gn", R_UNITS)
-    lines += resistor_string("r1n", "inn", "gp", R_UNITS)
-    lines += ["", "* feedback resistor R3 from the second integrator"]
-    lines += resistor_string("r3p", "fbp", "gn", R_UNITS)
-    lines += resistor_string("r3n", "fbn", "gp", R_UNITS)
-    lines += ["", "* damping resistor RQ"]
-    lines += resistor_string("rqp", "gn", "outp", RQ_UNITS)
-    lines += resistor_string("rqn", "gp", "outn", RQ_UNITS)
-    lines += ["", "* integrating capacitor"]
+    for label, prefix, positive, negative, units in resistors:
+        lines += [f"* {label}"]
+        lines += resistor_string(f"{prefix}p", *positive, units)
+        lines += resistor_string(f"{prefix}n", *negative, units)
+        lines += [""]
+    lines += ["* integrating capacitor"]
     lines += capacitor_bank("cp", "gn", "outp", C_UNITS)
     lines += capacitor_bank("cn", "gp", "outn", C_UNITS)
     lines += ["", "* wire and bottom-plate loads, estimated"]
     lines += wire_loads([("gn", "outp"), ("gp", "outn")])
-    lines += ["", ".ends haylet_integ_a", ""]
+    lines += ["", f".ends {name}", ""]
     return "\n".join(lines)
+
+
+def integrator_a():
+    return integrator("haylet_integ_a", "Lossy integrator with input, damping and feedback",
+                      "avdd avss pd vcm ibias inp inn fbp fbn outp outn gp gn",
+                      [("input resistor R1", "r1", ("inp", "gn"), ("inn", "gp"), R_UNITS),
+                       ("feedback resistor R3 from the second integrator", "r3",
+                        ("fbp", "gn"), ("fbn", "gp"), R_UNITS),
+                       ("damping resistor RQ", "rq", ("gn", "outp"), ("gp", "outn"), RQ_UNITS)])
 
 
 def integrator_b():
-    lines = [HEADER.format(name="haylet_integ_b", title="Lossless integrator driving the outputs"),
-             ".subckt haylet_integ_b avdd avss pd vcm ibias inp inn outp outn gp gn", ""]
-    lines += ["* amplifier",
-              "xota avdd avss pd vcm ibias gp gn outp outn haylet_ota", ""]
-    lines += ["* input resistor R2"]
-    lines += resistor_string("r2p", "inp", "gn", R_UNITS)
-    lines += resistor_string("r2n", "inn", "gp", R_UNITS)
-    lines += ["", "* integrating capacitor"]
-    lines += capacitor_bank("cp", "gn", "outp", C_UNITS)
-    lines += capacitor_bank("cn", "gp", "outn", C_UNITS)
-    lines += ["", "* wire and bottom-plate loads, estimated"]
-    lines += wire_loads([("gn", "outp"), ("gp", "outn")])
-    lines += ["", ".ends haylet_integ_b", ""]
-    return "\n".join(lines)
+    return integrator("haylet_integ_b", "Lossless integrator driving the outputs",
+                      "avdd avss pd vcm ibias inp inn outp outn gp gn",
+                      [("input resistor R2", "r2", ("inp", "gn"), ("inn", "gp"), R_UNITS)])
 
 
 def main(root):
