@@ -37,7 +37,7 @@ vcm must be absent whenever avdd is, as it is when the ADC's reference buffer ru
 
 ## 2 Results
 
-The table below comes from `signoff run signoff/haylet.toml` on 2026-12-24, on the sources of commit de1fb43, and every figure in it is from the schematic (no layout is extracted yet). Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row says so, over eight mismatch samples. The full table of that run is written to build/signoff/haylet/spec/table.md.
+The table below comes from `signoff run signoff/haylet.toml` on 2026-12-24, on the sources of commit de1fb43, and every figure in it is from the schematic (no layout is extracted yet). The clean-clone CI run of commit bc76e65, whose circuits and benches are the same, gave the same figures. Each row gives the worst value over the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where the row says so, over eight mismatch samples. The full table of that run is written to build/signoff/haylet/spec/table.md.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
