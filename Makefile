@@ -7,29 +7,24 @@ IVERILOG ?= iverilog
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists check-netlists sim pytest signoff test clean
+.PHONY: all build netlists sim pytest signoff test clean
 
 all: build
 
 # ------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------
-build: build/haylet_seq.vvp check-netlists
+build: build/haylet_seq.vvp netlists
 
 build/haylet_seq.vvp: rtl/haylet_seq.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
 
+# The integrator netlists are generated. signoff compares the committed
+# copies in cells/ with these.
 netlists:
-	$(PYTHON) scripts/gen_integrators.py .
-
-# The integrator netlists are committed; they must equal a fresh run of
-# their generator.
-check-netlists:
-	rm -rf build/netlists && mkdir -p build/netlists/cells
+	mkdir -p build/netlists/cells
 	$(PYTHON) scripts/gen_integrators.py build/netlists
-	diff -u cells/haylet_integ_a.spice build/netlists/cells/haylet_integ_a.spice
-	diff -u cells/haylet_integ_b.spice build/netlists/cells/haylet_integ_b.spice
 
 # ------------------------------------------------------------------
 # Simulation

@@ -28,25 +28,29 @@ cloadn outn 0 5p
 
 xdut avdd 0 dvdd 0 vcm inp inn outp outn haylet_on
 
-* ------------------------------------------------------------------
-* Floor of the run
-* ------------------------------------------------------------------
-* A linear RC of ideal parts, driven by the same source on the same
-* time steps. Whatever distortion it shows is numerical, so its THD is
-* the floor under the filter's figure.
-rfloor src_p floor 1.6meg
-cfloor floor 0 10p
-
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear maxord=2
 
+* ------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------
+* The second run repeats the first at a tenfold tighter reltol and
+* half the step. The change in THD between them bounds the numerical
+* error of the figure.
 .control
-save v(outp) v(outn) v(floor)
-tran 0.25u 3m 1m 0.25u
-linearize v(outp) v(outn) v(floor)
-let vod = v(outp) - v(outn)
-let vfloor = v(floor) - 0.9
+save v(outp) v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata thd.dat vod vfloor
+
+tran 0.25u 3m 1m 0.25u
+linearize v(outp) v(outn)
+let vod = v(outp) - v(outn)
+wrdata thd.dat vod
+
+destroy all
+option reltol=1e-6
+tran 0.125u 3m 1m 0.125u
+linearize v(outp) v(outn)
+let vod = v(outp) - v(outn)
+wrdata thd_fine.dat vod
 .endc
 .end

@@ -26,13 +26,14 @@ def emit(name, value):
 
 
 def thd(folder):
-    record = waveform.read_wrdata(folder / "thd.dat", ["vod", "vfloor"])
+    record = waveform.read_wrdata(folder / "thd.dat", ["vod"])
+    fine = waveform.read_wrdata(folder / "thd_fine.dat", ["vod"])
     figure = spectrum.thd_db(record["time"], record["vod"], TONE_HZ, periods=2)
-    floor = spectrum.thd_db(record["time"], record["vfloor"], TONE_HZ, periods=2)
+    check = spectrum.thd_db(fine["time"], fine["vod"], TONE_HZ, periods=2)
     amplitude = spectrum.tone_amplitude(record["time"], record["vod"], TONE_HZ, periods=2)
     emit("thd_db", figure)
-    emit("thd_floor_db", floor)
-    emit("thd_floor_margin_db", figure - floor)
+    emit("thd_fine_db", check)
+    emit("thd_change_db", abs(figure - check))
     emit("vout_pp_v", 2.0 * amplitude)
 
 
@@ -51,7 +52,9 @@ def wakeup(folder):
     record = waveform.read_wrdata(folder / "wakeup.dat", ["vod", "voc", "pd", "ready", "dvdd"])
     time = record["time"]
     half = float(record["dvdd"][-1]) / 2.0
-    released = settle.crossing(time, record["pd"], half, rising=False)
+    # A pd pulse during the counts restarts the sequence, so the wake-up
+    # runs from the last release of pd.
+    released = settle.last_crossing(time, record["pd"], half, rising=False)
     ready = settle.crossing(time, record["ready"], half, rising=True, after=released)
     differential = settle.settled_at(time, record["vod"], WINDOW_V)
     common = settle.settled_at(time, record["voc"], WINDOW_V)

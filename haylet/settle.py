@@ -16,22 +16,34 @@ def _arrays(time, values):
     return time, values
 
 
-def crossing(time, values, level, rising, after=None):
-    """First time the record crosses level in the given direction."""
+def _crossings(time, values, level, rising):
     time, values = _arrays(time, values)
     above = values > level
     if rising:
         edges = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         edges = np.nonzero(above[:-1] & ~above[1:])[0]
-    for index in edges:
-        t0, t1 = time[index], time[index + 1]
-        v0, v1 = values[index], values[index + 1]
-        at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    at = [time[index] + (level - values[index]) * (time[index + 1] - time[index])
+          / (values[index + 1] - values[index]) for index in edges]
+    return at
+
+
+def crossing(time, values, level, rising, after=None):
+    """First time the record crosses level in the given direction."""
+    for at in _crossings(time, values, level, rising):
         if after is None or at >= after:
             return at
     direction = "rising" if rising else "falling"
     raise SettleError(f"no {direction} crossing of {level}")
+
+
+def last_crossing(time, values, level, rising):
+    """Last time the record crosses level in the given direction."""
+    found = _crossings(time, values, level, rising)
+    if not found:
+        direction = "rising" if rising else "falling"
+        raise SettleError(f"no {direction} crossing of {level}")
+    return found[-1]
 
 
 def settled_at(time, values, band, final=None, hold=None):

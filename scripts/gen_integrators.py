@@ -18,7 +18,7 @@ RES_LENGTH = 365.3          # sets the -3 dB frequency at tt to 9.4 kHz
 CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 CAP_SIDE = 22.2             # 0.999 pF at tt from the passives bench
 
-R_UNITS = 10                # R = 834 kohm sets f0 with C
+R_UNITS = 10                # R = 844 kohm at tt (84.41 kohm a unit)
 RQ_UNITS = 7                # Q = RQ / R = 0.70
 C_UNITS = 20                # C = 20 pF per side
 
