@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists sim pytest signoff test clean
+.PHONY: all build netlists sim crossings pytest signoff test clean
 
 all: build
 
@@ -32,6 +32,11 @@ netlists:
 sim: build
 	$(SIGNOFF) sim signoff/haylet.toml function --corner $(CORNER)
 	$(SIGNOFF) sim signoff/haylet.toml ac --corner $(CORNER)
+
+# Block benches at the crossings of the corner ranges, outside CI. The
+# results are committed in crossings/results.md.
+crossings: build
+	$(PYTHON) scripts/run_crossings.py crossings/results.md
 
 # ------------------------------------------------------------------
 # Tests and sign-off

@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------
 """Run as `python3 -m haylet.loopbench` from the project root.
 
-The loops are opened inside a copy of the OTA netlist that the
-sign-off run supplies, so the bench follows the cell as it is.
+The loops are opened inside a copy of the netlist that the sign-off
+run supplies, so the bench follows integrator A and the OTA as they
+are, schematic or extracted.
 """
 
 import os
@@ -19,9 +20,18 @@ from haylet import loopgain, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OTA = "haylet_ota"
+INTEG_A = "haylet_integ_a"
 
-# OTA instances in the filter, as probed from the bench top
-INSTANCES = {"a": "xdut.xfilter.xia.xota", "b": "xdut.xfilter.xib.xota"}
+# Each loop is opened at gate nets that the extracted integrator A
+# keeps: its virtual grounds gp and gn, and the CMFB gate net of its
+# OTA, which flattening names xota_cmfb. Integrator B keeps the OTA
+# subcircuit, and is opened at the OTA's own nets.
+LOOPS = {
+    "a": {"path": "xdut.xfilter.xia", "cell": INTEG_A,
+          "dm": [("p", "gp", 0.5), ("n", "gn", -0.5)], "cm": [("c", "xota_cmfb", 1.0)]},
+    "b": {"path": "xdut.xfilter.xib.xota", "cell": OTA,
+          "dm": [("p", "inp", 0.5), ("n", "inn", -0.5)], "cm": [("c", "cmfb", 1.0)]},
+}
 
 
 class BenchError(RuntimeError):
@@ -29,7 +39,7 @@ class BenchError(RuntimeError):
 
 
 # ------------------------------------------------------------------
-# Opening the loops
+# Netlist text
 # ------------------------------------------------------------------
 def _logical_lines(text):
     lines = []
@@ -41,67 +51,163 @@ def _logical_lines(text):
     return lines
 
 
-def open_loops(netlist):
-    """Return the netlist with the OTA's input and CMFB gates on break nets.
-
-    Every MOSFET gate on inp or inn moves to inp_brk or inn_brk. Every
-    MOSFET gate on cmfb whose drain is not cmfb moves to cmfb_brk. The
-    bench closes each break with its own injection sources. The input
-    ports are copied to inp_ret and inn_ret by 0 V sources, because a
-    port takes the name of the outer net and can't be reached as inp.
-    """
-    lines = _logical_lines(netlist)
-    out = []
-    inside = False
-    moved = {"inp": 0, "inn": 0, "cmfb": 0}
-    found = False
+def _subcircuits(lines):
+    """{name: (ports, body lines)} of every subcircuit in the text."""
+    found = {}
+    name = None
     for line in lines:
         words = line.split()
         lower = [word.lower() for word in words]
-        if lower[:2] == [".subckt", OTA]:
+        if lower[:1] == [".subckt"]:
+            name, ports, body = lower[1], [w for w in lower[2:] if "=" not in w], []
+        elif lower[:1] == [".ends"] and name is not None:
+            found[name] = (ports, body)
+            name = None
+        elif name is not None:
+            body.append(line.split("$")[0].rstrip())
+    return found
+
+
+def _nodes(words):
+    """Indices of the node words of one element line."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        plain = [index for index, word in enumerate(words) if "=" not in word]
+        return list(range(1, plain[-1]))
+    if kind in "rclvi":
+        return [1, 2]
+    if kind == "m":
+        return [1, 2, 3, 4]
+    raise BenchError(f"element {words[0]} of unknown kind")
+
+
+def flatten_instance(lines, parent, child, subcircuits):
+    """Expand every instance of child inside parent, one level deep.
+
+    Inner nets and element names take the instance's name and an
+    underscore as prefix (xota/cmfb becomes xota_cmfb), which is how
+    the extracted netlist names them.
+    """
+    ports, body = subcircuits[child]
+    out, inside, expanded = [], False, 0
+    for line in lines:
+        words = line.split("$")[0].split()
+        lower = [word.lower() for word in words]
+        if lower[:2] == [".subckt", parent]:
+            inside = True
+        elif inside and lower[:1] == [".ends"]:
+            inside = False
+        elif inside and lower and lower[0][0] == "x" and child in lower:
+            nodes = [lower[index] for index in _nodes(lower)]
+            if len(nodes) != len(ports):
+                raise BenchError(f"{words[0]} has {len(nodes)} nodes, {child} has {len(ports)}")
+            mapping = dict(zip(ports, nodes))
+            prefix = lower[0]
+            for inner in body:
+                inner_words = inner.split()
+                if not inner_words or inner_words[0].startswith("*"):
+                    continue
+                for index in _nodes(inner_words):
+                    net = inner_words[index].lower()
+                    inner_words[index] = mapping.get(net, f"{prefix}_{net}")
+                inner_words[0] = f"{inner_words[0][0]}{prefix[1:]}_{inner_words[0]}"
+                out.append(" ".join(inner_words))
+            expanded += 1
+            continue
+        out.append(line)
+    return out, expanded
+
+
+# ------------------------------------------------------------------
+# Opening the loops
+# ------------------------------------------------------------------
+def _open_cell(lines, cell, nets, cmfb):
+    """Move the MOSFET gates on each net of nets, and on cmfb, to break nets.
+
+    A gate on the CMFB net moves only where neither drain nor source is
+    on that net, so the diode stays closed in either terminal order.
+    Each net in nets is copied to NET_ret by a 0 V source, because a
+    port takes the name of the outer net and can't be reached by its
+    own name.
+    """
+    out, inside, found = [], False, False
+    moved = {net: 0 for net in list(nets) + [cmfb]}
+    for line in lines:
+        words = line.split()
+        lower = [word.lower() for word in words]
+        if lower[:2] == [".subckt", cell]:
             inside, found = True, True
-        elif inside and lower and lower[0] == ".ends":
-            out.append("vret_inp inp inp_ret 0")
-            out.append("vret_inn inn inn_ret 0")
+        elif inside and lower[:1] == [".ends"]:
+            out += [f"vret_{net} {net} {net}_ret 0" for net in nets]
             inside = False
         elif inside and len(words) > 5 and lower[0][0] in "xm" and re.search(r"[np]fet", line.lower()):
-            drain, gate = lower[1], lower[2]
-            if gate in ("inp", "inn"):
+            drain, gate, source = lower[1], lower[2], lower[3]
+            if gate in nets:
                 words[2] = gate + "_brk"
                 moved[gate] += 1
-            elif gate == "cmfb" and drain != "cmfb":
-                words[2] = "cmfb_brk"
-                moved["cmfb"] += 1
+            elif gate == cmfb and cmfb not in (drain, source):
+                words[2] = cmfb + "_brk"
+                moved[cmfb] += 1
             line = " ".join(words)
         out.append(line)
 
     if not found:
-        raise BenchError(f"no subcircuit {OTA} in the netlist")
+        raise BenchError(f"no subcircuit {cell} in the netlist")
     for net, count in moved.items():
         if count == 0:
-            raise BenchError(f"no MOSFET gate on {net} in {OTA}")
-    return "\n".join(out) + "\n"
+            raise BenchError(f"no MOSFET gate on {net} in {cell}")
+    return out
+
+
+def open_loops(netlist):
+    """Return the netlist with both integrators' loops on break nets.
+
+    A schematic integrator A, which holds an instance of the OTA, is
+    first flattened so that it reads like the extracted one.
+    """
+    lines = _logical_lines(netlist)
+    subcircuits = _subcircuits(lines)
+    for cell in (OTA, INTEG_A):
+        if cell not in subcircuits:
+            raise BenchError(f"no subcircuit {cell} in the netlist")
+    lines, _ = flatten_instance(lines, INTEG_A, OTA, subcircuits)
+    for loop in LOOPS.values():
+        nets = [net for _, net, _ in loop["dm"]]
+        cmfb = loop["cm"][0][1]
+        lines = _open_cell(lines, loop["cell"], nets, cmfb)
+    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------
 # Each loop is closed through a series voltage source from the return
-# side (y) to the gate side (x) and fed by a current source at x.
+# side to the gate side and fed by a current source at the gate side.
 # Middlebrook's double injection then gives the return ratio without
 # assuming that the gate side is an open circuit.
 RUNS = [("a", "dm"), ("b", "dm"), ("a", "cm"), ("b", "cm")]
-BREAKS = {"dm": [("p", "inp_brk", "inp_ret", 0.5), ("n", "inn_brk", "inn_ret", -0.5)],
-          "cm": [("c", "cmfb_brk", "cmfb", 1.0)]}
+
+
+def _breaks(key, mode):
+    """(side, gate net, return net, sign) of each break of one loop."""
+    loop = LOOPS[key]
+    path = loop["path"]
+    breaks = []
+    for side, net, sign in loop[mode]:
+        if mode == "dm":
+            breaks.append((side, f"{path}.{net}_brk", f"{path}.{net}_ret", sign))
+        else:
+            breaks.append((side, f"{path}.{net}_brk", f"{path}.{net}", sign))
+    return breaks
 
 
 def _injections():
     lines = []
-    for key, path in INSTANCES.items():
-        for breaks in BREAKS.values():
-            for side, gate, back, _ in breaks:
-                lines.append(f"vinj_{key}_{side} {path}.{gate} {path}.{back} dc 0 ac 0")
-                lines.append(f"iinj_{key}_{side} 0 {path}.{gate} dc 0 ac 0")
+    for key in LOOPS:
+        for mode in ("dm", "cm"):
+            for side, gate, back, _ in _breaks(key, mode):
+                lines.append(f"vinj_{key}_{side} {gate} {back} dc 0 ac 0")
+                lines.append(f"iinj_{key}_{side} 0 {gate} dc 0 ac 0")
     return "\n".join(lines)
 
 
@@ -120,10 +226,9 @@ def _control():
              "echo \"f0_hz = $&f0\"",
              "alter @vinp[acmag] = 0", "alter @vinn[acmag] = 0"]
     for key, mode in RUNS:
-        path = INSTANCES[key]
-        breaks = BREAKS[mode]
-        gate = _difference(breaks, lambda side, gate, back, sign: f"v({path}.{gate})")
-        back = _difference(breaks, lambda side, gate, back, sign: f"v({path}.{back})")
+        breaks = _breaks(key, mode)
+        gate = _difference(breaks, lambda side, gate, back, sign: f"v({gate})")
+        back = _difference(breaks, lambda side, gate, back, sign: f"v({back})")
         into_back = _difference(breaks, lambda side, gate, back, sign: f"i(vinj_{key}_{side})")
         into_gate = _difference(breaks, lambda side, gate, back, sign:
                                 f"({sign} - i(vinj_{key}_{side}))")
@@ -147,7 +252,6 @@ def write_deck(folder, header, netlist_path):
     deck = f"""Haylet loop gain
 .include {header}
 .include {netlist_path}
-.include {cells / 'haylet_integ_a.spice'}
 .include {cells / 'haylet_integ_b.spice'}
 .include {cells / 'haylet_filter.spice'}
 .include {ROOT / 'benches' / 'haylet_on.inc'}
@@ -190,6 +294,20 @@ def simulate(folder, deck):
     return float(match.group(1))
 
 
+def summarize(margins, crossings, f0):
+    """Figures of both OTAs, and the worst of the two for each loop."""
+    figures = {}
+    for key, mode in RUNS:
+        figures[f"{mode}_pm_{key}_deg"] = margins[key, mode]
+    figures["dm_pm_deg"] = min(margins["a", "dm"], margins["b", "dm"])
+    figures["cm_pm_deg"] = min(margins["a", "cm"], margins["b", "cm"])
+    figures["dm_ugf_mhz"] = min(crossings["a", "dm"], crossings["b", "dm"]) / 1e6
+    figures["cm_ugf_khz"] = min(crossings["a", "cm"], crossings["b", "cm"]) / 1e3
+    figures["f0_khz"] = f0 / 1e3
+    figures["gbw_over_f0"] = min(crossings["a", "dm"], crossings["b", "dm"]) / f0
+    return figures
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -210,14 +328,8 @@ def main():
         margins[key, mode] = 180.0 + angle
         crossings[key, mode] = at
 
-    for key, mode in RUNS:
-        print(f"{mode}_pm_{key}_deg = {margins[key, mode]:.4g}")
-    print(f"dm_pm_deg = {min(margins['a', 'dm'], margins['b', 'dm']):.4g}")
-    print(f"cm_pm_deg = {min(margins['a', 'cm'], margins['b', 'cm']):.4g}")
-    print(f"dm_ugf_mhz = {min(crossings['a', 'dm'], crossings['b', 'dm']) / 1e6:.4g}")
-    print(f"cm_ugf_khz = {min(crossings['a', 'cm'], crossings['b', 'cm']) / 1e3:.4g}")
-    print(f"f0_khz = {f0 / 1e3:.4g}")
-    print(f"gbw_over_f0 = {min(crossings['a', 'dm'], crossings['b', 'dm']) / f0:.4g}")
+    for name, value in summarize(margins, crossings, f0).items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 

@@ -11,7 +11,14 @@ CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def opened():
-    return loopbench.open_loops((CASES / "ota_netlist.spice").read_text()).splitlines()
+    text = (CASES / "ota_netlist.spice").read_text() + (CASES / "integ_a_flat.spice").read_text()
+    return loopbench.open_loops(text).splitlines()
+
+
+def body(lines, cell):
+    start = lines.index(next(line for line in lines if line.startswith(f".subckt {cell} ")))
+    end = lines.index(f".ends {cell}", start)
+    return lines[start:end]
 
 
 def test_input_gates_move_to_break_nets():
@@ -38,7 +45,8 @@ def test_ports_copied_for_the_return_side():
 
 
 def test_netlist_without_cmfb_fails():
-    text = (CASES / "ota_netlist.spice").read_text().replace("cmfb", "vbp")
+    text = ((CASES / "ota_netlist.spice").read_text().replace("cmfb", "vbp")
+            + (CASES / "integ_a_flat.spice").read_text())
     with pytest.raises(loopbench.BenchError):
         loopbench.open_loops(text)
 
@@ -46,3 +54,90 @@ def test_netlist_without_cmfb_fails():
 def test_netlist_without_ota_fails():
     with pytest.raises(loopbench.BenchError):
         loopbench.open_loops("* empty\n")
+
+
+def test_netlist_without_integrator_fails():
+    with pytest.raises(loopbench.BenchError):
+        loopbench.open_loops((CASES / "ota_netlist.spice").read_text())
+
+
+# ------------------------------------------------------------------
+# Integrator A, extracted and flat
+# ------------------------------------------------------------------
+def test_flat_integrator_opens_at_virtual_grounds():
+    lines = body(opened(), "haylet_integ_a")
+    assert sum(line.startswith("X0 xota_g1 gp_brk ") for line in lines) == 1
+    assert sum(line.startswith("X1 xota_g2 gn_brk ") for line in lines) == 1
+    assert sum(line.startswith("X2 xota_g1 gp_brk ") for line in lines) == 1
+    assert "vret_gp gp gp_ret 0" in lines and "vret_gn gn gn_ret 0" in lines
+
+
+def test_flat_integrator_cmfb_diode_stays_closed_either_way_round():
+    lines = body(opened(), "haylet_integ_a")
+    assert any(line.startswith("X4 xota_g1 xota_cmfb_brk avdd") for line in lines)
+    assert any(line.startswith("X5 avdd xota_cmfb_brk xota_g2") for line in lines)
+    assert any(line.startswith("X6 avdd xota_cmfb xota_cmfb") for line in lines)
+
+
+def test_flat_integrator_keeps_dummies_and_parasitics():
+    lines = body(opened(), "haylet_integ_a")
+    assert any(line.startswith("X3 avss avss avss avss") for line in lines)
+    assert "C0 gp avss 1.5f" in lines
+
+
+# ------------------------------------------------------------------
+# Integrator A as the schematic has it
+# ------------------------------------------------------------------
+def test_schematic_integrator_is_flattened_then_opened():
+    text = (CASES / "integ_a_schematic.spice").read_text()
+    lines = body(loopbench.open_loops(text).splitlines(), "haylet_integ_a")
+    assert any(line.startswith("xota_xm1 xota_g1 gp_brk xota_tail avss") for line in lines)
+    assert any(line.startswith("xota_xm2 xota_g2 gn_brk xota_tail avss") for line in lines)
+    assert any(line.startswith("xota_xl1 xota_g1 xota_cmfb_brk avdd") for line in lines)
+    assert any(line.startswith("xota_xd1 xota_cmfb xota_cmfb avdd") for line in lines)
+    assert any(line.startswith("xota_xcs1 xota_cms outp ") for line in lines)
+    assert not any(line.split()[-1:] == ["haylet_ota"] for line in lines)
+
+
+def test_instance_with_wrong_node_count_fails():
+    text = (CASES / "integ_a_schematic.spice").read_text().replace(
+        "xota avdd avss pd vcm ibias gp gn outp outn haylet_ota",
+        "xota avdd avss pd vcm ibias gp gn outp haylet_ota")
+    with pytest.raises(loopbench.BenchError):
+        loopbench.open_loops(text)
+
+
+# ------------------------------------------------------------------
+# Injections and worst picks
+# ------------------------------------------------------------------
+def test_differential_injections_have_opposite_signs():
+    control = loopbench._control().splitlines()
+    for key, path, positive, negative in [("a", "xdut.xfilter.xia", "gp", "gn"),
+                                          ("b", "xdut.xfilter.xib.xota", "inp", "inn")]:
+        assert f"alter @vinj_{key}_p[acmag] = 0.5" in control
+        assert f"alter @vinj_{key}_n[acmag] = -0.5" in control
+        assert (f"let tv = -(v({path}.{positive}_ret) - v({path}.{negative}_ret)) / "
+                f"(v({path}.{positive}_brk) - v({path}.{negative}_brk))") in control
+
+
+def test_injection_sources_run_from_return_to_gate():
+    lines = loopbench._injections().splitlines()
+    assert "vinj_a_p xdut.xfilter.xia.gp_brk xdut.xfilter.xia.gp_ret dc 0 ac 0" in lines
+    assert "vinj_a_c xdut.xfilter.xia.xota_cmfb_brk xdut.xfilter.xia.xota_cmfb dc 0 ac 0" in lines
+    assert "iinj_b_c 0 xdut.xfilter.xib.xota.cmfb_brk dc 0 ac 0" in lines
+
+
+@pytest.mark.parametrize("worse", ["a", "b"])
+def test_worst_margin_and_crossing_either_order(worse):
+    better = "b" if worse == "a" else "a"
+    margins = {(worse, "dm"): 50.0, (better, "dm"): 70.0,
+               (worse, "cm"): 55.0, (better, "cm"): 80.0}
+    crossings = {(worse, "dm"): 2e6, (better, "dm"): 3e6,
+                 (worse, "cm"): 4e5, (better, "cm"): 6e5}
+    figures = loopbench.summarize(margins, crossings, 1e4)
+    assert figures["dm_pm_deg"] == 50.0
+    assert figures["cm_pm_deg"] == 55.0
+    assert figures["dm_ugf_mhz"] == pytest.approx(2.0)
+    assert figures["cm_ugf_khz"] == pytest.approx(400.0)
+    assert figures["gbw_over_f0"] == pytest.approx(200.0)
+    assert figures[f"dm_pm_{worse}_deg"] == 50.0
