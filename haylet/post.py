@@ -12,7 +12,7 @@ import os
 import pathlib
 import sys
 
-from haylet import settle, spectrum, waveform
+from haylet import fit, settle, spectrum, waveform
 
 TONE_HZ = 1e3
 ALIAS_HZ = 40e3
@@ -65,7 +65,17 @@ def wakeup(folder):
     emit("ready_after_settle_us", (ready - valid) * 1e6)
 
 
-BENCHES = {"thd": thd, "function": function, "wakeup": wakeup}
+def integ_a(folder):
+    record = waveform.read_wrdata(folder / "integ_a.dat", ["h_re", "h_im"])
+    response = record["h_re"] + 1j * record["h_im"]
+    gain, pole, fc, residual = fit.single_pole(record["time"], response)
+    emit("fc_khz", fc / 1e3)
+    emit("dc_gain", abs(gain))
+    emit("pole_khz", pole / 1e3)
+    emit("fit_residual_pct", residual * 100.0)
+
+
+BENCHES = {"thd": thd, "function": function, "wakeup": wakeup, "integ_a": integ_a}
 
 
 def main(argv):

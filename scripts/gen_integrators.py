@@ -61,11 +61,12 @@ def wire_loads(sides):
     return lines
 
 
-def integrator(name, title, ports, resistors):
+def integrator(name, title, ports, resistors, loads):
     """One integrator: OTA, the resistor pairs given, capacitors and loads.
 
     Each resistor pair is (label, prefix, positive ends, negative ends,
-    units), with the ends of each string as a pair of nets.
+    units), with the ends of each string as a pair of nets. A drawn
+    integrator takes its loads from extraction and gets none here.
     """
     lines = [HEADER.format(name=name, title=title), f".subckt {name} {ports}", ""]
     lines += ["* amplifier",
@@ -78,8 +79,9 @@ def integrator(name, title, ports, resistors):
     lines += ["* integrating capacitor"]
     lines += capacitor_bank("cp", "gn", "outp", C_UNITS)
     lines += capacitor_bank("cn", "gp", "outn", C_UNITS)
-    lines += ["", "* wire and bottom-plate loads, estimated"]
-    lines += wire_loads([("gn", "outp"), ("gp", "outn")])
+    if loads:
+        lines += ["", "* wire and bottom-plate loads, estimated"]
+        lines += wire_loads([("gn", "outp"), ("gp", "outn")])
     lines += ["", f".ends {name}", ""]
     return "\n".join(lines)
 
@@ -90,13 +92,15 @@ def integrator_a():
                       [("input resistor R1", "r1", ("inp", "gn"), ("inn", "gp"), R_UNITS),
                        ("feedback resistor R3 from the second integrator", "r3",
                         ("fbp", "gn"), ("fbn", "gp"), R_UNITS),
-                       ("damping resistor RQ", "rq", ("gn", "outp"), ("gp", "outn"), RQ_UNITS)])
+                       ("damping resistor RQ", "rq", ("gn", "outp"), ("gp", "outn"), RQ_UNITS)],
+                      loads=False)
 
 
 def integrator_b():
     return integrator("haylet_integ_b", "Lossless integrator driving the outputs",
                       "avdd avss pd vcm ibias inp inn outp outn gp gn",
-                      [("input resistor R2", "r2", ("inp", "gn"), ("inn", "gp"), R_UNITS)])
+                      [("input resistor R2", "r2", ("inp", "gn"), ("inn", "gp"), R_UNITS)],
+                      loads=True)
 
 
 def main(root):

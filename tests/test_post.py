@@ -130,3 +130,21 @@ def test_function_gain_and_attenuation(tmp_path, capsys):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(waveform.WaveformError):
         post.thd(tmp_path)
+
+
+def test_integ_a_characteristic_frequency(tmp_path, capsys):
+    frequency = np.logspace(2, np.log10(3e4), 51)
+    response = -0.7 / (1 + 1j * frequency / 13.4e3)
+    write(tmp_path / "integ_a.dat", {"frequency": frequency, "h_re": response.real,
+                                     "h_im": response.imag})
+    post.integ_a(tmp_path)
+    found = figures(capsys)
+    assert found["fc_khz"] == pytest.approx(9.38, rel=1e-5)
+    assert found["dc_gain"] == pytest.approx(0.7, rel=1e-5)
+    assert found["pole_khz"] == pytest.approx(13.4, rel=1e-5)
+
+
+def test_integ_a_garbled_record_fails(tmp_path):
+    (tmp_path / "integ_a.dat").write_text("frequency h_re h_im\n100 0.7 x\n200 0.7 0.1\n")
+    with pytest.raises(waveform.WaveformError):
+        post.integ_a(tmp_path)
