@@ -4,17 +4,20 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 IVERILOG ?= iverilog
+MAGIC    ?= magic
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists sim crossings pytest signoff test clean
+.PHONY: all build netlists layout picture sim crossings pytest signoff test clean
 
 all: build
 
 # ------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------
-build: build/haylet_seq.vvp netlists
+build: build/haylet_seq.vvp netlists layout
 
 build/haylet_seq.vvp: rtl/haylet_seq.sv
 	mkdir -p build
@@ -25,6 +28,18 @@ build/haylet_seq.vvp: rtl/haylet_seq.sv
 netlists:
 	mkdir -p build/netlists/cells
 	$(PYTHON) scripts/gen_integrators.py build/netlists
+
+# Integrator A, drawn by its Magic script from the kit's generators
+layout: build/layout/haylet_integ_a.gds
+
+build/layout/haylet_integ_a.gds: $(wildcard layout/*.tcl)
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/haylet_integ_a.tcl </dev/null
+	test -s $@
+
+# The layout picture in the README, committed
+picture: build/layout/haylet_integ_a.gds
+	$(KLAYOUT_PYTHON) scripts/render_layout.py $< haylet_integ_a doc/layout_integ_a.png 900
 
 # ------------------------------------------------------------------
 # Simulation
