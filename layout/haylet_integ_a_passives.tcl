@@ -1,0 +1,466 @@
+# ------------------------------------------------------------------
+# haylet_integ_a_passives.tcl  Resistor and capacitor arrays, integrator A
+# ------------------------------------------------------------------
+
+# ------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------
+# Every coordinate is in um of the cell being edited.
+
+# Coordinates are rounded to the 5 nm grid.
+proc haylet_box {x1 y1 x2 y2} {
+    set values {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend values [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+    }
+    box {*}$values
+}
+
+proc haylet_paint {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    haylet_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc haylet_square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    haylet_paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# vertical wire of a given width from y1 to y2
+proc haylet_vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    haylet_paint $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# horizontal wire of a given width from x1 to x2
+proc haylet_hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    haylet_paint $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# via stack between two of li m1 m2 m3 m4 m5, with landing pads
+proc haylet_via {from to x y} {
+    set metals {li m1 m2 m3 m4 m5}
+    set cuts   {viali via1 via2 via3 via4}
+    set cut_size {0.30 0.40 0.30 0.40 1.20}
+    set pad_size {0.60 0.60 0.70 0.70 0.70 1.60}
+    set first [lsearch $metals $from]
+    set last  [lsearch $metals $to]
+    for {set level $first} {$level <= $last} {incr level} {
+        set size [lindex $pad_size $level]
+        if {$level == 4 && $last == 5} {set size 1.60}
+        haylet_square [lindex $metals $level] $x $y $size
+    }
+    for {set level $first} {$level < $last} {incr level} {
+        haylet_square [lindex $cuts $level] $x $y [lindex $cut_size $level]
+    }
+}
+
+proc haylet_port {name layer x y width height index} {
+    set half_w [expr {$width / 2.0}]
+    set half_h [expr {$height / 2.0}]
+    haylet_paint $layer [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+    label $name center $layer
+    port make $index
+    set ::haylet_passives_port($name) [list [format %.3f $x] [format %.3f $y] $layer]
+}
+
+# ------------------------------------------------------------------
+# Resistor array
+# ------------------------------------------------------------------
+# One row of equal res_high_po_1p41 units. Each unit is bent into its
+# chain by m1 stubs rising to m2 tracks above and below the row.
+
+set haylet_res_length   365.3
+set haylet_rz_length    90
+set haylet_res_pitch    1.89
+set haylet_res_edge     1.27
+set haylet_track_pitch  1.2
+
+# pair slots of the left half, mirrored into the right half
+set haylet_res_slots {cs r1 r3 cs rq r1 cs r3 r1 cs rq r3 cs r1 r3 cs rq r1 cs r3}
+
+# chains: name, series nets, side of the first terminal
+set haylet_res_chains {
+    r1p  inp  gn    top
+    r1n  inn  gp    top
+    r3p  fbp  gn    top
+    r3n  fbn  gp    top
+    rqp  outp gn    bottom
+    rqn  outn gp    bottom
+    csp  outp cms   bottom
+    csn  outn cms   bottom
+}
+
+# tracks, counted outwards from the row
+set haylet_res_tracks(top)    {avss r1p r1n r3p r3n rqp rqn csp csn gn gp cms}
+set haylet_res_tracks(bottom) {avss r1p r1n r3p r3n rqp rqn csp csn outp outn}
+
+# unit index of each chain member, in ascending order
+proc haylet_res_order {} {
+    global haylet_res_slots
+    set slot_count [expr {2 * [llength $haylet_res_slots] + 2}]
+    set members [dict create]
+
+    set index 0
+    foreach group $haylet_res_slots {
+        set left  [expr {2 * $index + 1}]
+        set right [expr {2 * ($slot_count - 1 - $index) + 1}]
+        dict lappend members ${group}p $left
+        dict lappend members ${group}n [expr {$left + 1}]
+        dict lappend members ${group}n $right
+        dict lappend members ${group}p [expr {$right + 1}]
+        incr index
+    }
+
+    # centre quad: cs rq rq cs, each half on its own side of the centre
+    set centre [expr {2 * [llength $haylet_res_slots] + 1}]
+    dict lappend members csp $centre
+    dict lappend members rqp [expr {$centre + 1}]
+    dict lappend members rqn [expr {$centre + 2}]
+    dict lappend members csn [expr {$centre + 3}]
+
+    dict for {chain units} $members {
+        dict set members $chain [lsort -integer $units]
+    }
+    return $members
+}
+
+proc haylet_draw_res_array {llx lly channel} {
+    global haylet_res_length haylet_res_pitch haylet_res_edge haylet_track_pitch
+    global haylet_res_chains haylet_res_tracks
+
+    set members [haylet_res_order]
+    set unit_count [expr {2 + [llength [concat {*}[dict values $members]]]}]
+    set length $haylet_res_length
+
+    haylet_box $llx $lly $llx $lly
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xres \
+        w 1.41 l $length nx $unit_count guard 1
+
+    set ury [expr {$lly + $length + 5.29}]
+    set pad_y(bottom) [expr {$lly + 1.6475}]
+    set pad_y(top)    [expr {$lly + $length + 3.6425}]
+    set urx [expr {$llx + 2 * $haylet_res_edge + ($unit_count - 1) * $haylet_res_pitch}]
+
+    foreach side {top bottom} {
+        set index 0
+        foreach name $haylet_res_tracks($side) {
+            if {$side eq "top"} {
+                set track_y($side,$name) [expr {$ury + 1.0 + $index * $haylet_track_pitch}]
+            } else {
+                set track_y($side,$name) [expr {$lly - 1.0 - $index * $haylet_track_pitch}]
+            }
+            incr index
+        }
+    }
+    set top_edge [expr {$track_y(top,cms) + 2.1}]
+
+    # stubs and tracks
+    set reach [dict create]
+    foreach {chain first_net last_net side} $haylet_res_chains {
+        set units [dict get $members $chain]
+        set exit $side
+        set previous ""
+        foreach unit $units {
+            set x [expr {$llx + $haylet_res_edge + $unit * $haylet_res_pitch}]
+            set enter $exit
+            set exit [expr {$enter eq "top" ? "bottom" : "top"}]
+            if {$previous eq ""} {
+                lappend ends [list $first_net $enter $x]
+            } else {
+                set y $track_y($enter,$chain)
+                haylet_vwire m1 $x $pad_y($enter) $y 0.6
+                haylet_via m1 m2 $x $y
+                haylet_hwire m2 $y [expr {$previous - 0.3}] [expr {$x + 0.3}] 0.6
+            }
+            set previous $x
+            if {$unit == [lindex $units end]} {
+                lappend ends [list $last_net $exit $x]
+            } else {
+                set y $track_y($exit,$chain)
+                haylet_vwire m1 $x $pad_y($exit) $y 0.6
+                haylet_via m1 m2 $x $y
+            }
+        }
+    }
+    foreach unit [list 0 [expr {$unit_count - 1}]] {
+        set x [expr {$llx + $haylet_res_edge + $unit * $haylet_res_pitch}]
+        lappend ends [list avss top $x] [list avss bottom $x]
+    }
+
+    # chain ends onto net tracks, external nets up to the top edge
+    set index 0
+    foreach end $ends {
+        lassign $end net side x
+        if {[info exists track_y($side,$net)]} {
+            set y $track_y($side,$net)
+            haylet_vwire m1 $x $pad_y($side) $y 0.6
+            haylet_via m1 m2 $x $y
+            dict lappend reach $side,$net $x
+        } else {
+            set y [expr {$top_edge - 0.6}]
+            haylet_vwire m1 $x $pad_y($side) $y 0.6
+            haylet_via m1 m3 $x $y
+            haylet_port $net m3 $x $y 1.2 1.2 [incr index]
+        }
+    }
+
+    # net tracks run right into the channel, avss left to its riser
+    set riser_x [expr {$llx - 2.5}]
+    dict for {key xs} $reach {
+        lassign [split $key ,] side net
+        set y $track_y($side,$net)
+        if {$net eq "avss"} {
+            set right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+            if {$side eq "top" && [dict exists $channel avss]} {
+                set right [expr {[dict get $channel avss] + 0.3}]
+                haylet_via m2 m3 [dict get $channel avss] $y
+            }
+            haylet_hwire m2 $y [expr {$riser_x - 0.3}] $right 0.6
+        } else {
+            haylet_hwire m2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [dict get $channel $net] 0.6
+            haylet_via m2 m3 [dict get $channel $net] $y
+        }
+    }
+
+    # guard ring taps and the avss riser joining both avss tracks
+    haylet_vwire m3 $riser_x $track_y(bottom,avss) $track_y(top,avss) 1.0
+    foreach side {top bottom} {
+        haylet_via m2 m3 $riser_x $track_y($side,avss)
+        set y [expr {$side eq "top" ? $ury - 5.0 : $lly + 5.0}]
+        haylet_via li m1 $llx $y
+        haylet_hwire m1 $y $riser_x $llx 0.6
+        haylet_via m1 m3 $riser_x $y
+    }
+
+    return [dict create track_y [array get track_y] top_edge $top_edge ury $ury urx $urx]
+}
+
+# ------------------------------------------------------------------
+# Zero resistors
+# ------------------------------------------------------------------
+# Both units in one guard ring. The g ends sit at the top, level with
+# the port row, the z ends at the bottom.
+
+proc haylet_draw_zero_resistors {llx lly} {
+    global haylet_rz_length haylet_res_pitch haylet_res_edge
+    haylet_box $llx $lly $llx $lly
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xrz \
+        w 1.41 l $haylet_rz_length nx 2 guard 1
+    set x1 [expr {$llx + $haylet_res_edge}]
+    set x2 [expr {$x1 + $haylet_res_pitch}]
+    return [dict create x1 $x1 x2 $x2 \
+        top [expr {$lly + $haylet_rz_length + 3.6425}] \
+        bottom [expr {$lly + 1.6475}]]
+}
+
+# ------------------------------------------------------------------
+# Capacitor array
+# ------------------------------------------------------------------
+# Rows are listed top row first. a = gn/outp, b = gp/outn, m and n
+# are the Miller halves, s and t the CMFB halves, d a dummy. The
+# array grows by rows at the top, away from the buses below it.
+
+set haylet_cap_pitch_x 25.4
+set haylet_cap_pitch_y 24.0
+set haylet_cap_map {
+    d d d d d d d d d d
+    d b a b a b a b a d
+    d a b a b a b a b d
+    d b a m n n t b a d
+    d a b s m m n a b d
+    d b a b a b a b a d
+    d a b a b a b a b d
+    d d d d d d d d d d
+}
+set haylet_cap_nets {
+    a {gn   outp}
+    b {gp   outn}
+    m {z1   outp}
+    n {z2   outn}
+    s {cms  outp}
+    t {cms  outn}
+}
+
+# top plate nets ride m5 over each column, bottom plate nets m2 under
+set haylet_cap_m5_slot {gn 2.4 z1 6.2 cms 10.0 z2 13.8 gp 17.6}
+set haylet_cap_m2_slot {outp 22.95 outn 23.7}
+
+proc haylet_draw_cap_array {x0 y0 buses} {
+    global haylet_cap_pitch_x haylet_cap_pitch_y haylet_cap_map haylet_cap_nets
+    global haylet_cap_m5_slot haylet_cap_m2_slot
+
+    set columns 10
+    set rows [expr {[llength $haylet_cap_map] / $columns}]
+    set px $haylet_cap_pitch_x
+    set py $haylet_cap_pitch_y
+
+    # units
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set kind [lindex $haylet_cap_map [expr {($rows - 1 - $row) * $columns + $column}]]
+            set x [expr {$x0 + $column * $px}]
+            set y [expr {$y0 + $row * $py}]
+            haylet_box $x $y $x $y
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc_${column}_${row} w 22.2 l 22.2
+            flatten -doinplace xc_${column}_${row}
+            set unit($column,$row) $kind
+        }
+    }
+
+    # plate taps and the column wires
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$x0 + $column * $px}]
+        set highest [dict create]
+        for {set row 0} {$row < $rows} {incr row} {
+            set kind $unit($column,$row)
+            if {$kind eq "d"} continue
+            set y [expr {$y0 + $row * $py + 11.3}]
+            lassign [dict get $haylet_cap_nets $kind] top bottom
+            haylet_square via4 [expr {$x + [dict get $haylet_cap_m5_slot $top]}] $y 1.2
+            haylet_square via2 [expr {$x + [dict get $haylet_cap_m2_slot $bottom]}] $y 0.28
+            dict set highest $top $y
+            dict set highest $bottom $y
+        }
+        dict for {net y_top} $highest {
+            set y_bus [dict get $buses $net]
+            if {[dict exists $haylet_cap_m5_slot $net]} {
+                set xw [expr {$x + [dict get $haylet_cap_m5_slot $net]}]
+                haylet_vwire m5 $xw [expr {$y_bus - 0.8}] [expr {$y_top + 0.8}] 1.6
+                haylet_square via4 $xw $y_bus 1.2
+            } else {
+                set xw [expr {$x + [dict get $haylet_cap_m2_slot $net]}]
+                haylet_vwire m2 $xw [expr {$y_bus - 0.23}] [expr {$y_top + 0.23}] 0.46
+                haylet_square via2 $xw $y_bus 0.28
+            }
+        }
+    }
+
+    # dummies: both plates tied, and every dummy tied to its ring neighbours
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            if {$unit($column,$row) ne "d"} continue
+            set x [expr {$x0 + $column * $px}]
+            set y [expr {$y0 + $row * $py}]
+            haylet_paint m4 [expr {$x + 22.0}] [expr {$y + 10.0}] [expr {$x + 23.8}] [expr {$y + 12.6}]
+            if {$column + 1 < $columns && $unit([expr {$column + 1}],$row) eq "d"} {
+                haylet_paint m4 [expr {$x + 23.8}] [expr {$y + 10.0}] [expr {$x + $px + 0.6}] [expr {$y + 12.6}]
+            }
+            if {$row + 1 < $rows && $unit($column,[expr {$row + 1}]) eq "d"} {
+                haylet_paint m4 [expr {$x + 8.0}] [expr {$y + 22.0}] [expr {$x + 14.0}] [expr {$y + $py + 0.6}]
+            }
+        }
+    }
+
+    return [dict create urx [expr {$x0 + ($columns - 1) * $px + 24.06}] \
+        ury [expr {$y0 + ($rows - 1) * $py + 22.6}]]
+}
+
+# ------------------------------------------------------------------
+# Whole cell
+# ------------------------------------------------------------------
+
+proc haylet_draw_passives {} {
+    global haylet_rz_length
+    array unset ::haylet_passives_port
+
+    load haylet_integ_a_passives
+
+    # floorplan
+    set res_llx 3.0
+    set res_lly 13.35
+    set rz_llx  184.0
+    set cap_x0  191.0
+    set cap_y0  193.35
+    set channel [dict create avss 168.0 gn 170.0 gp 172.0 cms 174.0 \
+        outp 176.0 outn 178.0 z1 180.0 z2 182.0]
+
+    # buses under the capacitor array: m3 for bottom plates, m4 for top
+    set buses [dict create outp [expr {$cap_y0 - 1.8}] outn [expr {$cap_y0 - 3.6}]]
+    set index 0
+    foreach net {gn z1 cms z2 gp} {
+        dict set buses $net [expr {$cap_y0 - 5.7 - 2.2 * $index}]
+        incr index
+    }
+    set port_y [expr {$cap_y0 - 17.4}]
+
+    set res [haylet_draw_res_array $res_llx $res_lly $channel]
+    array set track_y [dict get $res track_y]
+    set top_edge [dict get $res top_edge]
+    set cap [haylet_draw_cap_array $cap_x0 $cap_y0 $buses]
+    set cap_urx [dict get $cap urx]
+
+    # zero resistors, g ends level with the port row
+    set rz_lly [expr {$port_y - $haylet_rz_length - 3.6}]
+    set rz [haylet_draw_zero_resistors $rz_llx $rz_lly]
+
+    # buses
+    foreach net {outp outn} {
+        haylet_hwire m3 [dict get $buses $net] [expr {[dict get $channel $net] - 0.5}] $cap_urx 1.2
+    }
+    foreach net {gn z1 cms z2 gp} {
+        haylet_hwire m4 [dict get $buses $net] [expr {[dict get $channel $net] - 0.7}] $cap_urx 1.4
+    }
+
+    # channel risers
+    foreach net {gn gp cms} {
+        set x [dict get $channel $net]
+        haylet_vwire m3 $x [dict get $buses $net] $track_y(top,$net) 1.0
+        haylet_via m3 m4 $x [dict get $buses $net]
+    }
+    foreach net {outp outn} {
+        haylet_vwire m3 [dict get $channel $net] $track_y(bottom,$net) [expr {[dict get $buses $net] + 0.6}] 1.0
+    }
+    foreach {net x_unit y_link} [list z1 [dict get $rz x1] [expr {[dict get $rz bottom] - 0.6}] \
+                                      z2 [dict get $rz x2] [expr {[dict get $rz bottom] + 0.6}]] {
+        set x [dict get $channel $net]
+        haylet_via m1 m2 $x_unit $y_link
+        haylet_hwire m2 $y_link $x [expr {$x_unit + 0.3}] 0.6
+        haylet_via m2 m3 $x $y_link
+        haylet_vwire m3 $x $y_link [dict get $buses $net] 1.0
+        haylet_via m3 m4 $x [dict get $buses $net]
+    }
+
+    # avss riser to the top edge and over to the dummy ring
+    set x [dict get $channel avss]
+    set y [expr {$top_edge - 0.6}]
+    haylet_vwire m3 $x $track_y(top,avss) $y 1.0
+    haylet_via m3 m4 $x $y
+    haylet_hwire m4 $y $x [expr {$cap_x0 + 8.0}] 1.2
+    haylet_paint m4 [expr {$cap_x0 + 4.0}] [expr {[dict get $cap ury] - 1.0}] [expr {$cap_x0 + 8.0}] [expr {$y + 0.6}]
+
+    # ports facing the amplifier
+    set port_x [dict create g1 195.0 g2 199.0 outp 254.5 gn 279.9 cms 317.3 gp 354.7 outn 380.1]
+    set index 4
+    foreach {net y_link x_unit} [list g1 [expr {$port_y - 0.6}] [dict get $rz x1] \
+                                     g2 [expr {$port_y + 0.6}] [dict get $rz x2]] {
+        set x [dict get $port_x $net]
+        haylet_via m1 m2 $x_unit $y_link
+        haylet_hwire m2 $y_link [expr {$x_unit - 0.3}] $x 0.6
+        haylet_via m2 m3 $x $y_link
+        haylet_port $net m3 $x $port_y 1.4 2.0 [incr index]
+    }
+    foreach net {gn cms gp} {
+        set x [dict get $port_x $net]
+        haylet_vwire m3 $x $port_y [dict get $buses $net] 1.0
+        haylet_via m3 m4 $x [dict get $buses $net]
+        haylet_port $net m3 $x $port_y 1.4 2.0 [incr index]
+    }
+    set x [dict get $port_x outn]
+    haylet_vwire m3 $x $port_y [dict get $buses outn] 1.0
+    haylet_port outn m3 $x $port_y 1.4 2.0 [incr index]
+    set x [dict get $port_x outp]
+    haylet_via m2 m3 $x [dict get $buses outp]
+    haylet_vwire m2 $x $port_y [dict get $buses outp] 0.6
+    haylet_via m2 m3 $x $port_y
+    haylet_port outp m3 $x $port_y 1.4 2.0 [incr index]
+
+    haylet_port avss m3 [dict get $channel avss] [expr {$top_edge - 0.6}] 1.2 1.2 [incr index]
+
+    select top cell
+    set ::haylet_passives_bbox [lmap value [box values] {expr {$value / 200.0}}]
+    return $::haylet_passives_bbox
+}
