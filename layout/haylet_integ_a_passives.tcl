@@ -70,14 +70,21 @@ proc haylet_port {name layer x y width height index} {
 # ------------------------------------------------------------------
 # Resistor array
 # ------------------------------------------------------------------
-# One row of equal res_high_po_1p41 units. Each unit is bent into its
-# chain by m1 stubs rising to m2 tracks above and below the row.
+# One row of equal res_high_po_1p41 units, joined into their chains
+# by m1 stubs rising to m2 tracks above and below the row.
 
 set haylet_res_length   365.3
 set haylet_rz_length    90
+set haylet_track_pitch  1.2
+
+# The generator's own drawing: unit pitch, first unit centre from the
+# boundary, and the terminal pads and height over the boundary's
+# lower edge (add the length to the top ones).
 set haylet_res_pitch    1.89
 set haylet_res_edge     1.27
-set haylet_track_pitch  1.2
+set haylet_res_pad_low  1.6475
+set haylet_res_pad_high 3.6425
+set haylet_res_height   5.29
 
 # pair slots of the left half, mirrored into the right half
 set haylet_res_slots {cs r1 r3 cs rq r1 cs r3 r1 cs rq r3 cs r1 r3 cs rq r1 cs r3}
@@ -115,7 +122,7 @@ proc haylet_res_order {} {
         incr index
     }
 
-    # centre quad: cs rq rq cs, each half on its own side of the centre
+    # centre quad cs rq rq cs, p halves left of the centre and n halves right
     set centre [expr {2 * [llength $haylet_res_slots] + 1}]
     dict lappend members csp $centre
     dict lappend members rqp [expr {$centre + 1}]
@@ -130,6 +137,7 @@ proc haylet_res_order {} {
 
 proc haylet_draw_res_array {llx lly channel} {
     global haylet_res_length haylet_res_pitch haylet_res_edge haylet_track_pitch
+    global haylet_res_pad_low haylet_res_pad_high haylet_res_height
     global haylet_res_chains haylet_res_tracks
 
     set members [haylet_res_order]
@@ -140,9 +148,9 @@ proc haylet_draw_res_array {llx lly channel} {
     magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xres \
         w 1.41 l $length nx $unit_count guard 1
 
-    set ury [expr {$lly + $length + 5.29}]
-    set pad_y(bottom) [expr {$lly + 1.6475}]
-    set pad_y(top)    [expr {$lly + $length + 3.6425}]
+    set ury [expr {$lly + $length + $haylet_res_height}]
+    set pad_y(bottom) [expr {$lly + $haylet_res_pad_low}]
+    set pad_y(top)    [expr {$lly + $length + $haylet_res_pad_high}]
     set urx [expr {$llx + 2 * $haylet_res_edge + ($unit_count - 1) * $haylet_res_pitch}]
 
     foreach side {top bottom} {
@@ -156,7 +164,7 @@ proc haylet_draw_res_array {llx lly channel} {
             incr index
         }
     }
-    set top_edge [expr {$track_y(top,cms) + 2.1}]
+    set top_edge [expr {$track_y(top,[lindex $haylet_res_tracks(top) end]) + 2.1}]
 
     # stubs and tracks
     set reach [dict create]
@@ -247,14 +255,15 @@ proc haylet_draw_res_array {llx lly channel} {
 
 proc haylet_draw_zero_resistors {llx lly} {
     global haylet_rz_length haylet_res_pitch haylet_res_edge
+    global haylet_res_pad_low haylet_res_pad_high
     haylet_box $llx $lly $llx $lly
     magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xrz \
         w 1.41 l $haylet_rz_length nx 2 guard 1
     set x1 [expr {$llx + $haylet_res_edge}]
     set x2 [expr {$x1 + $haylet_res_pitch}]
     return [dict create x1 $x1 x2 $x2 \
-        top [expr {$lly + $haylet_rz_length + 3.6425}] \
-        bottom [expr {$lly + 1.6475}]]
+        top [expr {$lly + $haylet_rz_length + $haylet_res_pad_high}] \
+        bottom [expr {$lly + $haylet_res_pad_low}]]
 }
 
 # ------------------------------------------------------------------
@@ -285,7 +294,9 @@ set haylet_cap_nets {
     t {cms  outn}
 }
 
-# top plate nets ride m5 over each column, bottom plate nets m2 under
+# Top plate nets ride m5 over each column and bottom plate nets m2
+# under it. In the generator's unit the capm spans 0.2 to 22.4, the
+# bottom plate runs on to 24.06 and carries an m4 strip from 23.56.
 set haylet_cap_m5_slot {gn 2.4 z1 6.2 cms 10.0 z2 13.8 gp 17.6}
 set haylet_cap_m2_slot {outp 22.95 outn 23.7}
 
@@ -306,6 +317,10 @@ proc haylet_draw_cap_array {x0 y0 buses} {
             set y [expr {$y0 + $row * $py}]
             haylet_box $x $y $x $y
             magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc_${column}_${row} w 22.2 l 22.2
+
+            # Magic refuses a via over a contact of a subcell, and the
+            # plate taps sit on the generator's contacts, so each unit
+            # is flattened into the array.
             flatten -doinplace xc_${column}_${row}
             set unit($column,$row) $kind
         }
@@ -364,7 +379,7 @@ proc haylet_draw_cap_array {x0 y0 buses} {
 # ------------------------------------------------------------------
 
 proc haylet_draw_passives {} {
-    global haylet_rz_length
+    global haylet_rz_length haylet_res_pad_high
     array unset ::haylet_passives_port
 
     load haylet_integ_a_passives
@@ -394,7 +409,7 @@ proc haylet_draw_passives {} {
     set cap_urx [dict get $cap urx]
 
     # zero resistors, g ends level with the port row
-    set rz_lly [expr {$port_y - $haylet_rz_length - 3.6}]
+    set rz_lly [expr {round(($port_y - $haylet_rz_length - $haylet_res_pad_high) * 200.0) / 200.0}]
     set rz [haylet_draw_zero_resistors $rz_llx $rz_lly]
 
     # buses
