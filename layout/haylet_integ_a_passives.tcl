@@ -297,12 +297,19 @@ set haylet_cap_nets {
 # Top plate nets ride m5 over each column and bottom plate nets m2
 # under it. In the generator's unit the capm spans 0.2 to 22.4, the
 # bottom plate runs on to 24.06 and carries an m4 strip from 23.56.
-set haylet_cap_m5_slot {gn 2.4 z1 6.2 cms 10.0 z2 13.8 gp 17.6}
-set haylet_cap_m2_slot {outp 22.95 outn 23.7}
+set haylet_cap_top_order {gn z1 cms z2 gp}
+set haylet_cap_m5_pitch  3.2
+set haylet_cap_m2_slot   {outp 22.95 outn 23.7}
+
+# The top plate contact covers the middle 55% of each unit. Magic
+# counts m4 over m3 inside the capm as wiring on top of the device,
+# 44 fF a unit at full cover, which the capm shields in silicon. At
+# 55% the strip still takes four m5 taps clear of the contact edge.
+set haylet_cap_coverage  55
 
 proc haylet_draw_cap_array {x0 y0 buses} {
     global haylet_cap_pitch_x haylet_cap_pitch_y haylet_cap_map haylet_cap_nets
-    global haylet_cap_m5_slot haylet_cap_m2_slot
+    global haylet_cap_top_order haylet_cap_m5_pitch haylet_cap_m2_slot haylet_cap_coverage
 
     set columns 10
     set rows [expr {[llength $haylet_cap_map] / $columns}]
@@ -316,7 +323,8 @@ proc haylet_draw_cap_array {x0 y0 buses} {
             set x [expr {$x0 + $column * $px}]
             set y [expr {$y0 + $row * $py}]
             haylet_box $x $y $x $y
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc_${column}_${row} w 22.2 l 22.2
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc_${column}_${row} \
+                w 22.2 l 22.2 ccov $haylet_cap_coverage
 
             # Magic refuses a via over a contact of a subcell, and the
             # plate taps sit on the generator's contacts, so each unit
@@ -326,24 +334,39 @@ proc haylet_draw_cap_array {x0 y0 buses} {
         }
     }
 
-    # plate taps and the column wires
+    # plate taps and the column wires, m5 slots centred on the contact
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$x0 + $column * $px}]
         set highest [dict create]
+        set present {}
+        for {set row 0} {$row < $rows} {incr row} {
+            set kind $unit($column,$row)
+            if {$kind eq "d"} continue
+            lappend present [lindex [dict get $haylet_cap_nets $kind] 0]
+        }
+        set slot [dict create]
+        set count [llength [lsort -unique $present]]
+        set index 0
+        foreach net $haylet_cap_top_order {
+            if {$net ni $present} continue
+            dict set slot $net [expr {11.3 + ($index - ($count - 1) / 2.0) * $haylet_cap_m5_pitch}]
+            incr index
+        }
+
         for {set row 0} {$row < $rows} {incr row} {
             set kind $unit($column,$row)
             if {$kind eq "d"} continue
             set y [expr {$y0 + $row * $py + 11.3}]
             lassign [dict get $haylet_cap_nets $kind] top bottom
-            haylet_square via4 [expr {$x + [dict get $haylet_cap_m5_slot $top]}] $y 1.2
+            haylet_square via4 [expr {$x + [dict get $slot $top]}] $y 1.2
             haylet_square via2 [expr {$x + [dict get $haylet_cap_m2_slot $bottom]}] $y 0.28
             dict set highest $top $y
             dict set highest $bottom $y
         }
         dict for {net y_top} $highest {
             set y_bus [dict get $buses $net]
-            if {[dict exists $haylet_cap_m5_slot $net]} {
-                set xw [expr {$x + [dict get $haylet_cap_m5_slot $net]}]
+            if {[dict exists $slot $net]} {
+                set xw [expr {$x + [dict get $slot $net]}]
                 haylet_vwire m5 $xw [expr {$y_bus - 0.8}] [expr {$y_top + 0.8}] 1.6
                 haylet_square via4 $xw $y_bus 1.2
             } else {
@@ -360,9 +383,9 @@ proc haylet_draw_cap_array {x0 y0 buses} {
             if {$unit($column,$row) ne "d"} continue
             set x [expr {$x0 + $column * $px}]
             set y [expr {$y0 + $row * $py}]
-            haylet_paint m4 [expr {$x + 22.0}] [expr {$y + 10.0}] [expr {$x + 23.8}] [expr {$y + 12.6}]
+            haylet_paint m4 [expr {$x + 11.0}] [expr {$y + 10.0}] [expr {$x + 23.8}] [expr {$y + 12.6}]
             if {$column + 1 < $columns && $unit([expr {$column + 1}],$row) eq "d"} {
-                haylet_paint m4 [expr {$x + 23.8}] [expr {$y + 10.0}] [expr {$x + $px + 0.6}] [expr {$y + 12.6}]
+                haylet_paint m4 [expr {$x + 23.8}] [expr {$y + 10.0}] [expr {$x + $px + 11.6}] [expr {$y + 12.6}]
             }
             if {$row + 1 < $rows && $unit($column,[expr {$row + 1}]) eq "d"} {
                 haylet_paint m4 [expr {$x + 8.0}] [expr {$y + 22.0}] [expr {$x + 14.0}] [expr {$y + $py + 0.6}]
@@ -444,8 +467,8 @@ proc haylet_draw_passives {} {
     set y [expr {$top_edge - 0.6}]
     haylet_vwire m3 $x $track_y(top,avss) $y 1.0
     haylet_via m3 m4 $x $y
-    haylet_hwire m4 $y $x [expr {$cap_x0 + 8.0}] 1.2
-    haylet_paint m4 [expr {$cap_x0 + 4.0}] [expr {[dict get $cap ury] - 1.0}] [expr {$cap_x0 + 8.0}] [expr {$y + 0.6}]
+    haylet_hwire m4 $y $x [expr {$cap_x0 + 13.0}] 1.2
+    haylet_paint m4 [expr {$cap_x0 + 9.0}] [expr {[dict get $cap ury] - 1.0}] [expr {$cap_x0 + 13.0}] [expr {$y + 0.6}]
 
     # ports facing the amplifier
     set port_x [dict create g1 195.0 g2 199.0 outp 254.5 gn 279.9 cms 317.3 gp 354.7 outn 380.1]
