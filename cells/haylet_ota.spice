@@ -60,11 +60,19 @@ xm8    outn  ibias avss  avss sky130_fd_pr__nfet_01v8     w=88  l=4   nf=8   ad=
 * ------------------------------------------------------------------
 * Rz is poly like the filter and sits above 1/gm2 at every corner,
 * so the zero stays in the left half plane. Bottom plates on outp, outn.
+* Cc is three 22.2 um units of the capacitor array a side, 1.48 pF.
+* Against 1.30 pF of one 36 um plate, the second stage and Rz keep
+* their sizes: the loop bench gives 74 deg or more of differential
+* margin and GBW/f0 of 271 or more over the five corners.
 
 xrz1   g1    z1    avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ left-half-plane zero
 xrz2   g2    z2    avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ left-half-plane zero
-xcc1   z1    outp  sky130_fd_pr__cap_mim_m3_1 w=36 l=36                                                         $ sets GBW with gm1
-xcc2   z2    outn  sky130_fd_pr__cap_mim_m3_1 w=36 l=36                                                         $ sets GBW with gm1
+xcc1_0 z1    outp  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ three array units a side set GBW with gm1
+xcc1_1 z1    outp  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ array unit, as the capacitor array draws it
+xcc1_2 z1    outp  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ array unit, as the capacitor array draws it
+xcc2_0 z2    outn  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ three array units a side set GBW with gm1
+xcc2_1 z2    outn  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ array unit, as the capacitor array draws it
+xcc2_2 z2    outn  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ array unit, as the capacitor array draws it
 
 * ------------------------------------------------------------------
 * Common-mode feedback
@@ -73,14 +81,38 @@ xcc2   z2    outn  sky130_fd_pr__cap_mim_m3_1 w=36 l=36                         
 * output common mode lowers cmfb and raises g1 and g2. The bypass
 * capacitors carry the sense past the poly's own capacitance.
 
-xrs1a  outp  s1a   avss sky130_fd_pr__res_high_po_1p41 l=1805                                                   $ 15 units of 361 um a side
-xrs1b  s1a   s1b   avss sky130_fd_pr__res_high_po_1p41 l=1805
-xrs1c  s1b   cms   avss sky130_fd_pr__res_high_po_1p41 l=1805
-xrs2a  outn  s2a   avss sky130_fd_pr__res_high_po_1p41 l=1805
-xrs2b  s2a   s2b   avss sky130_fd_pr__res_high_po_1p41 l=1805
-xrs2c  s2b   cms   avss sky130_fd_pr__res_high_po_1p41 l=1805
-xcs1   cms   outp  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                         $ common-mode phase margin
-xcs2   cms   outn  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                         $ common-mode phase margin
+xrs1_0  outp  s1_1  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ 15 array units of 365.3 um a side
+xrs1_1  s1_1  s1_2  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_2  s1_2  s1_3  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_3  s1_3  s1_4  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_4  s1_4  s1_5  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_5  s1_5  s1_6  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_6  s1_6  s1_7  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_7  s1_7  s1_8  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_8  s1_8  s1_9  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_9  s1_9  s1_10 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_10 s1_10 s1_11 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_11 s1_11 s1_12 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_12 s1_12 s1_13 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_13 s1_13 s1_14 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_14 s1_14 cms   avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_0  outn  s2_1  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ 15 array units of 365.3 um a side
+xrs2_1  s2_1  s2_2  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_2  s2_2  s2_3  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_3  s2_3  s2_4  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_4  s2_4  s2_5  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_5  s2_5  s2_6  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_6  s2_6  s2_7  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_7  s2_7  s2_8  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_8  s2_8  s2_9  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_9  s2_9  s2_10 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_10 s2_10 s2_11 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_11 s2_11 s2_12 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_12 s2_12 s2_13 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_13 s2_13 s2_14 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs2_14 s2_14 cms   avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xcs1   cms   outp  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ one array unit, common-mode phase margin
+xcs2   cms   outn  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ one array unit, common-mode phase margin
 
 xme    etail ibias avss  avss sky130_fd_pr__nfet_01v8     w=8   l=2          ad=2.32  as=2.32  pd=16.58  ps=16.58  $ twice the reference
 xe1    cmfb  cms   etail avss sky130_fd_pr__nfet_01v8_lvt w=1   l=4          ad=0.29  as=0.29  pd=2.58   ps=2.58   $ low gm sets the loop bandwidth
