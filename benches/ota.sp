@@ -27,15 +27,20 @@ xr9    n9     b     sub sky130_fd_pr__res_high_po_1p41 l=365.3
 * ------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------
-* An ideal 1.0 uA source stands in for the bias block at its nominal
-* tt output, at every corner. The OTA's own current runs through vidd.
+* The bias block feeds the OTA, so it sees the current of each corner
+* (about 0.81 uA at ss_cold to 1.29 uA at ff_hot). Its second output
+* feeds the noise copy below. The OTA's own current runs through vidd,
+* the bias block's through vavdd alone. vib and vib2 read the two
+* reference currents.
 
 vavdd  avdd   0      {vdd}
 vidd   avdd   avdd1  0
 vpd    pd     0      0
 vcmsrc cmsrc  0      0.9
 rcm    cmsrc  vcm    1k
-iref   0      ibias  1u
+xbias  avdd   0      pd     ibias_a ibias_b bias_ok haylet_bias
+vib    ibias_a ibias 0
+vib2   ibias_b ibias2 0
 
 * ------------------------------------------------------------------
 * Integrator B
@@ -84,7 +89,6 @@ vga    vga    0      0.9
 * order of magnitude under the sign-off settings (ota bench, tt and
 * ff_cold).
 
-iref2  0      ibias2 1u
 rnp    outp2  inn2   1g
 rnn    outn2  inp2   1g
 cnp    nzac   inp2   1m
@@ -99,7 +103,7 @@ xnz    avdd 0 pd vcm ibias2 inp2 inn2 outp2 outn2 haylet_ota
 * ------------------------------------------------------------------
 
 .control
-save outp outn vgp vgn gip gin outp2 outn2 vidd#branch vtp#branch vtn#branch
+save outp outn vgp vgn gip gin outp2 outn2 vidd#branch vtp#branch vtn#branch vib#branch vib2#branch
 
 * loop gain
 ac dec 20 0.1 1e9
@@ -151,6 +155,9 @@ let idd_ua    = idd_avg*1e6
 let vout_cm_v = (outp_end+outn_end)/2
 echo "idd_ua = $&idd_ua"
 echo "vout_cm_v = $&vout_cm_v"
+meas tran ib_avg avg i(vib) from=30u to=40u
+let ibias_ua = ib_avg*1e6
+echo "ibias_ua = $&ibias_ua"
 
 * input-referred noise, 20 Hz to 10 kHz
 delete all
