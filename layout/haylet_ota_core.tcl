@@ -8,7 +8,7 @@
 # arrays above the OTA, so the cell stops at their nets: g1, g2, cms,
 # outp and outn leave on the top edge.
 #
-# Floorplan, bottom to top, mirrored about the signal axis x = 120 um:
+# Floorplan, bottom to top, mirrored about the signal axis x = 119.4 um:
 #   bottom ports  avss avdd pd ibias (left), vcm (right)
 #   C0            ptap, source tracks of N1
 #   N1            SVT NMOS: xm7 xbl1 xsib xmb xmt xme xinvn xbl2 xm8
@@ -69,7 +69,7 @@ proc haylet_draw_ota_core {} {
     # kind: n = nfet_01v8, nl = nfet_01v8_lvt, p = pfet_01v8,
     # pl = pfet_01v8_lvt. W is per finger. Columns run left to right,
     # drain first.
-    set xc 120.0
+    set xc 119.4
     set devs {}
 
     # Row N1, SVT NMOS, mirrored about xc
@@ -132,10 +132,10 @@ proc haylet_draw_ota_core {} {
     # ------------------------------------------------------------------
     # x in um; the signal trunks are mirrored about xc.
     set trunkx [dict create \
-        avss 2.0 avdd 4.0 pd 6.0 ibias 8.0 tailc 10.0 tail 12.0 pdb 14.0 \
-        g1 16.0 outp 18.0 inp 20.0 \
-        inn 220.0 outn 222.0 g2 224.0 cms 226.0 vcm 228.0 etail 230.0 \
-        cmfb 232.0 cmref 234.0]
+        avss 1.4 avdd 3.4 pd 5.4 ibias 7.4 tailc 9.4 tail 11.4 pdb 13.4 \
+        g1 15.4 outp 17.4 inp 19.4 \
+        inn 219.4 outn 221.4 g2 223.4 cms 225.4 vcm 227.4 etail 229.4 \
+        cmfb 231.4 cmref 233.4]
     set topports {inp inn outp outn g1 g2 cms}
     set botports {avdd avss pd vcm ibias}
 
@@ -200,7 +200,6 @@ proc haylet_draw_ota_core {} {
     }
     set ytop [expr {$y + 240}]
     foreach r {N1 N2 P} {puts "haylet_ota_core: row $r at [expr {$rowy($r) / 200.0}] um"}
-    foreach k [lsort [array names ty]] {puts "haylet_ota_core: track $k at [expr {$ty($k) / 200.0}] um"}
 
     # ------------------------------------------------------------------
     # Place the devices and wire their terminals to the tracks
