@@ -88,12 +88,13 @@ proc haylet_draw_ota_core {} {
     lappend devs [list xinvn n 1 0.5 1 [expr {$xc + 8.555}]   N1 {pdb avss} pd bottom]
 
     # Row N2, LVT NMOS. Input pair: ABBA five times between two dummies,
-    # separate fingers all with the drain on the left.
+    # separate fingers all with the drain on the left. Both gates leave
+    # downwards, away from the drains g1 and g2.
     set pat {D A B B A A B B A A B B A A B B A A B B A D}
     for {set i 0} {$i < 22} {incr i} {
         set x [expr {$xc + ($i - 10.5) * 5.2}]
         switch [lindex $pat $i] {
-            A {lappend devs [list xm1_$i nl 10 4 1 $x N2 {g1 tail} inp top]}
+            A {lappend devs [list xm1_$i nl 10 4 1 $x N2 {g1 tail} inp bottom]}
             B {lappend devs [list xm2_$i nl 10 4 1 $x N2 {g2 tail} inn bottom]}
             D {lappend devs [list xdum_$i nl 10 4 1 $x N2 {avss avss} avss bottom]}
         }
@@ -149,6 +150,16 @@ proc haylet_draw_ota_core {} {
     set halves {C0hi C1lo C1hi C2lo C2hi C3lo}
     foreach h $halves {set hnets($h) {}}
 
+    # Track order in each half, bottom to top. Each net of a
+    # differential pair has the same kind of neighbours as its mate.
+    set order [dict create \
+        C0hi {avss pd} \
+        C1lo {ibias g1 outp tailc etail outn g2 pdb} \
+        C1hi {avss tailc ibias inp tail inn etail vcm} \
+        C2lo {g1 g2 avss tail cmfb cms cmref} \
+        C2hi {avdd avdd2 pd} \
+        C3lo {g1 outp cmfb cmref avdd pdb outn g2}]
+
     set rowhalf [dict create]
     foreach d $devs {
         lassign $d nm kind W L nf cx row cols gnet gside
@@ -165,6 +176,17 @@ proc haylet_draw_ota_core {} {
         }
         set h [expr {$gside eq "top" ? [dict get $upch $row] : [dict get $dnch $row]}]
         if {[lsearch $hnets($h) $gnet] < 0} {lappend hnets($h) $gnet}
+    }
+
+    foreach h $halves {
+        set sorted {}
+        foreach n [dict get $order $h] {
+            if {[lsearch $hnets($h) $n] >= 0} {lappend sorted $n}
+        }
+        foreach n $hnets($h) {
+            if {[lsearch $sorted $n] < 0} {error "net $n has no place in $h"}
+        }
+        set hnets($h) $sorted
     }
 
     # ------------------------------------------------------------------
