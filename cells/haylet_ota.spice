@@ -60,10 +60,11 @@ xm8    outn  ibias avss  avss sky130_fd_pr__nfet_01v8     w=88  l=4   nf=8   ad=
 * ------------------------------------------------------------------
 * Rz is poly like the filter and sits above 1/gm2 at every corner,
 * so the zero stays in the left half plane. Bottom plates on outp, outn.
-* Cc is three 22.2 um units of the capacitor array a side, 1.48 pF.
-* Against 1.30 pF of one 36 um plate, the second stage and Rz keep
-* their sizes: the loop bench gives 74 deg or more of differential
-* margin and GBW/f0 of 271 or more over the five corners.
+* Cc is three 22.2 um units of the capacitor array a side, 3.00 pF at
+* tt (0.999 pF a unit, passives bench). Against 2.61 pF of the one
+* 36 um plate before, the second stage and Rz keep their sizes: the
+* loop bench gives 74 deg or more of differential margin and GBW/f0
+* of 271 or more over the five corners.
 
 xrz1   g1    z1    avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ left-half-plane zero
 xrz2   g2    z2    avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ left-half-plane zero

@@ -15,7 +15,8 @@
 #   C1            drain tracks of N1, ptap, source tracks of N2
 #   N2            LVT NMOS: xmtc, input pair ABBA with a dummy at each
 #                 end, xe1 xe2
-#   C2            drain tracks of N2, nwell edge, ntap, source tracks of P
+#   C2            drain tracks of N2, ptap, nwell edge, ntap, source
+#                 tracks of P
 #   P             PMOS in one nwell: xscm xinvp xhd xsg1 xm5,
 #                 loads L1 L2 D1 D2 L2 L1, xm6 xsg2 xsref
 #   C3            drain tracks of P, ntap
@@ -34,6 +35,11 @@
 # channel, tracks of the row above in the upper half.
 #
 # All coordinates are internal units of 5 nm (200 to the um).
+#
+# On return haylet_ota_core is the cell being edited (load the caller's
+# own cell again), the Tcl array haylet_ota_port(NAME) holds
+# {x y layer} of each port pad's centre in um, haylet_ota_bbox holds
+# {llx lly urx ury} in um, and the proc returns that box too.
 
 proc haylet_draw_ota_core {} {
     global haylet_ota_port haylet_ota_bbox
