@@ -301,11 +301,12 @@ set haylet_cap_top_order {gn z1 cms z2 gp}
 set haylet_cap_m5_pitch  3.2
 set haylet_cap_m2_slot   {outp 22.95 outn 23.7}
 
-# The top plate contact covers the middle 55% of each unit. Magic
-# counts m4 over m3 inside the capm as wiring on top of the device,
-# 44 fF a unit at full cover, which the capm shields in silicon. At
-# 55% the strip still takes four m5 taps clear of the contact edge.
-set haylet_cap_coverage  55
+# The top plate contact is a narrow strip down the middle of each
+# unit, and a short m4 stub carries it out to the m5 tap of its net.
+# Magic counts m4 over m3 inside the capm as wiring on top of the
+# device, 44 fF a unit at full cover, which the capm shields in
+# silicon, so the m4 over each plate is kept small.
+set haylet_cap_coverage  15
 
 proc haylet_draw_cap_array {x0 y0 buses} {
     global haylet_cap_pitch_x haylet_cap_pitch_y haylet_cap_map haylet_cap_nets
@@ -358,7 +359,9 @@ proc haylet_draw_cap_array {x0 y0 buses} {
             if {$kind eq "d"} continue
             set y [expr {$y0 + $row * $py + 11.3}]
             lassign [dict get $haylet_cap_nets $kind] top bottom
-            haylet_square via4 [expr {$x + [dict get $slot $top]}] $y 1.2
+            set x_tap [expr {$x + [dict get $slot $top]}]
+            haylet_hwire m4 $y [expr {min($x_tap, $x + 11.3) - 0.8}] [expr {max($x_tap, $x + 11.3) + 0.8}] 1.6
+            haylet_square via4 $x_tap $y 1.2
             haylet_square via2 [expr {$x + [dict get $haylet_cap_m2_slot $bottom]}] $y 0.28
             dict set highest $top $y
             dict set highest $bottom $y
