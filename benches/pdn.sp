@@ -40,7 +40,7 @@ xlogic dvdd dvss clk rst_n pd bias_ok_d bias_en clamp ready haylet_logic
 * Device under test
 * ------------------------------------------------------------------
 
-xpdn avdd avss dvdd dvss vcm bias_en clamp bias_ok bias_ok_d pd_a
+xpdn avdd avss dvdd dvss bias_en clamp bias_ok bias_ok_d pd_a
 + va_p va_n ga_p ga_n vb_p vb_n gb_p gb_n haylet_pdn
 
 * ------------------------------------------------------------------

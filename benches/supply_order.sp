@@ -28,7 +28,7 @@ vok  ok_src 0 {vdd*avdd_on}
 rok  ok_src bias_ok 10k
 cok  bias_ok_d 0 2f
 
-xpdn avdd 0 dvdd 0 vcm bias_en clamp bias_ok bias_ok_d pd_a
+xpdn avdd 0 dvdd 0 bias_en clamp bias_ok bias_ok_d pd_a
 + va_p va_n ga_p ga_n vb_p vb_n gb_p gb_n haylet_pdn
 
 * ------------------------------------------------------------------

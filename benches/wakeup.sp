@@ -44,7 +44,9 @@ xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd ready haylet_macro
 + settle={settle_count} ready_cnt={ready_count}
 
 .control
-save v(outp) v(outn) v(pd) v(ready) v(dvdd)
+save v(outp) v(outn) v(pd) v(ready) v(dvdd) v(vcm) v(xdut.clamp_b)
++ v(xdut.xfilter.va_p) v(xdut.xfilter.va_n) v(xdut.xfilter.ga_p) v(xdut.xfilter.ga_n)
++ v(xdut.xfilter.gb_p) v(xdut.xfilter.gb_n)
 tran 0.2u 450u 0 0.2u
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn)) / 2
@@ -54,5 +56,38 @@ let dvdd = v(dvdd)
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.dat vod voc pd ready dvdd
+
+* ------------------------------------------------------------------
+* Clamped nodes against vcm, last 5 us before the clamp opens
+* ------------------------------------------------------------------
+* The OTAs are biased and the input sits at 0.5 V through the window.
+let t_open = -1
+let half = dvdd[0]/2
+meas tran t_open when v(xdut.clamp_b)=$&half fall=1
+if t_open gt 10u
+  let from = t_open - 5u
+  let to   = t_open - 0.2u
+  let worst = 0
+  let nodes = 0
+  foreach node outp outn xdut.xfilter.va_p xdut.xfilter.va_n xdut.xfilter.ga_p xdut.xfilter.ga_n xdut.xfilter.gb_p xdut.xfilter.gb_n
+    let error = v($node) - v(vcm)
+    let high = 1
+    let low = -1
+    meas tran high max error from=$&from to=$&to
+    meas tran low  min error from=$&from to=$&to
+    if high lt 1 and low gt -1
+      let worst = max(worst, max(abs(high), abs(low)))
+      let nodes = nodes + 1
+    end
+  end
+  if nodes eq 8
+    let clamp_err_mv = worst*1e3
+    echo "clamp_err_mv = $&clamp_err_mv"
+  else
+    echo "ERROR: clamped nodes not measured"
+  end
+else
+  echo "ERROR: clamp never opened"
+end
 .endc
 .end

@@ -5,7 +5,7 @@
 
 * reference and power-down
 xbias avdd avss pd_a ibias_a ibias_b bias_ok haylet_bias
-xpdn  avdd avss dvdd dvss vcm bias_en clamp bias_ok bias_ok_d pd_a
+xpdn  avdd avss dvdd dvss bias_en clamp bias_ok bias_ok_d pd_a
 +     va_p va_n ga_p ga_n outp outn gb_p gb_n haylet_pdn
 
 * lossy integrator

@@ -2,7 +2,7 @@
 * haylet_pdn.spice  Level shifters and clamp switches to vcm
 * ------------------------------------------------------------------
 
-.subckt haylet_pdn avdd avss dvdd dvss vcm bias_en clamp bias_ok bias_ok_d pd_a
+.subckt haylet_pdn avdd avss dvdd dvss bias_en clamp bias_ok bias_ok_d pd_a
 + va_p va_n ga_p ga_n vb_p vb_n gb_p gb_n
 
 * Gates outside the switches are 0.5 um long or more, because a 0.15 um
@@ -55,10 +55,8 @@ xcl_pu1    cl_pu     avss    avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20  ad=0
 xcl_pu2    open_a_b  avss    cl_pu avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two in series keep the on current small
 
 * Switch gate drivers, sw_n high and sw_p low while clamped
-xsn_n      sw_n      open_a  avss avss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ eight 2 um nfet gates and xsp
-xsn_p      sw_n      open_a  avdd avdd sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ eight 2 um nfet gates and xsp
-xsp_n      sw_p      sw_n    avss avss sky130_fd_pr__nfet_01v8 w=2    l=0.5 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ eight 8 um pfet gates
-xsp_p      sw_p      sw_n    avdd avdd sky130_fd_pr__pfet_01v8 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ eight 8 um pfet gates
+xsn_n      sw_n      open_a  avss avss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ four 20 um gates
+xsn_p      sw_n      open_a  avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow, so ready falls first
 
 * ------------------------------------------------------------------
 * bias_ok down to dvdd
@@ -82,27 +80,25 @@ xokd_n     bias_ok_d ok_d_b  dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0
 xokd_p     bias_ok_d ok_d_b  dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one logic input
 
 * ------------------------------------------------------------------
-* Clamp switches to vcm
+* Reset switches across the integrating capacitors
 * ------------------------------------------------------------------
-* At ss_cold with the node at 0.9 V the LVT pfet carries the switch,
-* where standard devices of the same size barely conduct. The LVT
-* nfet takes over at the fast corners.
+* Each switch closes its OTA as a follower, so the capacitor holds no
+* charge and the OTA's own common-mode loop sets the nodes to vcm. The
+* OTA then carries only the resistor currents through the switch.
+* Half of each switch is driven from avdd through the shifter, so the
+* filter rests clamped without dvdd, and half straight from dvdd, so
+* the clamp still conducts while a failing avdd falls below 1.5 V.
 
-xva_p_n    va_p      sw_n    vcm  avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ low resistance at ff
-xva_p_p    va_p      sw_p    vcm  avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.4 kohm at ss_cold (pdn bench)
-xva_n_n    va_n      sw_n    vcm  avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ low resistance at ff
-xva_n_p    va_n      sw_p    vcm  avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.4 kohm at ss_cold (pdn bench)
-xga_p_n    ga_p      sw_n    vcm  avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ low resistance at ff
-xga_p_p    ga_p      sw_p    vcm  avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.4 kohm at ss_cold (pdn bench)
-xga_n_n    ga_n      sw_n    vcm  avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ low resistance at ff
-xga_n_p    ga_n      sw_p    vcm  avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.4 kohm at ss_cold (pdn bench)
-xvb_p_n    vb_p      sw_n    vcm  avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ low resistance at ff
-xvb_p_p    vb_p      sw_p    vcm  avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.4 kohm at ss_cold (pdn bench)
-xvb_n_n    vb_n      sw_n    vcm  avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ low resistance at ff
-xvb_n_p    vb_n      sw_p    vcm  avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.4 kohm at ss_cold (pdn bench)
-xgb_p_n    gb_p      sw_n    vcm  avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ low resistance at ff
-xgb_p_p    gb_p      sw_p    vcm  avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.4 kohm at ss_cold (pdn bench)
-xgb_n_n    gb_n      sw_n    vcm  avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ low resistance at ff
-xgb_n_p    gb_n      sw_p    vcm  avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.4 kohm at ss_cold (pdn bench)
+xsd_n      sw_d      clamp_b dvss dvss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ four 20 um gates
+xsd_p      sw_d      clamp_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow, so ready falls first
+
+xrst_a_p   va_p      sw_n    ga_n avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrst_a_n   va_n      sw_n    ga_p avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrst_b_p   vb_p      sw_n    gb_n avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrst_b_n   vb_n      sw_n    gb_p avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrsd_a_p   va_p      sw_d    ga_n avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrsd_a_n   va_n      sw_d    ga_p avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrsd_b_p   vb_p      sw_d    gb_n avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrsd_b_n   vb_n      sw_d    gb_p avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends

@@ -95,8 +95,6 @@ module haylet_seq (
             state   <= OFF;
             count   <= 8'd0;
             bias_en <= 1'b0;
-            clamp   <= 1'b1;
-            ready   <= 1'b0;
         end else begin
             case (state)
                 OFF: begin
@@ -120,26 +118,60 @@ module haylet_seq (
                     end else if (count >= settle_limit) begin
                         state <= ACTIVE;
                         count <= 8'd1;
-                        clamp <= 1'b0;
                     end else begin
                         count <= count + 8'd1;
                     end
                 end
 
                 ACTIVE: begin
-                    // Losing the bias clamps the outputs again and
-                    // restarts the wait, with bias_en left high.
-                    if (!bias_seen) begin
+                    // Losing the bias, even for less than the synchroniser
+                    // can see, restarts the wait with bias_en left high.
+                    if (!bias_seen || clamp) begin
                         state <= WAIT;
                         count <= 8'd0;
+                    end else if (!ready && count < ready_limit) begin
+                        count <= count + 8'd1;
+                    end
+                end
+            endcase
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // Clamp and ready
+    // ------------------------------------------------------------------
+
+    // A fall of bias_ok clamps the filter and drops ready at once, not
+    // two clock cycles later, because the outputs are lost within a few
+    // microseconds of a slow avdd loss. Both flip-flops are held at
+    // their reset values in every state where bias_ok may rise again, so
+    // its release needs no timing.
+    logic drop;
+    assign drop = hold | ~bias_ok;
+
+    always_ff @(posedge clk or posedge drop) begin
+        if (drop) begin
+            clamp <= 1'b1;
+            ready <= 1'b0;
+        end else begin
+            case (state)
+                SETTLE: begin
+                    if (bias_seen && count >= settle_limit)
+                        clamp <= 1'b0;
+                end
+
+                ACTIVE: begin
+                    if (!bias_seen || clamp) begin
                         clamp <= 1'b1;
                         ready <= 1'b0;
-                    end else if (!ready) begin
-                        if (count >= ready_limit)
-                            ready <= 1'b1;
-                        else
-                            count <= count + 8'd1;
+                    end else if (!ready && count >= ready_limit) begin
+                        ready <= 1'b1;
                     end
+                end
+
+                default: begin
+                    clamp <= 1'b1;
+                    ready <= 1'b0;
                 end
             endcase
         end
