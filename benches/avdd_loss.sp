@@ -89,7 +89,8 @@ else
 end
 
 if t_flag lt no_time
-  meas tran ok_fall_v find v(avdd) at=$&t_flag
+  meas tran flag_level find v(avdd) at=$&t_flag
+  let ok_fall_v = flag_level
   echo "ok_fall_v = $&ok_fall_v"
 else
   echo "ERROR: bias_ok never fell"

@@ -33,13 +33,15 @@ let t_fall = -1
 meas tran t_rise when flag=0 rise=1
 meas tran t_fall when flag=0 fall=last
 if t_rise gt 0
-  meas tran ok_rise_v find v(avdd) at=t_rise
+  meas tran rise_level find v(avdd) at=t_rise
+  let ok_rise_v = rise_level
   echo "ok_rise_v = $&ok_rise_v"
 else
   echo "ERROR: bias_ok never rose"
 end
 if t_fall gt t_rise and t_rise gt 0
-  meas tran ok_fall_v find v(avdd) at=t_fall
+  meas tran fall_level find v(avdd) at=t_fall
+  let ok_fall_v = fall_level
   echo "ok_fall_v = $&ok_fall_v"
   let hysteresis_mv = (ok_rise_v - ok_fall_v)*1e3
   echo "hysteresis_mv = $&hysteresis_mv"

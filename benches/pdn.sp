@@ -1,4 +1,4 @@
-Haylet pdn with the sequencer: wake-up order, clamp resistance, power-down current
+Haylet pdn with the sequencer: wake-up order, reset switch resistance, power-down current
 * ------------------------------------------------------------------
 * pdn.sp  haylet_pdn driven by the sequencer
 * ------------------------------------------------------------------
@@ -13,10 +13,6 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vavss avss 0 0
 vdvss dvss 0 0
-
-* vcm comes from the ADC's reference buffer
-vvcm  vcm_src 0 0.9
-rvcm  vcm_src vcm 100
 
 * ------------------------------------------------------------------
 * Logic pins, 1 kohm source and 2 ns edges
@@ -47,9 +43,8 @@ xpdn avdd avss dvdd dvss bias_en clamp bias_ok bias_ok_d pd_a
 * Stand-ins for the next stages
 * ------------------------------------------------------------------
 * bias_ok of the bias block, an avdd-level source through 10 kohm
-* with 10 ns edges. It rises 25 us after pd is released and falls
-* at 330 us, as it would if the bias were lost.
-vok   ok_src 0 pwl(0 0 125u 0 125.01u {vdd} 330u {vdd} 330.01u 0)
+* with 10 ns edges. It rises 25 us after pd is released.
+vok   ok_src 0 pwl(0 0 125u 0 125.01u {vdd})
 rok   ok_src bias_ok 10k
 cok   bias_ok 0 10f
 
@@ -75,8 +70,10 @@ cvb_n vb_n 0 1p
 cgb_p gb_p 0 1p
 cgb_n gb_n 0 1p
 
-* Test current for the clamp resistance, 2 uA into va_p from 20 to 40 us
-iron  0 va_p pwl(0 0 20u 0 20.1u 2u 40u 2u 40.1u 0)
+* Test current for the reset switch resistance, 2 uA from va_p to ga_n
+* through the switch between 20 and 40 us
+iron  0    va_p pwl(0 0 20u 0 20.1u 2u 40u 2u 40.1u 0)
+iret  ga_n 0    pwl(0 0 20u 0 20.1u 2u 40u 2u 40.1u 0)
 
 * ------------------------------------------------------------------
 * Analysis
@@ -84,11 +81,11 @@ iron  0 va_p pwl(0 0 20u 0 20.1u 2u 40u 2u 40.1u 0)
 
 .control
 save v(clk) v(pd) v(bias_en) v(clamp) v(ready) v(bias_ok) v(bias_ok_d) v(pd_a)
-+ v(va_p) v(vcm) v(xpdn.sw_n) i(vavdd)
-tran 20n 345u
++ v(va_p) v(ga_n) v(xpdn.sw_n) i(vavdd)
+tran 20n 330u
 
-* Clamp resistance at 0.9 V, from the step of the test current
-let v_clamp = v(va_p) - v(vcm)
+* Reset switch resistance at 0.9 V, from the step of the test current
+let v_clamp = v(va_p) - v(ga_n)
 meas tran v_off avg v_clamp from=10u to=19u
 meas tran v_on  avg v_clamp from=30u to=39u
 let ron_kohm = (v_on - v_off)/2u/1k
@@ -108,12 +105,6 @@ let t_release_us = (t_release - 100u)*1e6
 let t_ready_us   = (t_rdy - 100u)*1e6
 let ready_cycles = (t_rdy - t_release)*1e6
 
-* Loss of bias_ok at 330 us
-meas tran t_reclamp when v(xpdn.sw_n)=0.9 rise=1 from=300u
-meas tran t_unready when v(ready)=0.9 fall=1 from=300u
-let t_reclamp_us = (t_reclamp - 330u)*1e6
-let t_unready_us = (t_unready - 330u)*1e6
-
 echo "ron_kohm = $&ron_kohm"
 echo "idd_pd_na = $&idd_pd_na"
 echo "idd_on_na = $&idd_on_na"
@@ -121,8 +112,6 @@ echo "t_bias_en_us = $&t_bias_en_us"
 echo "t_release_us = $&t_release_us"
 echo "t_ready_us = $&t_ready_us"
 echo "ready_cycles = $&ready_cycles"
-echo "t_reclamp_us = $&t_reclamp_us"
-echo "t_unready_us = $&t_unready_us"
 .endc
 
 .end

@@ -83,6 +83,12 @@ if t_fall gt 0 and t_ok gt 0
 else
   echo "ERROR: bias_ok never rose"
 end
+if t_ok gt 0 and t_enter gt 0 and started
+  let ok_after_band_us = (t_ok-t_enter)*1e6
+  echo "ok_after_band_us = $&ok_after_band_us"
+else
+  echo "ERROR: bias_ok against the current band not measured"
+end
 if idd gt 0
   let idd_total_ua = idd*1e6
   echo "idd_total_ua = $&idd_total_ua"
@@ -94,15 +100,19 @@ end
 * Case 2: pd low, avdd ramps from 0 over 100 us
 * ------------------------------------------------------------------
 * The operating point with avdd at 0 is singular, so the run starts
-* from rest (uic), which is the state of a dead supply.
+* from rest (uic), which is the state of a dead supply. The start-up is
+* timed from avdd reaching 1.62 V, the bottom of its range, and is
+* negative when the current has settled on the way up.
 alterparam avdd_start = 0
 alterparam pd_high    = 0
 reset
 tran 20n 250u 0 100n uic
-let t_95      = -1
+let t_low     = -1
+let t_ok2     = -1
 let ia_final2 = -1
-let level95   = 0.95*v(avdd)[length(time)-1]
-meas tran t_95      when v(avdd)=$&level95 rise=1
+let half2     = v(avdd)[length(time)-1]/2
+meas tran t_low     when v(avdd)=1.6199 rise=1
+meas tran t_ok2     when v(bias_ok)=$&half2 rise=1
 meas tran ia_final2 avg i(vmeas_a) from=240u to=250u
 
 let outside2 = abs(i(vmeas_a)-ia_final2) gt 0.05*ia_final2
@@ -115,18 +125,18 @@ if last2 lt length(time)-1
   let t_enter2 = time[last2] + (time[next2]-time[last2])*excess0/(excess0-excess1)
 end
 
-* A current already inside its band when avdd reaches 95% counts as 0.
 let started2 = ia_final2 gt 1e-7
-let start2   = t_enter2 - t_95
-if start2 lt 0
-  let start2 = 0
-end
-
-if t_95 gt 0 and t_enter2 gt 0 and started2
-  let t_start_us = start2*1e6
+if t_low gt 0 and t_enter2 gt 0 and started2
+  let t_start_us = (t_enter2-t_low)*1e6
   echo "t_start_us = $&t_start_us"
 else
   echo "ERROR: case 2 start-up not measured"
+end
+if t_ok2 gt 0 and t_enter2 gt 0 and started2
+  let ok_after_band_us = (t_ok2-t_enter2)*1e6
+  echo "ok_after_band_us = $&ok_after_band_us"
+else
+  echo "ERROR: case 2 bias_ok against the current band not measured"
 end
 .endc
 

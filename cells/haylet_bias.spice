@@ -1,11 +1,10 @@
 * ------------------------------------------------------------------
 * haylet_bias.spice  Constant-gm bias with start-up and ready flag
 * ------------------------------------------------------------------
-* Beta multiplier with the core NMOS pair in weak inversion. The
-* source resistor is the filter's own high-sheet poly (1.41 um units,
-* 361 um long), so I = n Ut ln(K) / R and gm = ln(K) / R follow 1/R of
-* the filter resistors (Haylet architecture, section 1). The current is
-* PTAT over R by design.
+* Beta multiplier with the core NMOS pair in weak inversion. Every
+* resistor is a unit of the filter's own array (1.41 um high-sheet
+* poly, 365.3 um long), so I = n Ut ln(K) / R and gm = ln(K) / R follow
+* 1/R of the filter resistors. The current is PTAT over R by design.
 *
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 
@@ -49,14 +48,14 @@ xcas2_1   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=
 xcas2_2   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcas2_3   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* source resistor, two filter units, 1.0 uA at the outputs with K = 13
-xr0       rtop     rmid  avss sky130_fd_pr__res_high_po_1p41 l=361
-xr1       rmid     avss  avss sky130_fd_pr__res_high_po_1p41 l=361
+* source resistor, two filter units, 0.98 uA at the outputs with K = 13
+xr0       rtop     rmid  avss sky130_fd_pr__res_high_po_1p41 l=365.3
+xr1       rmid     avss  avss sky130_fd_pr__res_high_po_1p41 l=365.3
 
 * ------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------
-* Four core units each, 1.0 uA into the OTA's bias diode at tt. L = 8
+* Four core units each, 0.98 uA into the OTA's bias diode at tt. L = 8
 * keeps the current within 1.2% over 0.3 V to avdd - 0.5 V at the pin
 * at every corner, so no cascode is needed.
 xouta_0   ibias_a  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -99,15 +98,15 @@ xsense_n0  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=
 xsense_n1  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
 xsense_n2  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
 xsense_n3  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
-xsense_r0  sense_r0 sense_r1 avss     sky130_fd_pr__res_high_po_1p41 l=361
-xsense_r1  sense_r1 sense_r2 avss     sky130_fd_pr__res_high_po_1p41 l=361
-xsense_r2  sense_r2 sense_r3 avss     sky130_fd_pr__res_high_po_1p41 l=361
-xsense_r3  sense_r3 avss     avss     sky130_fd_pr__res_high_po_1p41 l=361
+xsense_r0  sense_r0 sense_r1 avss     sky130_fd_pr__res_high_po_1p41 l=365.3
+xsense_r1  sense_r1 sense_r2 avss     sky130_fd_pr__res_high_po_1p41 l=365.3
+xsense_r2  sense_r2 sense_r3 avss     sky130_fd_pr__res_high_po_1p41 l=365.3
+xsense_r3  sense_r3 avss     avss     sky130_fd_pr__res_high_po_1p41 l=365.3
 xsense_rst sense    start    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * Gate load on sense holds the flag back until the current has settled.
-* It rose at least 1.0 us after the current entered its 5% band in 30
-* mismatch samples at each corner (startup testbench, case 1).
+* It rose at least 1.2 us after the current entered its 5% band in 8
+* mismatch samples at every corner (startup testbench, case 1).
 xsense_cap avss     sense    avss     avss sky130_fd_pr__nfet_01v8     w=4    l=2   ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 * Headroom check. xhead_tri matches xp1 and conducts once xp1 nears

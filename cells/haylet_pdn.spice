@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* haylet_pdn.spice  Level shifters and clamp switches to vcm
+* haylet_pdn.spice  Level shifters and integrator reset switches
 * ------------------------------------------------------------------
 
 .subckt haylet_pdn avdd avss dvdd dvss bias_en clamp bias_ok bias_ok_d pd_a
@@ -54,9 +54,9 @@ xcl_keep   open_a    open_a_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0
 xcl_pu1    cl_pu     avss    avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two in series keep the on current small
 xcl_pu2    open_a_b  avss    cl_pu avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two in series keep the on current small
 
-* Switch gate drivers, sw_n high and sw_p low while clamped
+* Switch gate driver on avdd, sw_n high while clamped
 xsn_n      sw_n      open_a  avss avss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ four 20 um gates
-xsn_p      sw_n      open_a  avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow, so ready falls first
+xsn_p      sw_n      open_a  avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow edge
 
 * ------------------------------------------------------------------
 * bias_ok down to dvdd
@@ -88,9 +88,13 @@ xokd_p     bias_ok_d ok_d_b  dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0
 * Half of each switch is driven from avdd through the shifter, so the
 * filter rests clamped without dvdd, and half straight from dvdd, so
 * the clamp still conducts while a failing avdd falls below 1.5 V.
+* Both drivers pull up through long devices. The switches then close
+* about 0.1 us after ready falls on a loss of avdd (avdd_loss
+* testbench), since closing them moves the outputs within 20 ns.
+* Each switched node carries 23 to 27 fF of the two switches, off.
 
 xsd_n      sw_d      clamp_b dvss dvss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ four 20 um gates
-xsd_p      sw_d      clamp_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow, so ready falls first
+xsd_p      sw_d      clamp_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow edge
 
 xrst_a_p   va_p      sw_n    ga_n avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrst_a_n   va_n      sw_n    ga_p avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
