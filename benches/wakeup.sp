@@ -89,5 +89,17 @@ if t_open gt 10u
 else
   echo "ERROR: clamp never opened"
 end
+
+* Output common mode against vcm once settled, where the clamp leaves
+* the nodes
+let common = voc - v(vcm)
+let voc_offset = 1
+meas tran voc_offset avg common from=430u to=450u
+if voc_offset lt 1
+  let voc_offset_mv = voc_offset*1e3
+  echo "voc_offset_mv = $&voc_offset_mv"
+else
+  echo "ERROR: output common mode not measured"
+end
 .endc
 .end

@@ -118,11 +118,13 @@ xhead_tri  headroom pbias    ncascode ncascode sky130_fd_pr__pfet_01v8_lvt w=1 l
 xhead_n    headroom nbias    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * Supply level. A copy of the xp1 branch runs into the same two diodes
-* as the core over extra poly units, so its mirror devices reach triode
-* an I R drop above the core's own limit. The drop is PTAT and the
-* diodes are CTAT, which keeps the trip near 1.5 V at every corner.
-* While bias_ok is high xlvl_hys shorts one unit, so the flag falls
-* about one unit's drop below where it rises.
+* as the core over five more units, so xlvl_tri conducts an I R drop
+* above the headroom limit of the core. The drop is PTAT and the diodes
+* are CTAT, which holds the level within 1.47 to 1.54 V rising and 1.42
+* to 1.49 V falling over the five corners (bias_level testbench), under
+* 1.62 V in both directions and above the 1.2 V at which the outputs
+* leave their value. While bias_ok is high xlvl_hys shorts one unit,
+* which gives 50 to 70 mV of hysteresis.
 xlvl_p0    level    pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xlvl_p1    level    pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xlvl_cas   level    level    lvl_d    avss sky130_fd_pr__nfet_01v8_lvt w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
@@ -133,7 +135,7 @@ xlvl_r2    lvl_r2   lvl_r3   avss     sky130_fd_pr__res_high_po_1p41 l=365.3
 xlvl_r3    lvl_r3   lvl_r4   avss     sky130_fd_pr__res_high_po_1p41 l=365.3
 xlvl_r4    lvl_r4   avss     avss     sky130_fd_pr__res_high_po_1p41 l=365.3
 xlvl_hys   lvl_r4   bias_ok  avss     avss sky130_fd_pr__nfet_01v8     w=2    l=0.5 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xlvl_tri   low      pbias    level    level sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlvl_tri   low      pbias    level    level sky130_fd_pr__pfet_01v8_lvt w=1   l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xlvl_pdn   low      nbias    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * bias_ok = sense and not headroom and not low
