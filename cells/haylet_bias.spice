@@ -124,7 +124,7 @@ xhead_n    headroom nbias    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=
 * to 1.49 V falling over the five corners (bias_level testbench), under
 * 1.62 V in both directions and above the 1.2 V at which the outputs
 * leave their value. While bias_ok is high xlvl_hys shorts one unit,
-* which gives 50 to 70 mV of hysteresis.
+* which gives 45 to 70 mV of hysteresis.
 xlvl_p0    level    pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xlvl_p1    level    pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xlvl_cas   level    level    lvl_d    avss sky130_fd_pr__nfet_01v8_lvt w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58

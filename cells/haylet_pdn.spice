@@ -83,14 +83,16 @@ xokd_p     bias_ok_d ok_d_b  dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0
 * Reset switches across the integrating capacitors
 * ------------------------------------------------------------------
 * Each switch closes its OTA as a follower, so the capacitor holds no
-* charge and the OTA's own common-mode loop sets the nodes to vcm. The
-* OTA then carries only the resistor currents through the switch.
+* charge and the OTA's common-mode loop sets the nodes near vcm. The OTA
+* then carries only the resistor currents through the switch, and no
+* switch reaches vcm, which may stay up while avdd is at 0 V.
 * Half of each switch is driven from avdd through the shifter, so the
 * filter rests clamped without dvdd, and half straight from dvdd, so
 * the clamp still conducts while a failing avdd falls below 1.5 V.
-* Both drivers pull up through long devices. The switches then close
-* about 0.1 us after ready falls on a loss of avdd (avdd_loss
-* testbench), since closing them moves the outputs within 20 ns.
+* Both drivers pull up through long devices, because closing the
+* switches moves the outputs within 20 ns. On a loss of avdd the
+* outputs then leave their value 0.05 to 0.15 us after ready falls
+* (avdd_loss testbench).
 * Each switched node carries 23 to 27 fF of the two switches, off.
 
 xsd_n      sw_d      clamp_b dvss dvss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ four 20 um gates

@@ -33,7 +33,7 @@ The blocks are listed below.
 
 The sequencer holds the filter off while pd is high or rst_n is low. Once that hold is released it raises bias_en, waits for bias_ok, waits settle_count cycles, opens the clamp, waits ready_count cycles and raises ready. A fall of bias_ok clamps the filter and drops ready at once, without waiting for the clock, and the sequencer waits for bias_ok again. ready_count saturates to 150 to 246 cycles and then settle_count to 4 to 250 minus ready_count, so ready never rises before the outputs settle and the wake-up stays within 300 us at 1 MHz. The defaults are 16 and 160.
 
-The clamp closes a switch across each integrating capacitor, so each OTA holds its own nodes as a follower at its output common mode. bias_ok also requires avdd above a level with about 55 mV of hysteresis. On 1 ms and 10 ms ramps it rises at 1.47 to 1.54 V and falls at 1.42 to 1.49 V over the five corners (bias_level testbench). On a slow ramp ready can therefore rise before avdd reaches 1.62 V. The filter works there, but the figures of section 2 hold only from 1.62 V. vcm may stay at 0.9 V while avdd is at 0 V, and the filter then draws under 0.2 nA from it.
+The clamp closes a switch across each integrating capacitor, so each OTA holds its own nodes as a follower at its output common mode. bias_ok also requires avdd above a level with 45 to 70 mV of hysteresis. On 1 ms and 10 ms ramps it rises at 1.47 to 1.54 V and falls at 1.42 to 1.49 V over the five corners (bias_level testbench). On a slow ramp ready can therefore rise before avdd reaches 1.62 V. The filter works there, but the figures of section 2 hold only from 1.62 V. vcm may stay at 0.9 V while avdd is at 0 V, and the filter then draws under 0.2 nA from it.
 
 ## 2 Results
 
