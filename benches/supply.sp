@@ -1,6 +1,6 @@
 Haylet supply current
 * ------------------------------------------------------------------
-* supply.sp  avdd current in power-down and active, from a transient
+* supply.sp  avdd and vcm currents in power-down and active
 * ------------------------------------------------------------------
 .include cells/haylet_integ_a.spice
 .include cells/haylet_integ_b.spice
