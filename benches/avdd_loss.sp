@@ -51,12 +51,13 @@ save v(avdd) v(dvdd) v(outp) v(outn) v(ready) v(vcm) v(xdut.clamp_b) v(xdut.xfil
 + v(xdut.xfilter.gb_p) v(xdut.xfilter.gb_n)
 tran 0.2u 360u 0 0.2u
 
-let half   = v(dvdd)[0]/2
-let loss   = 240u
+* loss repeats t_loss, which the control block cannot read
+let half    = v(dvdd)[0]/2
+let loss    = 240u
 let no_time = 1
 
 * ------------------------------------------------------------------
-* Outputs leave 10 mV of their value before the loss
+* First departure of either output by 10 mV from its value at the loss
 * ------------------------------------------------------------------
 meas tran held_p find v(outp) at=$&loss
 meas tran held_n find v(outn) at=$&loss
