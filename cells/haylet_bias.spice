@@ -1,11 +1,10 @@
 * ------------------------------------------------------------------
 * haylet_bias.spice  Constant-gm bias with start-up and ready flag
 * ------------------------------------------------------------------
-* Beta multiplier with the core NMOS pair in weak inversion. The
-* source resistor is the filter's own high-sheet poly (1.41 um units,
-* 361 um long), so I = n Ut ln(K) / R and gm = ln(K) / R follow 1/R of
-* the filter resistors (Haylet architecture, section 1). The current is
-* PTAT over R by design.
+* Beta multiplier with the core NMOS pair in weak inversion. Every
+* resistor is a unit of the filter's own array (1.41 um high-sheet
+* poly, 365.3 um long), so I = n Ut ln(K) / R and gm = ln(K) / R follow
+* 1/R of the filter resistors. The current is PTAT over R by design.
 *
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 
@@ -49,14 +48,14 @@ xcas2_1   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=
 xcas2_2   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcas2_3   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* source resistor, two filter units, 1.0 uA at the outputs with K = 13
-xr0       rtop     rmid  avss sky130_fd_pr__res_high_po_1p41 l=361
-xr1       rmid     avss  avss sky130_fd_pr__res_high_po_1p41 l=361
+* source resistor, two filter units, 0.98 uA at the outputs with K = 13
+xr0       rtop     rmid  avss sky130_fd_pr__res_high_po_1p41 l=365.3
+xr1       rmid     avss  avss sky130_fd_pr__res_high_po_1p41 l=365.3
 
 * ------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------
-* Four core units each, 1.0 uA into the OTA's bias diode at tt. L = 8
+* Four core units each, 0.98 uA into the OTA's bias diode at tt. L = 8
 * keeps the current within 1.2% over 0.3 V to avdd - 0.5 V at the pin
 * at every corner, so no cascode is needed.
 xouta_0   ibias_a  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -99,15 +98,15 @@ xsense_n0  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=
 xsense_n1  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
 xsense_n2  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
 xsense_n3  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
-xsense_r0  sense_r0 sense_r1 avss     sky130_fd_pr__res_high_po_1p41 l=361
-xsense_r1  sense_r1 sense_r2 avss     sky130_fd_pr__res_high_po_1p41 l=361
-xsense_r2  sense_r2 sense_r3 avss     sky130_fd_pr__res_high_po_1p41 l=361
-xsense_r3  sense_r3 avss     avss     sky130_fd_pr__res_high_po_1p41 l=361
+xsense_r0  sense_r0 sense_r1 avss     sky130_fd_pr__res_high_po_1p41 l=365.3
+xsense_r1  sense_r1 sense_r2 avss     sky130_fd_pr__res_high_po_1p41 l=365.3
+xsense_r2  sense_r2 sense_r3 avss     sky130_fd_pr__res_high_po_1p41 l=365.3
+xsense_r3  sense_r3 avss     avss     sky130_fd_pr__res_high_po_1p41 l=365.3
 xsense_rst sense    start    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * Gate load on sense holds the flag back until the current has settled.
-* It rose at least 1.0 us after the current entered its 5% band in 30
-* mismatch samples at each corner (startup testbench, case 1).
+* It rose at least 1.2 us after the current entered its 5% band in 8
+* mismatch samples at every corner (startup testbench, case 1).
 xsense_cap avss     sense    avss     avss sky130_fd_pr__nfet_01v8     w=4    l=2   ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 * Headroom check. xhead_tri matches xp1 and conducts once xp1 nears
@@ -118,13 +117,36 @@ xsense_cap avss     sense    avss     avss sky130_fd_pr__nfet_01v8     w=4    l=
 xhead_tri  headroom pbias    ncascode ncascode sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhead_n    headroom nbias    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* bias_ok = sense and not headroom
+* Supply level. A copy of the xp1 branch runs into the same two diodes
+* as the core over five more units, so xlvl_tri conducts an I R drop
+* above the headroom limit of the core. The drop is PTAT and the diodes
+* are CTAT, which holds the level within 1.47 to 1.54 V rising and 1.42
+* to 1.49 V falling over the five corners (bias_level testbench), under
+* 1.62 V in both directions and above the 1.2 V at which the outputs
+* leave their value. While bias_ok is high xlvl_hys shorts one unit,
+* which gives 45 to 70 mV of hysteresis.
+xlvl_p0    level    pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
+xlvl_p1    level    pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
+xlvl_cas   level    level    lvl_d    avss sky130_fd_pr__nfet_01v8_lvt w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
+xlvl_n     lvl_d    lvl_d    lvl_r0   avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
+xlvl_r0    lvl_r0   lvl_r1   avss     sky130_fd_pr__res_high_po_1p41 l=365.3
+xlvl_r1    lvl_r1   lvl_r2   avss     sky130_fd_pr__res_high_po_1p41 l=365.3
+xlvl_r2    lvl_r2   lvl_r3   avss     sky130_fd_pr__res_high_po_1p41 l=365.3
+xlvl_r3    lvl_r3   lvl_r4   avss     sky130_fd_pr__res_high_po_1p41 l=365.3
+xlvl_r4    lvl_r4   avss     avss     sky130_fd_pr__res_high_po_1p41 l=365.3
+xlvl_hys   lvl_r4   bias_ok  avss     avss sky130_fd_pr__nfet_01v8     w=2    l=0.5 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xlvl_tri   low      pbias    level    level sky130_fd_pr__pfet_01v8_lvt w=1   l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
+xlvl_pdn   low      nbias    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* bias_ok = sense and not headroom and not low
 xflag_invn sense_b  sense    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xflag_invp sense_b  sense    avdd     avdd sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xflag_p1   flag_mid sense_b  avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xflag_p2   bias_ok  headroom flag_mid avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xflag_p2   flag_lo  headroom flag_mid avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xflag_p3   bias_ok  low      flag_lo  avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xflag_n1   bias_ok  sense_b  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xflag_n2   bias_ok  headroom avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xflag_n3   bias_ok  low      avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------
 * Power-down
