@@ -41,8 +41,8 @@ xmtc   tail  ibias tailc avss sky130_fd_pr__nfet_01v8_lvt w=40  l=1          ad=
 xm1    g1    inp   tail  avss sky130_fd_pr__nfet_01v8_lvt w=100 l=4   nf=10  ad=29    as=29    pd=200.58 ps=200.58 $ weak inversion, large area for flicker
 xm2    g2    inn   tail  avss sky130_fd_pr__nfet_01v8_lvt w=100 l=4   nf=10  ad=29    as=29    pd=200.58 ps=200.58 $ weak inversion, large area for flicker
 
-xl1    g1    cmfb  avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=12  l=3          ad=3.48  as=3.48  pd=24.58  ps=24.58  $ Vdsat under Vsg of xm5 at ff_hot
-xl2    g2    cmfb  avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=12  l=3          ad=3.48  as=3.48  pd=24.58  ps=24.58  $ Vdsat under Vsg of xm6 at ff_hot
+xl1    g1    cmfb  avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=12  l=3   nf=2   ad=3.48  as=3.48  pd=25.16  ps=25.16  $ Vdsat under Vsg of xm5 at ff_hot, two fingers among xd1 and xd2
+xl2    g2    cmfb  avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=12  l=3   nf=2   ad=3.48  as=3.48  pd=25.16  ps=25.16  $ Vdsat under Vsg of xm6 at ff_hot, two fingers among xd1 and xd2
 xbl1   g1    ibias avss  avss sky130_fd_pr__nfet_01v8     w=1   l=16         ad=0.29  as=0.29  pd=2.58   ps=2.58   $ small beside the loads, long for low noise
 xbl2   g2    ibias avss  avss sky130_fd_pr__nfet_01v8     w=1   l=16         ad=0.29  as=0.29  pd=2.58   ps=2.58   $ small beside the loads, long for low noise
 
@@ -116,9 +116,9 @@ xcs1   cms   outp  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                     
 xcs2   cms   outn  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ one array unit, common-mode phase margin
 
 xme    etail ibias avss  avss sky130_fd_pr__nfet_01v8     w=8   l=2          ad=2.32  as=2.32  pd=16.58  ps=16.58  $ twice the reference
-xe1    cmfb  cms   etail avss sky130_fd_pr__nfet_01v8_lvt w=1   l=4          ad=0.29  as=0.29  pd=2.58   ps=2.58   $ low gm sets the loop bandwidth
-xe2    cmref vcm   etail avss sky130_fd_pr__nfet_01v8_lvt w=1   l=4          ad=0.29  as=0.29  pd=2.58   ps=2.58   $ low gm sets the loop bandwidth
-xd1    cmfb  cmfb  avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=3          ad=1.6   as=1.6   pd=11.58  ps=11.58  $ ratio to xl1 centres the output at vcm
-xd2    cmref cmref avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=3          ad=1.6   as=1.6   pd=11.58  ps=11.58  $ matches xd1
+xe1    cmfb  cms   etail avss sky130_fd_pr__nfet_01v8_lvt w=4   l=4          ad=1.16  as=1.16  pd=8.58   ps=8.58   $ gm holds the output common mode within 4 mV
+xe2    cmref vcm   etail avss sky130_fd_pr__nfet_01v8_lvt w=4   l=4          ad=1.16  as=1.16  pd=8.58   ps=8.58   $ matches xe1
+xd1    cmfb  cmfb  avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=3          ad=1.77  as=1.77  pd=12.78  ps=12.78  $ centres the output common mode on vcm against xl1
+xd2    cmref cmref avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=3          ad=1.77  as=1.77  pd=12.78  ps=12.78  $ matches xd1
 
 .ends haylet_ota

@@ -106,8 +106,8 @@ proc haylet_draw_ota_core {} {
         }
     }
     lappend devs [list xmtc nl 10 1 4 [expr {$xc - 61.615}] N2 {tail tailc tail tailc tail} ibias bottom]
-    lappend devs [list xe1  nl 1 4 1 [expr {$xc + 61.18}]  N2 {cmfb etail} cms top]
-    lappend devs [list xe2  nl 1 4 1 [expr {$xc + 67.26}]  N2 {cmref etail} vcm bottom]
+    lappend devs [list xe1  nl 4 4 1 [expr {$xc + 61.18}]  N2 {cmfb etail} cms top]
+    lappend devs [list xe2  nl 4 4 1 [expr {$xc + 67.26}]  N2 {cmref etail} vcm bottom]
 
     # Row P, PMOS in one nwell. Loads and CMFB diodes interdigitated
     # L1 L2 D1 D2 L2 L1, drains on the left; xm5 and xm6 mirrored.
@@ -117,8 +117,8 @@ proc haylet_draw_ota_core {} {
         switch [lindex $lpat $i] {
             L1 {lappend devs [list xl1_$i pl 6 3 1 $x P {g1 avdd} cmfb top]}
             L2 {lappend devs [list xl2_$i pl 6 3 1 $x P {g2 avdd} cmfb top]}
-            D1 {lappend devs [list xd1 pl 5.5 3 1 $x P {cmfb avdd} cmfb top]}
-            D2 {lappend devs [list xd2 pl 5.5 3 1 $x P {cmref avdd} cmref top]}
+            D1 {lappend devs [list xd1 pl 6.1 3 1 $x P {cmfb avdd} cmfb top]}
+            D2 {lappend devs [list xd2 pl 6.1 3 1 $x P {cmref avdd} cmref top]}
         }
     }
     foreach {nm sgn dn gn} {xm5 -1 outp g1 xm6 1 outn g2} {
