@@ -20,7 +20,7 @@ CONFIG = "crossings/haylet_crossings.toml"
 CROSSINGS = ["x_slow_low_cold", "x_fast_high_hot", "x_fast_hot_low_supply"]
 
 # Shortest bench of each block, and the filter's ac bench
-BLOCK_BENCHES = ["startup", "ota", "pdn", "supply_order", "passives", "ac"]
+BLOCK_BENCHES = ["startup", "ota", "pdn", "supply_order", "passives", "integ_a", "ac"]
 
 # Whole macro with one supply out of order
 MACRO_BENCHES = ["late_avdd", "no_dvdd"]
