@@ -10,13 +10,15 @@ Haylet design review
 =======
 
 The plan of the filter was read against the Haylet specification before
-any circuit was drawn, and again in a second reading of the plan. Each
-row below is a case in which the plan, as first written, failed. The
-plan carries every fix, and no limit of the specification was eased.
-The last column says which bench or run covers the case and whether it
-has been run yet. Figures in the failing cases are those of the
-readings, worked by hand and on single kit units. Figures in the fix
-column come from the schematic benches named there.
+any circuit was drawn, again in a second reading of the plan, then on
+the first transistor cut, and last on the plan for the drawn core. Each
+row below is a case in which the plan or the circuit, as first written,
+failed. The plan and the circuit carry every fix, and no limit of the
+specification was eased. Figures in the failing cases are those of the
+readings. The last column names the bench, row or test that covers the
+case and says whether it runs in CI. Where a row is met, its worst
+figure is in the results table of the README, which names the run that
+made it.
 
 2 Findings
 ==========
@@ -49,8 +51,8 @@ cover.
      - High
      - Units of 1.41 um poly, 20 pF per side, and the -3 dB frequency
        centred on 9.4 kHz at tt.
-     - The f3db row at every corner runs in CI. The ac bench at the two
-       crossings is not run yet.
+     - The f3db row at every corner runs in CI. The ac bench ran at the
+       crossings outside CI, with its results in crossings/results.md.
    * - DR-3
      - With counts of 64 and 128, ready rose at ss_hot while the 0.5 V
        step was still 11 to 14 mV from final.
@@ -79,10 +81,11 @@ cover.
        The shifters rest in the power-down state with dvdd at 0 V.
      - The supply_order bench holds the power-down network with avdd or
        dvdd at 0 V, each latch from both states, at every corner in CI.
-       The pdn bench drops avdd during operation, and the rows
-       avdd_loss_ready and avdd_loss_clamp hold ready and the clamp to
-       it. Whole-filter runs with avdd late and with dvdd at 0 V,
-       outside CI, are not run yet.
+       The avdd_loss bench lets avdd fall to 0 V in 100 us and in 1 us
+       on the whole macro after ready has risen, and the rows of DR-9
+       judge ready against the outputs and the clamp on its nodes. The
+       whole macro with avdd arriving 500 us after pd is released and
+       with dvdd at 0 V ran outside CI (crossings/results.md).
    * - DR-6
      - Counts summing over 297 cycles broke the 300 us wake-up, and a
        settle count of 0 opened the clamp before the bias settled.
@@ -96,8 +99,9 @@ cover.
        lowest f0, and 240 and 10 give valid outputs only at about 406 us.
        The plan did not say which count gives way at 255 and 255.
      - High
-     - ready_count saturates first, to 150 to 246, and settle_count then
-       to 4 to 250 minus ready_count.
+     - ready_count saturates first, to 150 to 234, and settle_count then
+       to 16 to 250 minus ready_count (the lower bound of 16 comes from
+       DR-22).
      - The wakeup bench at counts 0 and 255 at ss_cold and ss_hot, with
        the project rows counts_wakeup and counts_ready_lag, in CI.
    * - DR-8
@@ -109,9 +113,151 @@ cover.
      - The bias_ok shifter settles with bias_ok_d low when both inputs
        are low, by a weak default pull-up on its inverted node.
      - The project row no_avdd_ready on the supply_order bench, from
-       both latch states at every corner, and the rows avdd_loss_ready
-       and avdd_loss_clamp on the pdn bench, which drops avdd during
-       operation, all in CI.
+       both latch states at every corner, in CI. On the whole macro,
+       ready falls before the outputs move when avdd falls in 100 us
+       (avdd_loss_ready_slow, in CI). When avdd falls in 1 us the outputs
+       move within 28 ns, before any check can act, and that row stands
+       as out of reach (avdd_loss_ready_fast).
+   * - DR-9
+     - The rows on a loss of avdd, and the cover of DR-5 and DR-8, spoke
+       of avdd lost in operation, but the pdn bench kept avdd up and let
+       an ideal bias_ok source fall. On the whole macro a 100 us fall of
+       avdd dropped ready 0.4 us (ss_cold) to 5.3 us (ff_hot) after an
+       output had left 10 mV of its value.
+     - High
+     - The avdd_loss bench runs the whole macro with its sequencer and
+       lets avdd fall to 0 V in 100 us and in 1 us once ready is high.
+       ready is timed against the outputs, and the clamp is judged on
+       the voltages of the nodes it holds. The fix itself is DR-21.
+     - avdd_loss_ready_slow and avdd_loss_clamp_slow at every corner in
+       CI. The two 1 us rows stand out of reach with three recorded
+       attempts (signoff/attempts/), printed as unmet and listed in
+       signoff/pending.
+   * - DR-10
+     - The README gave 186.5 us as the worst wake-up while the same run
+       reached 260.5 us with programmed counts at their extremes.
+     - Medium
+     - The README results table is copied from the tables of the run by
+       scripts/results_table.py and carries every row of both
+       configurations, with its worst value over all its runs, where it
+       falls, and its source.
+     - The README table, renewed from the final signoff runs.
+   * - DR-11
+     - The ideal RC floor circuit of the THD bench resolved exactly and
+       said nothing of the error of the nonlinear filter.
+     - Medium
+     - The THD run is repeated at a tenfold tighter reltol and half the
+       step, and a row holds the change in THD to 1 dB. The README says
+       that the kit's poly and MIM models carry no voltage coefficient.
+     - thd_convergence at every corner in CI, and a known THD through
+       post.thd in the pytest tests.
+   * - DR-12
+     - The Makefile compared the committed integrator netlists with a
+       fresh run of their generator, which is a check of signoff.
+     - Low
+     - [[rebuilt]] entries name both generated netlists, and the
+       Makefile only builds them into build/netlists.
+     - The rebuilt check of signoff/haylet.toml in CI.
+   * - DR-13
+     - Measurement code picked worsts that no test drove: the common mode
+       was always settled, the loop picks and injection signs had no
+       test, post.thd had only a missing-file test, and a pd toggled
+       during the ready count read 350.5 us instead of 185.5 us.
+     - Medium
+     - The wake-up runs from the last release of pd.
+     - pytest tests with the common mode settling last and first, a pd
+       pulse during the counts, the loop bench's worst picks in both
+       orders, its injection signs and their return sides, and a known
+       THD, all in CI.
+   * - DR-14
+     - With vcm at 0.9 V and avdd at 0 V the wells of the PMOS clamp
+       switches were forward-biased and about 400 uA flowed at tt.
+     - High
+     - The clamp is now a pair of LVT NMOS reset switches across each
+       integrating capacitor, bodies on avss. No switch reaches vcm,
+       which drives only the gates of the CMFB pairs.
+     - vcm_with_avdd_off on the vcm_hold bench at every corner in CI
+       (200 nA or less).
+   * - DR-15
+     - bias_ok rose at 1.18 V (ff_hot) to 1.29 V (ss_cold) on a 1 ms
+       avdd ramp, so ready could rise with avdd below its range.
+     - Medium
+     - bias_ok carries an avdd level check with 45 to 70 mV of
+       hysteresis. The README states that the figures hold from 1.62 V.
+     - bias_ok_rise_level and bias_ok_fall_level on 1 ms and 10 ms ramps
+       (1.30 to 1.62 V), and bias_ok_rise_mismatch on 8 samples, at every
+       corner in CI.
+   * - DR-16
+     - The start-up on an avdd ramp was clamped to 0, the power-down
+       current was taken only before the first wake-up and without the
+       vcm current, and the OTA bench had an ideal 1.0 uA at every
+       corner.
+     - Medium
+     - Case 2 of the start-up bench is timed from avdd reaching 1.62 V
+       and keeps its sign. The supply bench powers down again after an
+       active period and prints the vcm current. The OTA bench takes its
+       current from haylet_bias.
+     - startup, startup_mismatch and bias_ok_after_band (8 samples),
+       idd_pd before and after activity, and the OTA figures, at every
+       corner in CI.
+   * - DR-17
+     - Integrator A is lossy with a DC gain of 0.70, so a unity-gain
+       frequency of the block alone does not exist.
+     - Medium
+     - The row on the block alone is its characteristic frequency, the
+       DC gain times the pole of a single-pole fit to its ac response,
+       driven through 1 kohm and loaded by R2 of the next stage.
+     - integ_a_fc (7.0 to 13.0 kHz) in signoff/integ_a.toml on the
+       extracted core at every corner in CI, and known-answer tests of
+       the fit.
+   * - DR-18
+     - The loop bench opened integrator A inside the OTA subcircuit, a
+       name that the flat extracted netlist does not have.
+     - High
+     - The loop bench lists haylet_integ_a in its cells and opens it at
+       gp, gn and xota_cmfb, the names that the extraction keeps. A
+       schematic integrator A is flattened first.
+     - loop_dm and loop_cm on the extracted core at every corner in CI,
+       and pytest tests on a flat and a hierarchical netlist.
+   * - DR-19
+     - The OTA's CMFB resistors, CMFB capacitors and Miller capacitors
+       did not fit the arrays' units within the 1% of LVS, and a 36 um
+       MIM cannot be drawn as one device.
+     - High
+     - The OTA is written in the arrays' units: 15 sense units a side,
+       one CMFB unit a side, and three Miller units a side.
+     - The lvs check of signoff/integ_a.toml in CI, and the loop and OTA
+       rows rerun at every corner.
+   * - DR-20
+     - A model with its nonlinearity after a linear A(s) reads about
+       30 dB worse THD than the transistors.
+     - Medium
+     - To be built with the Verilog-A model.
+     - Not covered yet: the model is not built, and signoff/pending
+       lists it.
+   * - DR-21
+     - On a slow fall of avdd, bias_ok fell only at 1.18 to 1.29 V, after
+       the outputs had left their value, and the clamp was judged by its
+       gate voltage.
+     - High
+     - The avdd level check of DR-15, a sequencer that drops ready and
+       closes the clamp as soon as bias_ok falls, and half of each reset
+       switch driven from dvdd so that the clamp still conducts as avdd
+       falls.
+     - avdd_loss_ready_slow and avdd_loss_clamp_slow at every corner in
+       CI.
+   * - DR-22
+     - During the settle count the biased OTAs pushed 9 to 14 uA into
+       the clamps to vcm, and a node sat 24 mV from vcm at ss_cold.
+     - High
+     - Reset switches make each OTA a follower that carries only resistor
+       currents. The OTA's output common mode was centred on vcm (it sat
+       5 to 12 mV under it), and the clamp is held at least 16 cycles
+       after bias_ok, because the OTAs need about 16 us at ss_cold to
+       recover from their dip at bias start.
+     - The wakeup bench prints clamp_err_mv, held to 5 mV by clamp_hold
+       at every corner and by counts_clamp_hold at the programmed
+       extremes, in CI.
 
 3 Checked and found sound
 =========================

@@ -1,6 +1,6 @@
 # Haylet design failures
 
-Each note gives a failure met while the first transistor-level cut was built, its cause and its fix. Every figure comes from a schematic simulation at the corner named. Where a committed bench gave it, the note names that bench. The others come from scratch decks run once while the block was designed, and those decks are not kept.
+Each note gives a failure met while the filter was built and drawn, its cause and its fix. Every figure comes from a simulation at the corner named, of the schematic unless the note says the extracted core. Where a committed bench gave it, the note names that bench, run with `signoff sim` on the work tree. The others come from scratch decks run once while the block was designed, and those decks are not kept.
 
 ## 1 OTA
 
@@ -12,17 +12,22 @@ Fix: all of the first-stage load current is under the CMFB net, and two long ble
 ### 1.2 First-stage loads in triode at ff_hot
 The drain-source voltage of a first-stage load equals the source-gate voltage of the weak-inversion LVT second stage, only 0.30 V at ff_hot. Loads of 9/8 um left saturation there and the DC gain fell to 59 dB.
 
-Fix: loads of 12/3 um (saturation voltage near 0.17 V), longer second-stage devices and 4 um sinks. The ota bench gives 69.4 dB at ff_hot.
+Fix: loads of 12/3 um (saturation voltage near 0.17 V), longer second-stage devices and 4 um sinks. The ota bench, fed from the bias block, gives 70.5 dB at ff_hot.
 
 ### 1.3 Common-mode loop with a right-half-plane pole
 The output common mode reaches the inputs through the 20 pF integrating capacitors, and the output conductance of the tail turned that path into a positive loop. With the CMFB loop opened the response had a right-half-plane pole near 5 to 15 kHz, and the phase margin read 20 to 34 degrees.
 
-Fix: an LVT cascode on the tail, gated from ibias, removes the pole. A 1 pF sense bypass and a lower error-pair gm then gave 78 to 90 degrees in a scratch deck of the OTA alone. In the filter, the loop bench gives 79.9 to 87.2 degrees over the five corners (signoff run of 2026-12-24).
+Fix: an LVT cascode on the tail, gated from ibias, removes the pole. A 1 pF sense bypass and a lower error-pair gm then gave 78 to 90 degrees in a scratch deck of the OTA alone. The loop bench's figures in the filter are in the README results table.
 
 ### 1.4 Power-down leakage of 88 nA
 With pd high the wide LVT second stage leaked 88 nA at ff_hot with its gates at avdd.
 
 Fix: a standard-threshold PMOS header gated by pd. The leakage is 0.12 nA at ff_hot.
+
+### 1.5 Output common mode 5 to 12 mV under vcm
+With the clamp made of reset switches (3.2), the clamped nodes rest at the OTA's own output common mode, which the wake-up bench found 5.2 to 12.2 mV under vcm at tt, ss_hot, ff_cold and ff_hot. The CMFB diodes set the load current by their ratio to the loads, and that ratio (12 against 5.5 um) was not the tail share plus the bleed, so the error pair had to take the difference with its low gm. The extracted core then read 2.7 mV lower than the schematic at ff_hot, because the schematic load was one 12 um device where the layout has two 6 um fingers.
+
+Fix: the schematic loads are two fingers (w=12 nf=2), the diodes are 6.1 um, and the error pair is 4 um wide. The ota bench gives 0.900 V at every corner within 1 mV.
 
 ## 2 Bias
 
@@ -46,7 +51,12 @@ A first detector compared two branch currents with a 9% margin. At ff_hot under 
 
 Fix: the triode-replica detector of 2.3, which has hundreds of millivolts of margin.
 
-### 2.5 Junction leak in power-down
+### 2.5 bias_ok fell with the supply already gone
+On a 100 us fall of avdd on the whole macro, bias_ok fell only at 1.20 to 1.25 V, and ready fell 0.40 us (ss_cold) to 5.31 us (ff_hot) after an output had left 10 mV of its value.
+
+Fix: an avdd level check in bias_ok. A copy of the core branch runs over five more poly units, and one unit is shorted while bias_ok is high for 45 to 70 mV of hysteresis. A first version with seven units tripped above 1.62 V at ss_cold and ss_hot, where bias_ok then never rose. The sequencer now drops ready and closes the clamp as soon as bias_ok falls.
+
+### 2.6 Junction leak in power-down
 Pull-ups on the headroom node forward-biased the replica's drain junction into its well, which sits on the cascode node. That drew 12 uA with pd high at tt.
 
 Fix: the pull-ups were removed, since the node never needs to rise above the cascode node.
@@ -59,7 +69,34 @@ A PMOS gated by the other supply was meant to pull the on-side node low once dvd
 Fix: a weak default pull-up (two 0.42/20 um PMOS in series) on the power-down side of each shifter, with an NMOS keeper. No PMOS gate sees the other supply any longer. The supply_order bench holds the result at every corner, from both initial states of each latch.
 
 ### 3.2 vcm driven while avdd is off
-With vcm held at 0.9 V through 100 ohm and avdd at 0 V, the wells of the clamp switches' PMOS devices, which sit on avdd, are forward-biased and about 400 uA flowed at tt in a scratch run. This is not mended in the macro. vcm must be absent whenever avdd is, as it is when the ADC's reference buffer runs from avdd, and the benches keep to that rule.
+With vcm held at 0.9 V through 100 ohm and avdd at 0 V, the wells of the clamp switches' PMOS devices, which sat on avdd, were forward-biased and about 400 uA flowed at tt in a scratch run.
+
+Fix: the clamp is now a pair of LVT NMOS reset switches across each integrating capacitor, bodies on avss, and nothing in the power-down network reaches vcm (3.3). The vcm_hold bench draws under 1 nA from vcm with avdd at 0 V.
+
+### 3.3 Clamps to vcm fought the biased OTAs
+During the settle count the OTAs are biased, and any input offset drives them to a rail, so each output pushed 9 to 14 uA into its clamp and va_p sat 24 mV from vcm at ss_cold. An NMOS switch to vcm at ss_cold (avdd 1.62 V, source at 0.9 V) is 3.1 kohm for 20 um, so holding 3 mV would take about 200 um a node, far over the 50 fF budget of an off switch.
+
+Fix: reset switches across the integrating capacitors. Each OTA becomes a follower that carries only the resistor currents, and the nodes rest at its output common mode (1.5).
+
+### 3.4 Clamp opened during the OTAs' dip at bias start
+When the bias starts, the OTA sinks turn on before the PMOS second stage, so the follower nodes fall to 0.2 to 0.3 V and need about 16 us at ss_cold to come back. With the smallest legal settle count of 4 cycles the clamp opened with a node 679 mV from vcm at ss_cold (wakeup bench at settle_count 0).
+
+Fix: the settle count saturates to 16 at least and the ready count to 234 at most. The row counts_clamp_hold holds the programmed extremes.
+
+### 3.5 Reset switch driven from avdd stopped conducting as avdd fell
+On a 100 us fall of avdd a 20 um switch driven from avdd is 288 kohm at 1.45 V of gate drive and 5.4 Mohm at 1.35 V at ss_cold, so the clamped nodes stayed 130 mV from vcm.
+
+Fix: half of each switch is driven straight from dvdd. The other half, driven through the shifter from avdd, keeps the filter clamped when dvdd is at 0 V.
+
+### 3.6 Switches closed before ready fell
+With the dvdd-driven gates, the switches moved the outputs 2 to 8 ns after ready fell on a loss of avdd.
+
+Fix: slow pull-ups (0.42/8 um) on both switch drivers, so ready falls 46 to 152 ns before the outputs move.
+
+### 3.7 Clamp resistance test lifted the nodes
+The pdn bench's 2 uA test current lifted the switch nodes by 1 V through the 1 Mohm stand-in loads and turned the switch off, which read 532 kohm.
+
+Fix: a balanced test current from va_p to ga_n.
 
 ## 4 Filter and benches
 
@@ -77,3 +114,30 @@ Fix: the loop bench anchors the phase a decade below the unity-gain crossing, wh
 A series voltage injection at the OTA input overstated the integrator loop's phase margin by about 15 degrees in an early sizing (74 against 58 degrees at tt), because the return side of the break is not a low impedance compared with the gate side at a few MHz.
 
 Fix: the loop bench uses Middlebrook's double injection, a series voltage run and a shunt current run at each break.
+
+### 4.4 Start-up from avdd reaching 1.62 V is negative
+Timed from avdd reaching 1.62 V on a 100 us ramp, the reference current is already within its band (-12.2 to -33.7 us at the five corners), and a lone maximum reads a negative figure as a fault.
+
+Fix: the startup bench lists the figure under as_printed, and its case 1 from the fall of pd stays the worst.
+
+## 5 Drawn core
+
+### 5.1 Vias over the generator's contacts
+Magic refused vias placed over the MIM generator's contacts inside a subcell ("can't abut or partially overlap between subcells").
+
+Fix: each MIM unit is flattened into the array before its plate is tapped.
+
+### 5.2 Via2 drawn too wide
+A via2 drawn 0.4 um wide in a 0.46 um metal2 line failed via2.4a, because Magic's via2 shape already carries its metal margin.
+
+Fix: via2 drawn at 0.28 um.
+
+### 5.3 Extraction counts metal4 over each MIM plate
+Magic counts metal4 over metal3 inside the capm as wiring on top of the device, 44 fF a unit at the generator's full contact, which the plate shields in silicon. With a 55% contact the extracted integrator A lost 2.7% of its characteristic frequency against the schematic, and integ_a_fc read 6.98 kHz at ss_hot against 7.0 kHz.
+
+Fix: a 15% contact strip down the middle of each unit and a short metal4 stub out to the metal5 tap of its net. The loss is 1.2% and integ_a_fc reads 7.07 kHz at ss_hot. A 50% contact had left slivers of the contact under the taps, which Magic's rules refused.
+
+### 5.4 OTA core rules and balance
+The first OTA core broke metal1 spacing where a gate strap ran diagonally past a drain column, metal1 minimum area on lone gate contacts of the 0.35 um header, and LU.2 where the second NMOS row had a tap on one side only. Its input wiring also coupled 21 fF from inp to g1 against 9 fF from inn to g2.
+
+Fix: straps start at the contact centre, every multi-finger gate is strapped on both ends, a tap row is added above the second NMOS row, and both pair gates leave downwards with a mirrored track order (10.3 and 9.6 fF).
