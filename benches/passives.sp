@@ -6,7 +6,7 @@ Haylet passives at one corner
 * ------------------------------------------------------------------
 * Devices under test
 * ------------------------------------------------------------------
-xres  rtop 0 0 sky130_fd_pr__res_high_po_1p41 l=365.3
+xres  rtop 0 0 sky130_fd_pr__res_high_po_1p41 l=362.6
 vres  rtop 0 dc 1
 xcap  ctop 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 vcap  ctop 0 dc 0 ac 1

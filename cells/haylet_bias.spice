@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 * Beta multiplier with the core NMOS pair in weak inversion. Every
 * resistor is a unit of the filter's own array (1.41 um high-sheet
-* poly, 365.3 um long), so I = n Ut ln(K) / R and gm = ln(K) / R follow
+* poly, 362.6 um long), so I = n Ut ln(K) / R and gm = ln(K) / R follow
 * 1/R of the filter resistors. The current is PTAT over R by design.
 *
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
@@ -49,8 +49,8 @@ xcas2_2   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=
 xcas2_3   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * source resistor, two filter units, 0.98 uA at the outputs with K = 13
-xr0       rtop     rmid  avss sky130_fd_pr__res_high_po_1p41 l=365.3
-xr1       rmid     avss  avss sky130_fd_pr__res_high_po_1p41 l=365.3
+xr0       rtop     rmid  avss sky130_fd_pr__res_high_po_1p41 l=362.6
+xr1       rmid     avss  avss sky130_fd_pr__res_high_po_1p41 l=362.6
 
 * ------------------------------------------------------------------
 * Outputs
@@ -98,10 +98,10 @@ xsense_n0  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=
 xsense_n1  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
 xsense_n2  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
 xsense_n3  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
-xsense_r0  sense_r0 sense_r1 avss     sky130_fd_pr__res_high_po_1p41 l=365.3
-xsense_r1  sense_r1 sense_r2 avss     sky130_fd_pr__res_high_po_1p41 l=365.3
-xsense_r2  sense_r2 sense_r3 avss     sky130_fd_pr__res_high_po_1p41 l=365.3
-xsense_r3  sense_r3 avss     avss     sky130_fd_pr__res_high_po_1p41 l=365.3
+xsense_r0  sense_r0 sense_r1 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xsense_r1  sense_r1 sense_r2 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xsense_r2  sense_r2 sense_r3 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xsense_r3  sense_r3 avss     avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xsense_rst sense    start    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * Gate load on sense holds the flag back until the current has settled.
@@ -129,11 +129,11 @@ xlvl_p0    level    pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=
 xlvl_p1    level    pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xlvl_cas   level    level    lvl_d    avss sky130_fd_pr__nfet_01v8_lvt w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
 xlvl_n     lvl_d    lvl_d    lvl_r0   avss sky130_fd_pr__nfet_01v8     w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
-xlvl_r0    lvl_r0   lvl_r1   avss     sky130_fd_pr__res_high_po_1p41 l=365.3
-xlvl_r1    lvl_r1   lvl_r2   avss     sky130_fd_pr__res_high_po_1p41 l=365.3
-xlvl_r2    lvl_r2   lvl_r3   avss     sky130_fd_pr__res_high_po_1p41 l=365.3
-xlvl_r3    lvl_r3   lvl_r4   avss     sky130_fd_pr__res_high_po_1p41 l=365.3
-xlvl_r4    lvl_r4   avss     avss     sky130_fd_pr__res_high_po_1p41 l=365.3
+xlvl_r0    lvl_r0   lvl_r1   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r1    lvl_r1   lvl_r2   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r2    lvl_r2   lvl_r3   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r3    lvl_r3   lvl_r4   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r4    lvl_r4   avss     avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xlvl_hys   lvl_r4   bias_ok  avss     avss sky130_fd_pr__nfet_01v8     w=2    l=0.5 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xlvl_tri   low      pbias    level    level sky130_fd_pr__pfet_01v8_lvt w=1   l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xlvl_pdn   low      nbias    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42

@@ -82,36 +82,36 @@ xcc2_2 z2    outn  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                     
 * output common mode lowers cmfb and raises g1 and g2. The bypass
 * capacitors carry the sense past the poly's own capacitance.
 
-xrs1_0  outp  s1_1  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ 15 array units of 365.3 um a side
-xrs1_1  s1_1  s1_2  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs1_2  s1_2  s1_3  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs1_3  s1_3  s1_4  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs1_4  s1_4  s1_5  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs1_5  s1_5  s1_6  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs1_6  s1_6  s1_7  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs1_7  s1_7  s1_8  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs1_8  s1_8  s1_9  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs1_9  s1_9  s1_10 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs1_10 s1_10 s1_11 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs1_11 s1_11 s1_12 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs1_12 s1_12 s1_13 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs1_13 s1_13 s1_14 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs1_14 s1_14 cms   avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_0  outn  s2_1  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ 15 array units of 365.3 um a side
-xrs2_1  s2_1  s2_2  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_2  s2_2  s2_3  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_3  s2_3  s2_4  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_4  s2_4  s2_5  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_5  s2_5  s2_6  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_6  s2_6  s2_7  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_7  s2_7  s2_8  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_8  s2_8  s2_9  avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_9  s2_9  s2_10 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_10 s2_10 s2_11 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_11 s2_11 s2_12 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_12 s2_12 s2_13 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_13 s2_13 s2_14 avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
-xrs2_14 s2_14 cms   avss sky130_fd_pr__res_high_po_1p41 l=365.3                                                 $ array unit
+xrs1_0  outp  s1_1  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ 15 array units of 362.6 um a side
+xrs1_1  s1_1  s1_2  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs1_2  s1_2  s1_3  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs1_3  s1_3  s1_4  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs1_4  s1_4  s1_5  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs1_5  s1_5  s1_6  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs1_6  s1_6  s1_7  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs1_7  s1_7  s1_8  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs1_8  s1_8  s1_9  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs1_9  s1_9  s1_10 avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs1_10 s1_10 s1_11 avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs1_11 s1_11 s1_12 avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs1_12 s1_12 s1_13 avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs1_13 s1_13 s1_14 avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs1_14 s1_14 cms   avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_0  outn  s2_1  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ 15 array units of 362.6 um a side
+xrs2_1  s2_1  s2_2  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_2  s2_2  s2_3  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_3  s2_3  s2_4  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_4  s2_4  s2_5  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_5  s2_5  s2_6  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_6  s2_6  s2_7  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_7  s2_7  s2_8  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_8  s2_8  s2_9  avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_9  s2_9  s2_10 avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_10 s2_10 s2_11 avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_11 s2_11 s2_12 avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_12 s2_12 s2_13 avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_13 s2_13 s2_14 avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
+xrs2_14 s2_14 cms   avss sky130_fd_pr__res_high_po_1p41 l=362.6                                                 $ array unit
 xcs1   cms   outp  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ one array unit, common-mode phase margin
 xcs2   cms   outn  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ one array unit, common-mode phase margin
 

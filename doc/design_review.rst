@@ -40,8 +40,8 @@ cover.
        8% high, because the kit narrows the body and adds a head
        resistance. The -3 dB frequency then fell to 6.8 kHz at ss_hot.
      - High
-     - The unit is sized by its simulated value at tt (84.41 kohm for
-       365.3 um of the 1.41 um poly, from the passives bench).
+     - The unit is sized by its simulated value at tt (83.79 kohm for
+       362.6 um of the 1.41 um poly, from the passives bench).
      - The passives bench prints one unit at each corner, and the f3db
        row runs at every corner. Both run in CI.
    * - DR-2

@@ -73,7 +73,7 @@ proc haylet_port {name layer x y width height index} {
 # One row of equal res_high_po_1p41 units, joined into their chains
 # by m1 stubs rising to m2 tracks above and below the row.
 
-set haylet_res_length   365.3
+set haylet_res_length   362.6
 set haylet_rz_length    90
 set haylet_track_pitch  1.2
 
@@ -306,7 +306,7 @@ set haylet_cap_m2_slot   {outp 22.95 outn 23.7}
 # Magic counts m4 over m3 inside the capm as wiring on top of the
 # device, 44 fF a unit at full cover, which the capm shields in
 # silicon, so the m4 over each plate is kept small.
-set haylet_cap_coverage  15
+set haylet_cap_coverage  6
 
 proc haylet_draw_cap_array {x0 y0 buses} {
     global haylet_cap_pitch_x haylet_cap_pitch_y haylet_cap_map haylet_cap_nets

@@ -14,11 +14,11 @@ import sys
 # Unit devices
 # ------------------------------------------------------------------
 RES_MODEL = "sky130_fd_pr__res_high_po_1p41"
-RES_LENGTH = 365.3          # sets the -3 dB frequency at tt to 9.4 kHz
+RES_LENGTH = 362.6          # centres integrator A and the filter in 7 to 13 kHz
 CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 CAP_SIDE = 22.2             # 0.999 pF at tt from the passives bench
 
-R_UNITS = 10                # R = 844 kohm at tt (84.41 kohm a unit)
+R_UNITS = 10                # R = 838 kohm at tt (83.79 kohm a unit)
 RQ_UNITS = 7                # Q = RQ / R = 0.70
 C_UNITS = 20                # C = 20 pF per side
 

@@ -45,7 +45,7 @@ Integrator A is drawn by layout/haylet_integ_a.tcl in Magic from the kit's devic
 | Input pair | Ten fingers a side in ABBA order, one dummy finger at each end |
 | Loads and CMFB diodes | Interdigitated L1 L2 D1 D2 L2 L1, one orientation |
 | Second stage | Mirrored about the signal axis |
-| R1, R3, RQ and CMFB sense, both halves | One row of 84 units of 1.41 by 365.3 um, halves interleaved in pairs and mirrored about the centre, a dummy at each end |
+| R1, R3, RQ and CMFB sense, both halves | One row of 84 units of 1.41 by 362.6 um, halves interleaved in pairs and mirrored about the centre, a dummy at each end |
 | Integrating, Miller and CMFB capacitors | 10 by 8 array of 22.2 um units, integrating halves in a checkerboard, Miller and CMFB halves each the 180 degree image of the other, a ring of dummies |
 
 The capacitor array can grow upward by five rows to the 80 integrating units that a 5 kHz mode would need. Every row of signoff/haylet.toml simulates the extracted integrator A (capacitance only) with the other blocks as schematic, and signoff/integ_a.toml judges its DRC, LVS and extraction and its characteristic frequency alone. Magic counts metal4 over metal3 inside each MIM plate as extra capacitance, which the plate shields in silicon, so the top plate contacts are narrow strips.

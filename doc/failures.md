@@ -103,7 +103,7 @@ Fix: a balanced test current from va_p to ga_n.
 ### 4.1 Centre frequency
 With units of 83.42 kohm (361 um) the ac bench gave 9.51 kHz at tt, above the centre of 9.4 kHz that balances the margins at the slow and fast corners.
 
-Fix: units of 365.3 um. The ac bench gives 9.40 kHz at tt.
+Fix: units of 365.3 um. The ac bench gave 9.40 kHz at tt on the schematic. Note 4.4 later moved the units to 362.6 um.
 
 ### 4.2 Loop gain of the lossy integrator is not minimum-phase
 With the input of the lossy integrator's OTA opened, the second integrator closes a positive loop through the damping resistor and the first OTA's output resistance. The return ratio is then negative at DC, and a phase margin anchored at DC could not be read.
@@ -115,7 +115,12 @@ A series voltage injection at the OTA input overstated the integrator loop's pha
 
 Fix: the loop bench uses Middlebrook's double injection, a series voltage run and a shunt current run at each break.
 
-### 4.4 Start-up from avdd reaching 1.62 V is negative
+### 4.4 Integrator A below its window at the fast, high-passive crossing
+Run alone, the extracted integrator A gave a characteristic frequency of 6.98 kHz where fast transistors meet high passives at 70 C (crossings run), under the 7.0 kHz of its row. Its frequency is 1/(2 pi R1 C) and lies about 2% under the filter's -3 dB frequency, whose Q rises with a larger C of integrator A and holds it up. With units of 365.3 um the filter's -3 dB frequency spanned 7.12 to 12.77 kHz at the crossings, so both could not fit without a shift.
+
+Fix: units of 362.6 um (83.79 kohm at tt) for every resistor of the filter, the OTA's CMFB sense and the bias. At the crossings integrator A gives 7.03 to 12.59 kHz and the filter 7.17 to 12.86 kHz, and at tt the filter gives 9.48 kHz.
+
+### 4.5 Start-up from avdd reaching 1.62 V is negative
 Timed from avdd reaching 1.62 V on a 100 us ramp, the reference current is already within its band (-12.2 to -33.7 us at the five corners), and a lone maximum reads a negative figure as a fault.
 
 Fix: the startup bench lists the figure under as_printed, and its case 1 from the fall of pd stays the worst.
@@ -135,7 +140,7 @@ Fix: via2 drawn at 0.28 um.
 ### 5.3 Extraction counts metal4 over each MIM plate
 Magic counts metal4 over metal3 inside the capm as wiring on top of the device, 44 fF a unit at the generator's full contact, which the plate shields in silicon. With a 55% contact the extracted integrator A lost 2.7% of its characteristic frequency against the schematic, and integ_a_fc read 6.98 kHz at ss_hot against 7.0 kHz.
 
-Fix: a 15% contact strip down the middle of each unit and a short metal4 stub out to the metal5 tap of its net. The loss is 1.2% and integ_a_fc reads 7.07 kHz at ss_hot. A 50% contact had left slivers of the contact under the taps, which Magic's rules refused.
+Fix: a contact strip of 6% of the width down the middle of each unit and a short metal4 stub out to the metal5 tap of its net. The loss against the schematic is 0.7% at tt. A 50% contact had left slivers of the contact under the taps, which Magic's rules refused.
 
 ### 5.4 OTA core rules and balance
 The first OTA core broke metal1 spacing where a gate strap ran diagonally past a drain column, metal1 minimum area on lone gate contacts of the 0.35 um header, and LU.2 where the second NMOS row had a tap on one side only. Its input wiring also coupled 21 fF from inp to g1 against 9 fF from inn to g2.
