@@ -62,7 +62,9 @@ def write(path, results):
         f"of commit {commit} and the working tree as it stood. Each case is one `signoff sim` "
         f"of {CONFIG} at one corner, and its lines are copied as printed: first the figures "
         "of the run, then each row of the configuration on that bench, then the netlists that "
-        "were simulated. These runs are outside CI.",
+        "were simulated. That last line names the blocks taken from their schematic. Integrator "
+        "A, which it does not name, runs from its extracted layout, although the row lines say "
+        "'on the schematic'. These runs are outside CI.",
         "",
         "The crossing corners are listed below.",
         "",
