@@ -13,10 +13,49 @@ markers. RUN_NAME names the run in the text above the table.
 
 import pathlib
 import sys
+import tomllib
 
 BEGIN = "<!-- results table: begin -->"
 END = "<!-- results table: end -->"
 CONFIGS = ["haylet", "integ_a"]
+DRAWN = "haylet_integ_a"
+
+
+def config_text(config):
+    """Rows and benches of a configuration, with the file it includes."""
+    data = tomllib.loads(pathlib.Path(f"signoff/{config}.toml").read_text())
+    if "include" in data:
+        included = tomllib.loads(pathlib.Path(data["include"]).read_text())
+        data["spec"] = included.get("spec", []) + data.get("spec", [])
+    return data
+
+
+def sources(config):
+    """Netlist source of each row, by its about text.
+
+    A row whose bench holds integrator A runs its extracted layout. In
+    the filter's configuration every other block stays schematic.
+    """
+    data = config_text(config)
+    holds = {}
+    for bench in data.get("bench", []):
+        if "deck" in bench:
+            text = pathlib.Path(bench["deck"]).read_text()
+            holds[bench["name"]] = "haylet_filter" in text or "haylet_integ_a" in text
+        else:
+            holds[bench["name"]] = DRAWN in bench.get("cell", [])
+    found = {}
+    for row in data["spec"]:
+        bench = row["figure"].split(".")[0]
+        if bench not in holds:
+            found[row["about"]] = "not built"
+        elif not holds[bench]:
+            found[row["about"]] = "schematic"
+        elif config == "haylet":
+            found[row["about"]] = "extracted integrator A, other blocks schematic"
+        else:
+            found[row["about"]] = "extracted integrator A"
+    return found
 
 
 def rows(config):
@@ -29,23 +68,28 @@ def rows(config):
     missing = [name for name in wanted if name not in header]
     if missing:
         raise ValueError(f"{path}: no column {missing}")
+    netlists = sources(config)
     found = []
     for line in lines[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) != len(header):
             raise ValueError(f"{path}: row of {len(cells)} cells: {line}")
         record = dict(zip(header, cells))
-        found.append([config] + [record[name] for name in wanted])
+        if record["Row"] not in netlists:
+            raise ValueError(f"{path}: row {record['Row']} is in no configuration")
+        found.append([config] + [record[name] for name in wanted] + [netlists[record["Row"]]])
     return found
 
 
 def table(run_name):
     lines = [f"The table below is copied by scripts/results_table.py from the tables of {run_name}. "
              "Each row gives the worst value over every corner and sample that the row runs, where it "
-             "falls, and whether it comes from the schematic or the extracted core.",
+             "falls, its status as signoff prints it, and the netlists it simulated. signoff calls a "
+             "row of the filter's configuration met on the schematic whenever any block in it is "
+             "schematic, so the last column says where the extracted integrator A was in the run.",
              "",
-             "| Configuration | Row | Limit | Worst | Unit | Where | Status |",
-             "|---|---|---|---|---|---|---|"]
+             "| Configuration | Row | Limit | Worst | Unit | Where | Status | Netlists |",
+             "|---|---|---|---|---|---|---|---|"]
     for config in CONFIGS:
         lines += ["| " + " | ".join(cells) + " |" for cells in rows(config)]
     return "\n".join(lines)
