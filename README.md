@@ -34,11 +34,11 @@ The blocks are listed below.
 
 The sequencer holds the filter off while pd is high or rst_n is low. Once that hold is released it raises bias_en, waits for bias_ok, waits settle_count cycles, opens the clamp, waits ready_count cycles and raises ready. A fall of bias_ok clamps the filter and drops ready at once, without waiting for the clock, and the sequencer waits for bias_ok again. ready_count saturates to 150 to 234 cycles and then settle_count to 16 to 250 minus ready_count. ready then never rises before the outputs settle, the clamp never opens before the OTAs have recovered from their dip at bias start, and the wake-up stays within 300 us at 1 MHz. The defaults are 16 and 160.
 
-The clamp closes a switch across each integrating capacitor, so each OTA holds its own nodes as a follower at its output common mode, which the CMFB centres on vcm. bias_ok also requires avdd above a level with 45 to 70 mV of hysteresis. On 1 ms and 10 ms ramps it rises at 1.47 to 1.54 V and falls at 1.42 to 1.49 V over the five corners (bias_level testbench). On a slow ramp ready can therefore rise before avdd reaches 1.62 V. The filter works there, but the figures of section 2 hold only from 1.62 V. vcm may stay at 0.9 V while avdd is at 0 V, and the filter then draws under 1 nA from it.
+The clamp closes a switch across each integrating capacitor, so each OTA holds its own nodes as a follower at its output common mode, which the CMFB centres on vcm. bias_ok also requires avdd above a level with 45 to 70 mV of hysteresis, which the bias_level testbench finds on 1 ms and 10 ms ramps (rows bias_ok_rise_level and bias_ok_fall_level in section 2). On a slow ramp ready can therefore rise before avdd reaches 1.62 V. The filter works there, but the figures of section 2 hold only from 1.62 V. vcm may stay at 0.9 V while avdd is at 0 V, and the current that the filter then draws from it is held by the row vcm_with_avdd_off.
 
 ### 1.1 Drawn core
 
-Integrator A is drawn by layout/haylet_integ_a.tcl in Magic from the kit's device generators, with explicit wires. The OTA's transistors (layout/haylet_ota_core.tcl) sit under the capacitor array and right of the resistor array (layout/haylet_integ_a_passives.tcl), joined by a channel of metal2 tracks and metal3 stubs. The core is 446 by 400 um. Its matching is listed below.
+Integrator A is drawn by layout/haylet_integ_a.tcl in Magic from the kit's device generators, with explicit wires. The OTA's transistors (layout/haylet_ota_core.tcl) sit under the capacitor array and right of the resistor array (layout/haylet_integ_a_passives.tcl), joined by a channel of metal2 tracks and metal3 stubs. The core is 446 by 398 um. Its matching is listed below.
 
 | Devices | Arrangement |
 |---|---|
@@ -55,11 +55,64 @@ The capacitor array can grow upward by five rows to the 80 integrating units tha
 ## 2 Results
 
 <!-- results table: begin -->
+The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 527dd1c on 2026-12-24 (`signoff run` on both configurations). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
+
+| Configuration | Row | Limit | Worst | Unit | Where | Status | Netlists |
+|---|---|---|---|---|---|---|---|
+| haylet | Passband gain at 1 kHz, whole circuit with sequencer, typical corner | at least -0.5, at most 0.5 | -0.012586 | dB | tt | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.015264 | dB | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | -3 dB frequency | at least 7, at most 13 | 7.2878 | kHz | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -123.99 | dB | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 42.555 | uVrms | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 66.601 | dB | ss_cold sample 1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Active analog supply current | at most 130 | 82.146 | uA | tt | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Power-down analog supply current | at most 200 | 1.8947 | nA | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Wake-up from power-down release to ready with outputs within 10 mV | at most 300 | 187.5 | us | ss_cold | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Passband peaking | at most 0.3 | 0.00041833 | dB | ff_cold | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 60 | 66.601 | dB | ss_cold sample 1 | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 3.5766 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | Differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 74.12 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 81.09 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Bias start-up to within 5% of final current | at most 50 | 4.6967 | us | ss_cold | met on the schematic | schematic |
+| haylet | Verilog-A model against transistors, -3 dB frequency error | at most 3 |  | % |  | not measured | not built |
+| haylet | Sequencer self-checking bench, failed checks | at most 0 |  |  |  | not measured | not built |
+| haylet | Sequencer reset test in Icarus, unknown outputs | at most 0 |  |  |  | not measured | not built |
+| haylet | Worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured | not built |
+| haylet | Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured | not built |
+| haylet | Routing violations of the sequencer | at most 0 |  |  |  | not measured | not built |
+| haylet | ready after both outputs are within 10 mV, default counts | at least 0 | 28.975 | us | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 18.975 | us | ss_hot ready_count=0 settle_count=0 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Wake-up with counts at 0 and 255 | at most 300 | 261.5 | us | ss_cold ready_count=0 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | bias_ok_d with avdd at 0 V and dvdd up | at least -0.1, at most 0.1 | 5.7504e-06 | V | ss_hot | met on the schematic | schematic |
+| haylet | pd_a below avdd with dvdd at 0 V | at least -0.1, at most 0.1 | 4e-06 | V | ff_hot | met on the schematic | schematic |
+| haylet | Clamp gate drive below avdd with dvdd at 0 V | at least -0.1, at most 0.1 | 1e-06 | V | tt | met on the schematic | schematic |
+| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 3.5766 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | OTA DC gain in its block bench (target 66 dB) | no limit | 73.704 | dB | tt | measured on the schematic (stretch) | schematic |
+| haylet | OTA unity-gain frequency in the filter over f0 (target 250) | no limit | 308.8 |  | tt | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | CMFB loop unity-gain frequency (target 300 kHz) | no limit | 598.9 | kHz | tt | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | Clamp switch on-resistance at 0.9 V | no limit | 0.076757 | kohm | tt | measured on the schematic (stretch) | schematic |
+| haylet | THD change at tenfold tighter reltol and half the step | at most 1 | 0.0020338 | dB | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Poly resistor noise in .noise over 4kTR | at least 0.95, at most 1.05 | 1 |  | tt | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | One unit of high-sheet poly, 1.41 um by the unit length | no limit | 83.787 | kohm | tt | measured (stretch) | schematic |
+| haylet | One MIM unit, 22.2 um square | no limit | 0.99904 | pF | tt | measured (stretch) | schematic |
+| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.0456 | us | ff_cold fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.4589 | us | ff_hot fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.156 | mV | ss_hot fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 1 us | at most 5 | 772.16 | mV | ff_hot fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.1731 | mV | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.1732 | mV | ss_hot ready_count=0 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Current drawn from vcm at 0.9 V with avdd at 0 V, held and released | at most 200 | 1.37 | nA | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | avdd at which bias_ok rises, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.5384 | V | ss_cold ramp_ms=1 | met on the schematic | schematic |
+| haylet | avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5602 | V | ss_cold ramp_ms=1 sample 5 | met on the schematic | schematic |
+| haylet | avdd at which bias_ok falls, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.4203 | V | ff_cold ramp_ms=1 | met on the schematic | schematic |
+| haylet | Bias start-up to within 5% of final current, 8 mismatch samples | at most 50 | 4.7526 | us | ss_cold sample 2 | met on the schematic | schematic |
+| haylet | bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 1.2097 | us | tt sample 7 | met on the schematic | schematic |
+| integ_a | Integrator A characteristic frequency, DC gain times pole frequency | at least 7, at most 13 | 7.1463 | kHz | ss_hot | met | extracted integrator A |
 <!-- results table: end -->
 
 The THD run has no mismatch, and the kit's poly and MIM models carry no voltage coefficient, so the THD figure holds the OTAs' distortion alone. The row thd_convergence holds its change at a tenfold tighter reltol and half the step.
 
-Two rows are out of reach and stay unmet: ready falling before the outputs move, and the clamped nodes, when avdd falls to 0 V in 1 us. An output leaves 10 mV of its value 22 to 28 ns after such a fall starts, while avdd is still 1.57 to 1.92 V, and no level check that must hold at 1.62 V can see that. The three attempts are recorded in signoff/attempts/.
+Two rows are out of reach and stay unmet: ready falling before the outputs move, and the clamped nodes, when avdd falls to 0 V in 1 us. In the third recorded attempt an output left 10 mV of its value 22 to 28 ns after such a fall started, while avdd was still 1.57 to 1.92 V, and no level check that must hold at 1.62 V can see that. The three attempts are recorded in signoff/attempts/, each with the runs that made its figures.
 
 The crossings of the corner ranges ran outside CI with `make crossings`, and crossings/results.md holds their figures, as printed, with the run that made them. The Verilog-A model, the sequencer's own bench and flow, the datasheet and the 5 kHz corner are not built yet, and signoff/pending lists them with every other open item.
 
