@@ -34,7 +34,7 @@ The blocks are listed below.
 
 The sequencer holds the filter off while pd is high or rst_n is low. Once that hold is released it raises bias_en, waits for bias_ok, waits settle_count cycles, opens the clamp, waits ready_count cycles and raises ready. A fall of bias_ok clamps the filter and drops ready at once, without waiting for the clock, and the sequencer waits for bias_ok again. ready_count saturates to 150 to 234 cycles and then settle_count to 16 to 250 minus ready_count. ready then never rises before the outputs settle, the clamp never opens before the OTAs have recovered from their dip at bias start, and the wake-up stays within 300 us at 1 MHz. The defaults are 16 and 160.
 
-The clamp closes a switch across each integrating capacitor, so each OTA holds its own nodes as a follower at its output common mode, which the CMFB centres on vcm. bias_ok also requires avdd above a level with 45 to 70 mV of hysteresis, which the bias_level testbench finds on 1 ms and 10 ms ramps (rows bias_ok_rise_level and bias_ok_fall_level in section 2). On a slow ramp ready can therefore rise before avdd reaches 1.62 V. The filter works there, but the figures of section 2 hold only from 1.62 V. vcm may stay at 0.9 V while avdd is at 0 V, and the current that the filter then draws from it is held by the row vcm_with_avdd_off.
+The clamp closes a switch across each integrating capacitor, so each OTA holds its own nodes as a follower at its output common mode, which the CMFB centres on vcm. bias_ok also requires avdd above a level with hysteresis (45 to 70 mV in `signoff sim` runs of the bias_level testbench at the five corners, on the schematic), which the same testbench finds on 1 ms and 10 ms ramps (rows bias_ok_rise_level and bias_ok_fall_level in section 2). On a slow ramp ready can therefore rise before avdd reaches 1.62 V. The filter works there, but the figures of section 2 hold only from 1.62 V. vcm may stay at 0.9 V while avdd is at 0 V, and the current that the filter then draws from it is held by the row vcm_with_avdd_off.
 
 ### 1.1 Drawn core
 

@@ -116,9 +116,9 @@ A series voltage injection at the OTA input overstated the integrator loop's pha
 Fix: the loop bench uses Middlebrook's double injection, a series voltage run and a shunt current run at each break.
 
 ### 4.4 Integrator A below its window at the fast, high-passive crossing
-Run alone, the extracted integrator A gave a characteristic frequency of 6.98 kHz where fast transistors meet high passives at 70 C (crossings run), under the 7.0 kHz of its row. Its frequency is 1/(2 pi R1 C) and lies about 2% under the filter's -3 dB frequency, whose Q rises with a larger C of integrator A and holds it up. With units of 365.3 um the filter's -3 dB frequency spanned 7.12 to 12.77 kHz at the crossings, so both could not fit without a shift.
+Run alone, the extracted integrator A gave a characteristic frequency of 6.98 kHz where fast transistors meet high passives at 70 C (a `make crossings` run on the extracted core), under the 7.0 kHz of its row. Its frequency is 1/(2 pi R1 C) and lies about 2% under the filter's -3 dB frequency, whose Q rises with a larger C of integrator A and holds it up. With units of 365.3 um the filter's -3 dB frequency spanned 7.12 to 12.77 kHz at the crossings in the same run, so both could not fit without a shift.
 
-Fix: units of 362.6 um (83.79 kohm at tt) for every resistor of the filter, the OTA's CMFB sense and the bias. At the crossings integrator A gives 7.03 to 12.59 kHz and the filter 7.17 to 12.86 kHz, and at tt the filter gives 9.48 kHz.
+Fix: units of 362.6 um (83.79 kohm at tt) for every resistor of the filter, the OTA's CMFB sense and the bias. In the crossings run committed in crossings/results.md integrator A gives 7.03 to 12.59 kHz and the filter 7.17 to 12.86 kHz, both on the extracted integrator A.
 
 ### 4.5 Start-up from avdd reaching 1.62 V is negative
 Timed from avdd reaching 1.62 V on a 100 us ramp, the reference current is already within its band (-12.2 to -33.7 us at the five corners), and a lone maximum reads a negative figure as a fault.
