@@ -51,76 +51,26 @@ save v(avdd) v(dvdd) v(outp) v(outn) v(ready) v(vcm) v(xdut.clamp_b) v(xdut.xfil
 + v(xdut.xfilter.gb_p) v(xdut.xfilter.gb_n)
 tran 0.2u 360u 0 0.2u
 
-* loss repeats t_loss, which the control block cannot read
-let half    = v(dvdd)[0]/2
-let loss    = 240u
-let no_time = 1
-
-* ------------------------------------------------------------------
-* First departure of either output by 10 mV from its value at the loss
-* ------------------------------------------------------------------
-meas tran held_p find v(outp) at=$&loss
-meas tran held_n find v(outn) at=$&loss
-let off_p  = abs(v(outp) - held_p)
-let off_n  = abs(v(outn) - held_n)
-let off    = off_p + (off_n - off_p)*(off_n gt off_p)
-let t_left = no_time
-meas tran t_left when off=0.01 rise=1 td=$&loss
-
-* ------------------------------------------------------------------
-* ready, bias_ok and the clamp after the loss
-* ------------------------------------------------------------------
-let t_unready = no_time
-let t_clamp   = no_time
-let t_flag    = no_time
-let flag = v(xdut.xfilter.bias_ok) - v(avdd)/2
-meas tran t_unready when v(ready)=$&half fall=1 td=$&loss
-meas tran t_clamp   when v(xdut.clamp_b)=$&half rise=1 td=$&loss
-meas tran t_flag    when flag=0 fall=1 td=$&loss
-
-if t_left lt no_time and t_unready lt no_time
-  let ready_margin_us = (t_left - t_unready)*1e6
-  let t_unready_us    = (t_unready - loss)*1e6
-  let t_left_us       = (t_left - loss)*1e6
-  echo "ready_margin_us = $&ready_margin_us"
-  echo "t_unready_us = $&t_unready_us"
-  echo "t_left_us = $&t_left_us"
-else
-  echo "ERROR: ready or the outputs never moved"
-end
-
-if t_flag lt no_time
-  meas tran flag_level find v(avdd) at=$&t_flag
-  let ok_fall_v = flag_level
-  echo "ok_fall_v = $&ok_fall_v"
-else
-  echo "ERROR: bias_ok never fell"
-end
-
-* Closest approach of each clamped node to vcm within 5 us of the
-* clamp command, worst node
-if t_clamp lt no_time
-  let from = t_clamp
-  let to   = t_clamp + 5u
-  let worst = 0
-  let nodes = 0
-  foreach node outp outn xdut.xfilter.va_p xdut.xfilter.va_n xdut.xfilter.ga_p xdut.xfilter.ga_n xdut.xfilter.gb_p xdut.xfilter.gb_n
-    let error = abs(v($node) - v(vcm))
-    let closest = no_time
-    meas tran closest min error from=$&from to=$&to
-    if closest lt no_time
-      let worst = max(worst, closest)
-      let nodes = nodes + 1
-    end
-  end
-  if nodes eq 8
-    let clamp_err_mv = worst*1e3
-    echo "clamp_err_mv = $&clamp_err_mv"
-  else
-    echo "ERROR: clamped nodes not measured"
-  end
-else
-  echo "ERROR: the clamp never closed"
-end
+* post.py finds the loss, the first departure of either output by
+* 10 mV, the falls of ready and bias_ok, and the worst clamped node.
+let node_outp = v(outp)
+let node_outn = v(outn)
+let node_va_p = v(xdut.xfilter.va_p)
+let node_va_n = v(xdut.xfilter.va_n)
+let node_ga_p = v(xdut.xfilter.ga_p)
+let node_ga_n = v(xdut.xfilter.ga_n)
+let node_gb_p = v(xdut.xfilter.gb_p)
+let node_gb_n = v(xdut.xfilter.gb_n)
+let vcm = v(vcm)
+let clamp_b = v(xdut.clamp_b)
+let avdd = v(avdd)
+let dvdd = v(dvdd)
+let outp = v(outp)
+let outn = v(outn)
+let ready = v(ready)
+let bias_ok = v(xdut.xfilter.bias_ok)
+set wr_singlescale
+set wr_vecnames
+wrdata avdd_loss.dat avdd dvdd outp outn ready clamp_b bias_ok vcm node_outp node_outn node_va_p node_va_n node_ga_p node_ga_n node_gb_p node_gb_n
 .endc
 .end

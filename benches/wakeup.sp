@@ -58,41 +58,26 @@ set wr_vecnames
 wrdata wakeup.dat vod voc pd ready dvdd
 
 * ------------------------------------------------------------------
-* Clamped nodes against vcm, last 5 us before the clamp opens
+* Clamped nodes against vcm
 * ------------------------------------------------------------------
-* The OTAs are biased and the input sits at 0.5 V through the window.
-let t_open = -1
-let half = dvdd[0]/2
-meas tran t_open when v(xdut.clamp_b)=$&half fall=1
-if t_open gt 10u
-  let from = t_open - 5u
-  let to   = t_open - 0.2u
-  let worst = 0
-  let nodes = 0
-  foreach node outp outn xdut.xfilter.va_p xdut.xfilter.va_n xdut.xfilter.ga_p xdut.xfilter.ga_n xdut.xfilter.gb_p xdut.xfilter.gb_n
-    let error = v($node) - v(vcm)
-    let high = 1
-    let low = -1
-    meas tran high max error from=$&from to=$&to
-    meas tran low  min error from=$&from to=$&to
-    if high lt 1 and low gt -1
-      let worst = max(worst, max(abs(high), abs(low)))
-      let nodes = nodes + 1
-    end
-  end
-  if nodes eq 8
-    let clamp_err_mv = worst*1e3
-    echo "clamp_err_mv = $&clamp_err_mv"
-  else
-    echo "ERROR: clamped nodes not measured"
-  end
-else
-  echo "ERROR: clamp never opened"
-end
+* The OTAs are biased and the input sits at 0.5 V while the clamp
+* holds. post.py takes the worst node over the last 5 us before the
+* clamp opens.
+let node_outp = v(outp)
+let node_outn = v(outn)
+let node_va_p = v(xdut.xfilter.va_p)
+let node_va_n = v(xdut.xfilter.va_n)
+let node_ga_p = v(xdut.xfilter.ga_p)
+let node_ga_n = v(xdut.xfilter.ga_n)
+let node_gb_p = v(xdut.xfilter.gb_p)
+let node_gb_n = v(xdut.xfilter.gb_n)
+let vcm = v(vcm)
+let clamp_b = v(xdut.clamp_b)
+wrdata clamp.dat clamp_b dvdd vcm node_outp node_outn node_va_p node_va_n node_ga_p node_ga_n node_gb_p node_gb_n
 
 * Output common mode against vcm once settled, where the clamp leaves
 * the nodes
-let common = voc - v(vcm)
+let common = voc - vcm
 let voc_offset = 1
 meas tran voc_offset avg common from=430u to=450u
 if voc_offset lt 1

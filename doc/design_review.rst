@@ -130,9 +130,10 @@ cover.
        ready is timed against the outputs, and the clamp is judged on
        the voltages of the nodes it holds. The fix itself is DR-21.
      - avdd_loss_ready_slow and avdd_loss_clamp_slow at every corner in
-       CI. The two 1 us rows stand out of reach with three recorded
-       attempts (signoff/attempts/), printed as unmet and listed in
-       signoff/pending.
+       CI, their figures taken by post.py with pytest tests of both
+       output orders and of the worst node. The two 1 us rows stand out
+       of reach with three recorded attempts (signoff/attempts/), printed
+       as unmet and listed in signoff/pending.
    * - DR-10
      - The README gave 186.5 us as the worst wake-up while the same run
        reached 260.5 us with programmed counts at their extremes.
@@ -255,9 +256,10 @@ cover.
        5 to 12 mV under it), and the clamp is held at least 16 cycles
        after bias_ok, because the OTAs need about 16 us at ss_cold to
        recover from their dip at bias start.
-     - The wakeup bench prints clamp_err_mv, held to 5 mV by clamp_hold
-       at every corner and by counts_clamp_hold at the programmed
-       extremes, in CI.
+     - The wakeup bench gives clamp_err_mv, the worst clamped node as
+       picked by post.py with pytest tests in both orders, held to 5 mV
+       by clamp_hold at every corner and by counts_clamp_hold at the
+       programmed extremes, in CI.
 
 3 Checked and found sound
 =========================

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # post.py  Figures from the bench waveforms
 # ------------------------------------------------------------------
-"""Run as `python3 -m haylet.post BENCH` after the deck, in the project root.
+"""Run as `python3 -m haylet.post NAME [NAME ...]` after the deck, in the project root.
 
 It reads the files that the deck wrote into $SIGNOFF_DIR and prints
 figures as `name = number`.
@@ -11,6 +11,8 @@ import math
 import os
 import pathlib
 import sys
+
+import numpy as np
 
 from haylet import fit, settle, spectrum, waveform
 
@@ -75,18 +77,69 @@ def integ_a(folder):
     emit("fit_residual_pct", residual * 100.0)
 
 
-BENCHES = {"thd": thd, "function": function, "wakeup": wakeup, "integ_a": integ_a}
+CLAMPED = ["outp", "outn", "va_p", "va_n", "ga_p", "ga_n", "gb_p", "gb_n"]
+CLAMP_HOLD_S = (5e-6, 0.2e-6)
+CLAMP_SETTLE_S = 5e-6
+
+
+def clamped_error(record, start, stop, pick):
+    """Worst clamped node against vcm: the largest of each node's pick."""
+    errors = [pick(record["time"], record[f"node_{name}"] - record["vcm"], start, stop)
+              for name in CLAMPED]
+    return max(errors)
+
+
+def clamp_hold(folder):
+    record = waveform.read_wrdata(folder / "clamp.dat", ["clamp_b", "dvdd", "vcm"]
+                                  + [f"node_{name}" for name in CLAMPED])
+    half = float(record["dvdd"][0]) / 2.0
+    opened = settle.crossing(record["time"], record["clamp_b"], half, rising=False)
+    start, stop = opened - CLAMP_HOLD_S[0], opened - CLAMP_HOLD_S[1]
+    emit("clamp_err_mv", clamped_error(record, start, stop, settle.farthest) * 1e3)
+
+
+def avdd_loss(folder):
+    record = waveform.read_wrdata(folder / "avdd_loss.dat",
+                                  ["avdd", "dvdd", "outp", "outn", "ready", "clamp_b", "bias_ok",
+                                   "vcm"] + [f"node_{name}" for name in CLAMPED])
+    time, avdd = record["time"], record["avdd"]
+    half = float(record["dvdd"][0]) / 2.0
+
+    # avdd is flat at its start value up to the loss, which is a
+    # breakpoint of its source and so a sample.
+    flat = np.nonzero(np.abs(avdd - avdd[0]) > 1e-9)[0]
+    if flat.size == 0 or flat[0] == 0:
+        raise settle.SettleError("avdd never falls")
+    loss = time[flat[0] - 1]
+
+    left = min(settle.departure(time, record["outp"], loss, WINDOW_V),
+               settle.departure(time, record["outn"], loss, WINDOW_V))
+    unready = settle.crossing(time, record["ready"], half, rising=False, after=loss)
+    clamped = settle.crossing(time, record["clamp_b"], half, rising=True, after=loss)
+    flag = settle.crossing(time, record["bias_ok"] - avdd / 2.0, 0.0, rising=False, after=loss)
+
+    emit("ready_margin_us", (left - unready) * 1e6)
+    emit("t_unready_us", (unready - loss) * 1e6)
+    emit("t_left_us", (left - loss) * 1e6)
+    emit("ok_fall_v", float(np.interp(flag, time, avdd)))
+    emit("clamp_err_mv",
+         clamped_error(record, clamped, clamped + CLAMP_SETTLE_S, settle.closest) * 1e3)
+
+
+BENCHES = {"thd": thd, "function": function, "wakeup": wakeup, "integ_a": integ_a,
+           "clamp_hold": clamp_hold, "avdd_loss": avdd_loss}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m haylet.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+    if len(argv) < 2 or any(name not in BENCHES for name in argv[1:]):
+        print(f"usage: python3 -m haylet.post {{{','.join(BENCHES)}}} ...", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-    BENCHES[argv[1]](pathlib.Path(folder))
+    for name in argv[1:]:
+        BENCHES[name](pathlib.Path(folder))
     return 0
 
 

@@ -68,3 +68,33 @@ def settled_at(time, values, band, final=None, hold=None):
     if last == values.size - 1:
         raise SettleError("record ends outside the band")
     return time[last + 1]
+
+
+def _window(time, values, start, stop):
+    time, values = _arrays(time, values)
+    if stop <= start:
+        raise SettleError("window is empty")
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise SettleError(f"no sample between {start} and {stop}")
+    return values[inside]
+
+
+def farthest(time, values, start, stop):
+    """Largest magnitude of the record within the window."""
+    return float(np.max(np.abs(_window(time, values, start, stop))))
+
+
+def closest(time, values, start, stop):
+    """Smallest magnitude of the record within the window."""
+    return float(np.min(np.abs(_window(time, values, start, stop))))
+
+
+def departure(time, values, start, band):
+    """First time after start that the record leaves band of its value at start."""
+    time, values = _arrays(time, values)
+    if band <= 0:
+        raise SettleError("band must be positive")
+    held = float(np.interp(start, time, values))
+    offset = np.abs(values - held) - band
+    return crossing(time, offset, 0.0, rising=True, after=start)

@@ -148,3 +148,85 @@ def test_integ_a_garbled_record_fails(tmp_path):
     (tmp_path / "integ_a.dat").write_text("frequency h_re h_im\n100 0.7 x\n200 0.7 0.1\n")
     with pytest.raises(waveform.WaveformError):
         post.integ_a(tmp_path)
+
+
+# ------------------------------------------------------------------
+# Clamped nodes and the loss of avdd
+# ------------------------------------------------------------------
+NODES = ["outp", "outn", "va_p", "va_n", "ga_p", "ga_n", "gb_p", "gb_n"]
+
+
+def node_columns(time, errors, vcm=0.9):
+    """Each clamped node at vcm plus its own error record."""
+    return {f"node_{name}": vcm + errors.get(name, np.zeros_like(time)) for name in NODES}
+
+
+@pytest.mark.parametrize("early, late", [(2e-3, -3e-3), (3e-3, -2e-3)])
+def test_clamp_hold_picks_worst_node_before_opening(tmp_path, capsys, early, late):
+    time = np.linspace(0, 60e-6, 6001)
+    clamp_b = np.where(time < 40e-6, 1.8, 0.0)
+    errors = {"va_p": np.full_like(time, early),
+              "gb_n": np.where(time < 30e-6, -0.3, late),
+              "outp": np.where(time > 40e-6, 0.2, 0.0)}
+    write(tmp_path / "clamp.dat", {"time": time, "clamp_b": clamp_b,
+                                   "dvdd": np.full_like(time, 1.8), "vcm": np.full_like(time, 0.9),
+                                   **node_columns(time, errors)})
+    post.clamp_hold(tmp_path)
+    assert figures(capsys)["clamp_err_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_clamp_hold_without_a_node_fails(tmp_path):
+    time = np.linspace(0, 60e-6, 601)
+    columns = node_columns(time, {})
+    del columns["node_ga_p"]
+    write(tmp_path / "clamp.dat", {"time": time, "clamp_b": np.where(time < 40e-6, 1.8, 0.0),
+                                   "dvdd": np.full_like(time, 1.8), "vcm": np.full_like(time, 0.9),
+                                   **columns})
+    with pytest.raises(waveform.WaveformError):
+        post.clamp_hold(tmp_path)
+
+
+def loss_record(tmp_path, first, ready_fall, clamped_error):
+    """avdd falls from 1.8 V at 240 us over 100 us. The output named
+    first leaves its value at 10 mV/us from 250 us, the other at half
+    that rate; ready falls at ready_fall and the clamp closes with it."""
+    time = np.concatenate([np.linspace(0, 240e-6, 1201)[:-1], np.linspace(240e-6, 360e-6, 12001)])
+    avdd = np.where(time < 240e-6, 1.8, np.maximum(0.0, 1.8 - 0.018e6 * (time - 240e-6)))
+    fast = np.where(time < 250e-6, 0.0, -0.01e6 * (time - 250e-6))
+    slow = fast / 2
+    outp = 1.15 + (fast if first == "outp" else slow)
+    outn = 0.65 - (fast if first == "outn" else slow)
+    ready = np.where(time < ready_fall, 1.8, 0.0)
+    clamp_b = np.where(time < ready_fall, 0.0, 1.8)
+    bias_ok = np.where(time < ready_fall - 0.1e-6, avdd, 0.0)
+    errors = {name: np.full_like(time, 0.05) for name in NODES}
+    errors["ga_n"] = np.where(time < ready_fall + 1e-6, 0.05, clamped_error)
+    write(tmp_path / "avdd_loss.dat", {"time": time, "avdd": avdd, "dvdd": np.full_like(time, 1.8),
+                                       "outp": outp, "outn": outn, "ready": ready,
+                                       "clamp_b": clamp_b, "bias_ok": bias_ok,
+                                       "vcm": np.full_like(time, 0.9),
+                                       **node_columns(time, errors)})
+
+
+@pytest.mark.parametrize("first", ["outp", "outn"])
+def test_avdd_loss_margin_from_first_output_to_move(tmp_path, capsys, first):
+    loss_record(tmp_path, first, ready_fall=250.5e-6, clamped_error=-2e-3)
+    post.avdd_loss(tmp_path)
+    found = figures(capsys)
+    assert found["t_left_us"] == pytest.approx(11.0, abs=0.02)
+    assert found["t_unready_us"] == pytest.approx(10.5, abs=0.02)
+    assert found["ready_margin_us"] == pytest.approx(0.5, abs=0.02)
+    assert found["ok_fall_v"] == pytest.approx(1.8 - 0.018 * 10.4, abs=0.01)
+    assert found["clamp_err_mv"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_avdd_loss_late_ready_is_negative(tmp_path, capsys):
+    loss_record(tmp_path, "outp", ready_fall=253e-6, clamped_error=-2e-3)
+    post.avdd_loss(tmp_path)
+    assert figures(capsys)["ready_margin_us"] == pytest.approx(-2.0, abs=0.02)
+
+
+def test_avdd_loss_without_ready_falling_fails(tmp_path):
+    loss_record(tmp_path, "outp", ready_fall=1.0, clamped_error=-2e-3)
+    with pytest.raises(settle.SettleError):
+        post.avdd_loss(tmp_path)

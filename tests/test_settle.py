@@ -60,3 +60,33 @@ def test_record_ending_outside_fails():
     values[-1] = 1.0
     with pytest.raises(settle.SettleError):
         settle.settled_at(time, values, 0.1, final=0.0)
+
+
+# ------------------------------------------------------------------
+# Windows and departures
+# ------------------------------------------------------------------
+def test_farthest_and_closest_in_a_window():
+    time = np.linspace(0, 10e-6, 1001)
+    values = np.where(time < 5e-6, -3e-3, 1e-3) + np.where(time > 9e-6, 0.5, 0.0)
+    assert settle.farthest(time, values, 1e-6, 8e-6) == pytest.approx(3e-3)
+    assert settle.closest(time, values, 1e-6, 8e-6) == pytest.approx(1e-3)
+
+
+def test_empty_window_fails():
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(settle.SettleError):
+        settle.farthest(time, np.zeros(11), 3.1e-6, 3.2e-6)
+
+
+def test_departure_either_direction():
+    time = np.linspace(0, 10e-6, 1001)
+    falling = np.where(time < 4e-6, 1.15, 1.15 - 0.01e6 * (time - 4e-6))
+    rising = np.where(time < 4e-6, 0.65, 0.65 + 0.02e6 * (time - 4e-6))
+    assert settle.departure(time, falling, 2e-6, 0.01) == pytest.approx(5e-6, abs=1e-9)
+    assert settle.departure(time, rising, 2e-6, 0.01) == pytest.approx(4.5e-6, abs=1e-9)
+
+
+def test_record_that_never_departs_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(settle.SettleError):
+        settle.departure(time, np.full(101, 0.9), 2e-6, 0.01)
