@@ -55,7 +55,7 @@ The capacitor array can grow upward by five rows to the 80 integrating units tha
 ## 2 Results
 
 <!-- results table: begin -->
-The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 527dd1c on 2026-12-24 (`signoff run` on both configurations). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
+The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit d4428d9 on 2026-12-24 (`signoff run` on both configurations, 3 min 26 s). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
@@ -95,8 +95,8 @@ The table below is copied by scripts/results_table.py from the tables of the cle
 | haylet | Poly resistor noise in .noise over 4kTR | at least 0.95, at most 1.05 | 1 |  | tt | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | One unit of high-sheet poly, 1.41 um by the unit length | no limit | 83.787 | kohm | tt | measured (stretch) | schematic |
 | haylet | One MIM unit, 22.2 um square | no limit | 0.99904 | pF | tt | measured (stretch) | schematic |
-| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.0456 | us | ff_cold fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.4589 | us | ff_hot fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
+| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.045599 | us | ff_cold fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.45889 | us | ff_hot fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
 | haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.156 | mV | ss_hot fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 1 us | at most 5 | 772.16 | mV | ff_hot fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
 | haylet | Worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.1731 | mV | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
