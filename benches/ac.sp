@@ -39,5 +39,12 @@ let f3db_khz = f3db / 1e3
 echo "f3db_khz = $&f3db_khz"
 echo "peak_db = $&peak"
 echo "gain_lf_db = $&gain_lf"
+
+* Differential response for the datasheet plot
+let h_re = real(v(outp) - v(outn))
+let h_im = imag(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat h_re h_im
 .endc
 .end

@@ -53,5 +53,12 @@ noise v(outp, outn) vinp dec 50 20 10k
 setplot noise4
 let vn_uvrms = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
+
+* Output density for the datasheet plot
+setplot noise3
+let density = onoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat density
 .endc
 .end
