@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layout picture sim crossings pytest signoff test clean
+.PHONY: all build netlists layout picture sim crossings plots pytest signoff test clean
 
 all: build
 
@@ -52,6 +52,16 @@ sim: build
 # results are committed in crossings/results.md.
 crossings: build
 	$(PYTHON) scripts/run_crossings.py crossings/results.md
+
+# ------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------
+# The PNGs in doc/ are committed. The THD plot reads the model's sweep
+# in model/thd_sweep.csv and fails while that file is missing.
+PLOTS ?= magnitude noise wakeup thd
+
+plots: build
+	$(PYTHON) scripts/plot_datasheet.py $(PLOTS)
 
 # ------------------------------------------------------------------
 # Tests and sign-off
