@@ -92,6 +92,7 @@ module haylet_seq (
 
     state_t     state;
     logic [7:0] count;
+    logic       lost;
 
     always_ff @(posedge clk or posedge hold) begin
         if (hold) begin
@@ -115,7 +116,7 @@ module haylet_seq (
                 end
 
                 SETTLE: begin
-                    if (!bias_seen) begin
+                    if (!bias_seen || lost) begin
                         state <= WAIT;
                         count <= 8'd0;
                     end else if (count >= settle_limit) begin
@@ -159,7 +160,7 @@ module haylet_seq (
         end else begin
             case (state)
                 SETTLE: begin
-                    if (bias_seen && count >= settle_limit)
+                    if (bias_seen && !lost && count >= settle_limit)
                         clamp <= 1'b0;
                 end
 
@@ -178,6 +179,18 @@ module haylet_seq (
                 end
             endcase
         end
+    end
+
+    // A fall of bias_ok between two clock edges never reaches
+    // bias_seen, and in SETTLE the clamp is already high, so lost keeps
+    // it for the sequence, which then restarts the wait. lost holds its
+    // reset value outside WAIT, and in WAIT it has a clock cycle to
+    // settle before SETTLE reads it.
+    always_ff @(posedge clk or posedge drop) begin
+        if (drop)
+            lost <= 1'b1;
+        else if (state == WAIT)
+            lost <= 1'b0;
     end
 
 endmodule
