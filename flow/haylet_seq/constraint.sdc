@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------
+# constraint.sdc  Timing constraints of the Haylet sequencer
+# ------------------------------------------------------------------
+current_design haylet_seq
+
+# Clock
+set period 1000.0
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty -setup 0.5 [get_clocks clk]
+set_clock_uncertainty -hold  0.1 [get_clocks clk]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [get_clocks clk]
+}
+
+# Ports
+set inputs [get_ports {pd rst_n bias_ok settle_count[*] ready_count[*]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_input_delay 0.0 -clock clk $inputs
+set_output_delay 0.0 -clock clk [all_outputs]
+set_load 0.01 [all_outputs]
+
+# Asynchronous inputs
+# pd, rst_n and bias_ok have no relation to clk. They reach reset pins
+# and the first flip-flop of each two-flop synchroniser. A flip-flop
+# that they release either keeps its reset value at the next edge or is
+# read a cycle later, as the RTL explains, so recovery and removal are
+# not timed and every path from them is false.
+set_false_path -from [get_ports {pd rst_n bias_ok}]
+
+# Programmed counts, static
+set_false_path -from [get_ports {settle_count[*] ready_count[*]}]
+
+# Derate, both corners
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
