@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layout picture sim crossings pytest signoff test clean
+.PHONY: all build netlists layout picture sim crossings seq-sim seq-flow pytest signoff test clean
 
 all: build
 
@@ -52,6 +52,18 @@ sim: build
 # results are committed in crossings/results.md.
 crossings: build
 	$(PYTHON) scripts/run_crossings.py crossings/results.md
+
+# ------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------
+# seq-sim runs the bench and reset test in Icarus, and seq-flow the
+# OpenROAD flow with its timing at the slow and fast corners. Both
+# write into build/.
+seq-sim:
+	$(PYTHON) -m haylet.seqsim
+
+seq-flow:
+	$(PYTHON) -m haylet.seqflow
 
 # ------------------------------------------------------------------
 # Tests and sign-off
