@@ -205,13 +205,13 @@ module haylet_seq_tb;
         #(PERIOD_NS / 4);
     endtask
 
-    task automatic hold_with_counts(input logic [7:0] settle, input logic [7:0] readyc,
+    task automatic hold_with_counts(input logic [7:0] settle_value, input logic [7:0] ready_value,
                                     input int settle_wanted, input int ready_wanted);
         edges(1);
         pd = 1'b1;
         edges(2);
-        settle_count  = settle;
-        ready_count   = readyc;
+        settle_count  = settle_value;
+        ready_count   = ready_value;
         settle_cycles = settle_wanted;
         ready_cycles  = ready_wanted;
         edges(2);
@@ -262,9 +262,9 @@ module haylet_seq_tb;
     endtask
 
     // Full sequence from a held state
-    task automatic wake(input logic [7:0] settle, input logic [7:0] readyc,
+    task automatic wake(input logic [7:0] settle_value, input logic [7:0] ready_value,
                         input int settle_wanted, input int ready_wanted);
-        hold_with_counts(settle, readyc, settle_wanted, ready_wanted);
+        hold_with_counts(settle_value, ready_value, settle_wanted, ready_wanted);
         release_hold();
         wait_ready(1'b1);
         edges(3);
@@ -488,6 +488,15 @@ module haylet_seq_tb;
                     "waiting for bias_ok without avdd");
         avdd_good = 1'b1;
         wait_ready(1'b0);
+
+        // bias_ok early, and at the end of its budget with the longest counts
+        scenario = "fast bias";
+        bias_delay_ns = 4620.0;
+        wake(8'd16, 8'd160, 16, 160);
+        scenario = "slowest bias, longest counts";
+        bias_delay_ns = 27910.0;
+        wake(8'd255, 8'd0, 100, 150);
+        bias_delay_ns = BIAS_NS;
 
         // Counts at their extremes and at each saturation edge
         scenario = "counts 0 and 0";
