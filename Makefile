@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layout picture sim crossings plots pytest signoff test clean
+.PHONY: all build netlists layout picture sim crossings plots seq-sim seq-flow pytest signoff test clean
 
 all: build
 
@@ -62,6 +62,18 @@ PLOTS ?= magnitude noise wakeup thd
 
 plots: build
 	$(PYTHON) scripts/plot_datasheet.py $(PLOTS)
+
+# ------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------
+# seq-sim runs the bench and reset test in Icarus, and seq-flow the
+# OpenROAD flow with its timing at the slow and fast corners. Both
+# write into build/.
+seq-sim:
+	$(PYTHON) -m haylet.seqsim
+
+seq-flow:
+	$(PYTHON) -m haylet.seqflow
 
 # ------------------------------------------------------------------
 # Tests and sign-off
