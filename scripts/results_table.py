@@ -7,8 +7,9 @@
     python3 scripts/results_table.py RUN_NAME
 
 Copies every row of build/signoff/NAME/spec/table.md, for each
-configuration in signoff/, into the README between its results
-markers. RUN_NAME names the run in the text above the table.
+configuration in signoff/, into the README and into the datasheet's
+electrical characteristics, each between its own markers. RUN_NAME
+names the run in the text above each table.
 """
 
 import pathlib
@@ -19,6 +20,21 @@ BEGIN = "<!-- results table: begin -->"
 END = "<!-- results table: end -->"
 CONFIGS = ["haylet", "integ_a"]
 DRAWN = "haylet_integ_a"
+DATASHEET = "doc/datasheet.md"
+
+# Benches that simulate no transistors, by what they run
+NOT_SPICE = {
+    "seq_sim":  "sequencer RTL in Icarus",
+    "seq_flow": "sequencer routed by OpenROAD on sky130hd",
+}
+
+# Datasheet source of each netlist entry
+SOURCE = {
+    "extracted integrator A, other blocks schematic": "extracted core",
+    "extracted integrator A": "extracted core",
+    "schematic": "schematic",
+    "not built": "not built",
+}
 
 
 def config_text(config):
@@ -47,7 +63,11 @@ def sources(config):
     found = {}
     for row in data["spec"]:
         bench = row["figure"].split(".")[0]
-        if bench not in holds:
+        if bench in NOT_SPICE and bench in holds:
+            found[row["about"]] = NOT_SPICE[bench]
+        elif bench == "model" and holds.get(bench):
+            found[row["about"]] = "model against extracted integrator A, other blocks schematic"
+        elif bench not in holds:
             found[row["about"]] = "not built"
         elif not holds[bench]:
             found[row["about"]] = "schematic"
@@ -81,6 +101,40 @@ def rows(config):
     return found
 
 
+def source(netlists):
+    """Short source word of a netlist entry, for the datasheet."""
+    if netlists in SOURCE:
+        return SOURCE[netlists]
+    if netlists.startswith("model against"):
+        return "model and extracted core"
+    return netlists
+
+
+def datasheet_table(run_name):
+    lines = [f"The table below is copied by scripts/results_table.py from the tables of {run_name}. "
+             "Each row gives the limit, the worst value over every corner and sample that the row "
+             "runs, where that value falls, and the source of the figure.",
+             "",
+             "| Row | Limit | Worst | Unit | Corner or sample | Source | Status |",
+             "|---|---|---|---|---|---|---|"]
+    for config in CONFIGS:
+        for cells in rows(config):
+            _, about, limit, worst, unit, where, status, netlists = cells
+            lines.append("| " + " | ".join([about, limit, worst, unit, where, source(netlists),
+                                              status]) + " |")
+    return "\n".join(lines)
+
+
+def replace_between(path, text, begin, end):
+    path = pathlib.Path(path)
+    content = path.read_text()
+    if begin not in content or end not in content:
+        raise ValueError(f"{path} has no markers {begin}")
+    head, rest = content.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + begin + "\n" + text + "\n" + end + tail)
+
+
 def table(run_name):
     lines = [f"The table below is copied by scripts/results_table.py from the tables of {run_name}. "
              "Each row gives the worst value over every corner and sample that the row runs, where it "
@@ -99,14 +153,13 @@ def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
-    readme = pathlib.Path("README.md")
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print("README.md has no results markers", file=sys.stderr)
+    try:
+        replace_between("README.md", table(argv[1]), BEGIN, END)
+        replace_between(DATASHEET, datasheet_table(argv[1]), "<!-- characteristics: begin -->",
+                        "<!-- characteristics: end -->")
+    except (OSError, ValueError) as error:
+        print(f"results table: {error}", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table(argv[1]) + "\n" + END + tail)
     return 0
 
 
