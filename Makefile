@@ -4,20 +4,21 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 IVERILOG ?= iverilog
+OPENVAF  ?= openvaf
 MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layout picture sim crossings pytest signoff test clean
+.PHONY: all build netlists layout model picture sim crossings thd-sweep pytest signoff test clean
 
 all: build
 
 # ------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------
-build: build/haylet_seq.vvp netlists layout
+build: build/haylet_seq.vvp netlists layout model
 
 build/haylet_seq.vvp: rtl/haylet_seq.sv
 	mkdir -p build
@@ -36,6 +37,13 @@ build/layout/haylet_integ_a.gds: $(wildcard layout/*.tcl)
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/haylet_integ_a.tcl </dev/null
 	test -s $@
+
+# Verilog-A model of the filter
+model: build/model/haylet_filter.osdi
+
+build/model/haylet_filter.osdi: model/haylet_filter.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 # The layout picture in the README, committed
 picture: build/layout/haylet_integ_a.gds
