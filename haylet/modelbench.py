@@ -485,10 +485,15 @@ def figure(log, name, count=1):
     return values[0] if count == 1 else values
 
 
-def thd_figures(path):
+def thd_figures(path, frequency=TONE_HZ):
+    """THD in dB and output Vpp over the last 2 ms of a transient record."""
+    periods = int(round(2e-3 * frequency))
+    if abs(periods - 2e-3 * frequency) > 1e-9 * periods:
+        raise BenchError(f"{frequency:g} Hz has no whole number of periods in 2 ms")
     record = waveform.read_wrdata(path, ["vod"])
-    return (spectrum.thd_db(record["time"], record["vod"], TONE_HZ, periods=2),
-            2.0 * spectrum.tone_amplitude(record["time"], record["vod"], TONE_HZ, periods=2))
+    return (spectrum.thd_db(record["time"], record["vod"], frequency, periods=periods),
+            2.0 * spectrum.tone_amplitude(record["time"], record["vod"], frequency,
+                                          periods=periods))
 
 
 # ------------------------------------------------------------------
@@ -591,15 +596,19 @@ def transistor_ota(folder, header, netlist):
     return loop_log, ripple_log
 
 
-def run_model_filter(folder, osdi, params, vdd, name, peak=SOURCE_PEAK_V, frequency=TONE_HZ):
-    """Model's f3db and |H(1 kHz)| in dB from an ac run, then its THD and Vpp."""
-    ac_log = simulate(folder, f"{name}_ac",
-                      model_filter_deck(osdi, params, vdd, AC_SOURCE, AC_ANALYSIS))
+def model_ac(folder, osdi, params, vdd, name):
+    """Model's f3db in Hz and gain at 1 kHz in dB."""
+    log = simulate(folder, f"{name}_ac", model_filter_deck(osdi, params, vdd, AC_SOURCE,
+                                                           AC_ANALYSIS))
+    return figure(log, "f3db_hz"), figure(log, "gain_1k_db")
+
+
+def model_thd(folder, osdi, params, vdd, name, peak=SOURCE_PEAK_V, frequency=TONE_HZ):
+    """Model's THD in dB and output Vpp for a tone of peak volts a side."""
     simulate(folder, f"{name}_thd",
              model_filter_deck(osdi, params, vdd, tone_source(peak, frequency),
                                tran_analysis(f"{name}_thd.dat")))
-    thd, vpp = thd_figures(folder / f"{name}_thd.dat")
-    return figure(ac_log, "f3db_hz"), figure(ac_log, "gain_1k_db"), thd, vpp
+    return thd_figures(folder / f"{name}_thd.dat", frequency)
 
 
 def osdi_path():
@@ -637,7 +646,8 @@ def main():
     (folder / "params.json").write_text(json.dumps(params, indent=2, sort_keys=True) + "\n")
 
     # model
-    f3db_model, _, thd_model, vpp_model = run_model_filter(folder, osdi, params, vdd, "model")
+    f3db_model, _ = model_ac(folder, osdi, params, vdd, "model")
+    thd_model, vpp_model = model_thd(folder, osdi, params, vdd, "model")
 
     results = {
         "f3db_error_pct": modelfit.error_pct(f3db_model, f3db_transistor),
