@@ -329,6 +329,17 @@ echo "gain_1k_db = $&g1k"
 .endc"""
 
 
+NOISE_SOURCE = "vinp src_p 0 dc 0.9 ac 1\nvinn src_n 0 dc 0.9"
+
+# KLU gives wrong .noise results in this ngspice, so use Sparse.
+NOISE_ANALYSIS = """.options sparse
+.control
+noise v(outp, outn) vinp dec 50 20 10k
+let vn_uvrms = onoise_total * 1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc"""
+
+
 def tone_source(peak, frequency):
     return (f"vinp src_p 0 dc 0.9 sin(0.9 {peak:.6g} {frequency:.6g} 0 0 0)\n"
             f"vinn src_n 0 dc 0.9 sin(0.9 {peak:.6g} {frequency:.6g} 0 0 180)")
@@ -581,8 +592,11 @@ def transistor_filter(folder, header, netlist):
     simulate(folder, "filter_thd",
              filter_deck(header, netlist, "Haylet distortion for the model",
                          tone_source(SOURCE_PEAK_V, TONE_HZ), tran_analysis("filter_thd.dat")))
+    noise_log = simulate(folder, "filter_noise",
+                         filter_deck(header, netlist, "Haylet output noise for the model",
+                                     NOISE_SOURCE, NOISE_ANALYSIS))
     thd, vpp = thd_figures(folder / "filter_thd.dat")
-    return figure(ac_log, "f3db_hz"), thd, vpp
+    return figure(ac_log, "f3db_hz"), thd, vpp, figure(noise_log, "vn_uvrms")
 
 
 def transistor_ota(folder, header, netlist):
@@ -601,6 +615,13 @@ def model_ac(folder, osdi, params, vdd, name):
     log = simulate(folder, f"{name}_ac", model_filter_deck(osdi, params, vdd, AC_SOURCE,
                                                            AC_ANALYSIS))
     return figure(log, "f3db_hz"), figure(log, "gain_1k_db")
+
+
+def model_noise(folder, osdi, params, vdd, name):
+    """Model's differential output noise from 20 Hz to 10 kHz in uVrms."""
+    log = simulate(folder, f"{name}_noise", model_filter_deck(osdi, params, vdd, NOISE_SOURCE,
+                                                              NOISE_ANALYSIS))
+    return figure(log, "vn_uvrms")
 
 
 def model_thd(folder, osdi, params, vdd, name, peak=SOURCE_PEAK_V, frequency=TONE_HZ):
@@ -630,7 +651,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         filter_job = pool.submit(transistor_filter, folder, header, netlist)
         ota_job = pool.submit(transistor_ota, folder, header, netlist)
-        f3db_transistor, thd_transistor, vpp_transistor = filter_job.result()
+        f3db_transistor, thd_transistor, vpp_transistor, noise_transistor = filter_job.result()
         ota_log, ripple_log = ota_job.result()
 
     # fit
@@ -648,6 +669,7 @@ def main():
     # model
     f3db_model, _ = model_ac(folder, osdi, params, vdd, "model")
     thd_model, vpp_model = model_thd(folder, osdi, params, vdd, "model")
+    noise_model = model_noise(folder, osdi, params, vdd, "model")
 
     results = {
         "f3db_error_pct": modelfit.error_pct(f3db_model, f3db_transistor),
@@ -658,6 +680,8 @@ def main():
         "thd_gap_db": thd_model - thd_transistor,
         "vout_pp_transistor_v": vpp_transistor,
         "vout_pp_model_v": vpp_model,
+        "vn_transistor_uvrms": noise_transistor,
+        "vn_model_uvrms": noise_model,
         "model_a0_db": 20.0 * math.log10(modelfit.dc_gain(model_response)),
         "model_gbw_mhz": modelfit.unity_frequency(model_loop["time"], model_response) / 1e6,
     }
