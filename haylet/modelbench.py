@@ -17,8 +17,6 @@ import re
 import subprocess
 import sys
 
-import numpy as np
-
 from haylet import loopbench, modelfit, spectrum, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -401,7 +399,7 @@ nfilter avdd 0 vcm inp inn outp outn haylet_model
 def model_ota_deck(osdi, params, vdd):
     """Model OTA in the transistors' open-loop and ripple configurations.
 
-    xol repeats the open-loop ac, and the two ripple copies carry a
+    nol repeats the open-loop ac, and the two ripple copies carry a
     unit avdd admittance on one half each.
     """
     quiet = dict(params, supply_g_p=0.0, supply_g_n=0.0, supply_c_p=0.0, supply_c_n=0.0)
@@ -511,7 +509,7 @@ def thd_figures(path, frequency=TONE_HZ):
 # Fit
 # ------------------------------------------------------------------
 def fit_ota(folder, log):
-    """Model parameters of the OTA and the passives from the ota deck."""
+    """Model parameters of the OTA and the passives from the OTA decks."""
     params = {}
     params["r_unit"] = figure(log, "r_unit_ohm")
     params["rz"] = figure(log, "rz_ohm")
@@ -604,6 +602,8 @@ def transistor_ota(folder, header, netlist):
     split = folder / "ota_split.spice"
     split.write_text(split_ota(pathlib.Path(netlist).read_text()))
     simulate(folder, "ota_sweep", ota_sweep_deck(header, netlist, split, figure(loop_log, "vg0_v")))
+    # The ripple runs on a copy of the corner header with mismatch on
+    # and a fixed seed, because equal halves would reject avdd entirely.
     mismatched = folder / "header_mismatch.spice"
     mismatched.write_text(mismatch_header(pathlib.Path(header).read_text(), RIPPLE_SEED))
     ripple_log = simulate(folder, "ota_ripple", ripple_deck(mismatched, netlist))
