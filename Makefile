@@ -4,20 +4,21 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 IVERILOG ?= iverilog
+OPENVAF  ?= openvaf
 MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists layout picture sim crossings plots seq-sim seq-flow pytest signoff test clean
+.PHONY: all build netlists layout model picture sim crossings thd-sweep plots seq-sim seq-flow pytest signoff test clean
 
 all: build
 
 # ------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------
-build: build/haylet_seq.vvp netlists layout
+build: build/haylet_seq.vvp netlists layout model
 
 build/haylet_seq.vvp: rtl/haylet_seq.sv
 	mkdir -p build
@@ -37,6 +38,13 @@ build/layout/haylet_integ_a.gds: $(wildcard layout/*.tcl)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/haylet_integ_a.tcl </dev/null
 	test -s $@
 
+# Verilog-A model of the filter
+model: build/model/haylet_filter.osdi
+
+build/model/haylet_filter.osdi: model/haylet_filter.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
+
 # The layout picture in the README, committed
 picture: build/layout/haylet_integ_a.gds
 	$(KLAYOUT_PYTHON) scripts/render_layout.py $< haylet_integ_a doc/layout_integ_a.png 900
@@ -52,6 +60,11 @@ sim: build
 # results are committed in crossings/results.md.
 crossings: build
 	$(PYTHON) scripts/run_crossings.py crossings/results.md
+
+# THD of the Verilog-A model against amplitude and frequency at tt and
+# ss_cold, outside CI. The results are committed in model/thd_sweep.csv.
+thd-sweep: build
+	$(PYTHON) scripts/run_thd_sweep.py model/thd_sweep.csv
 
 # ------------------------------------------------------------------
 # Datasheet plots
