@@ -28,7 +28,7 @@ THD_SWEEP = pathlib.Path("model/thd_sweep.csv")
 SIZE_IN = (6.4, 4.0)
 DPI = 110
 SCRIPT = "scripts/plot_datasheet.py"
-NOTE_WIDTH = 118
+NOTE_WIDTH = 110
 
 COLOURS = {
     "tt":      "black",

@@ -146,3 +146,10 @@ Fix: a contact strip of 6% of the width down the middle of each unit and a short
 The first OTA core broke metal1 spacing where a gate strap ran diagonally past a drain column, metal1 minimum area on lone gate contacts of the 0.35 um header, and LU.2 where the second NMOS row had a tap on one side only. Its input wiring also coupled 21 fF from inp to g1 against 9 fF from inn to g2.
 
 Fix: straps start at the contact centre, every multi-finger gate is strapped on both ends, a tap row is added above the second NMOS row, and both pair gates leave downwards with a mirrored track order (10.3 and 9.6 fF).
+
+## 6 Sequencer
+
+### 6.1 A short fall of bias_ok in the settle count went unseen
+A fall of bias_ok between two clock edges closed the clamp at once, but never reached the synchronised bias_seen. In the settle count the clamp was already closed, so nothing kept the loss, the count ran on and the clamp could open one cycle after bias_ok returned instead of a full settle count later. The self-checking sequencer bench found it (seq_sim, Icarus).
+
+Fix: a flip-flop set by the same asynchronous drop as the clamp and cleared in the bias wait. The settle count returns to the wait when it is set, as the active state already did on a closed clamp.
