@@ -217,9 +217,13 @@ cover.
      - High
      - The loop bench lists haylet_integ_a in its cells and opens it at
        gp, gn and xota_cmfb, the names that the extraction keeps. A
-       schematic integrator A is flattened first.
+       schematic integrator A is flattened first. The model bench lists
+       haylet_integ_a too and takes the transistor filter's -3 dB
+       frequency and THD from the extracted core.
      - loop_dm and loop_cm on the extracted core at every corner in CI,
-       and pytest tests on a flat and a hierarchical netlist.
+       and pytest tests on a flat and a hierarchical netlist. The row
+       model_f3db compares the model with the extracted core at every
+       corner in CI.
    * - DR-19
      - The OTA's CMFB resistors, CMFB capacitors and Miller capacitors
        did not fit the arrays' units within the 1% of LVS, and a 36 um
@@ -233,9 +237,15 @@ cover.
      - A model with its nonlinearity after a linear A(s) reads about
        30 dB worse THD than the transistors.
      - Medium
-     - To be built with the Verilog-A model.
-     - Not covered yet: the model is not built, and signoff/pending
-       lists it.
+     - The model's OTA has both stages: the input pair's tanh, the
+       Miller capacitor with its zero resistor, and a second-stage
+       polynomial fitted to the stage's own transfer inside the Miller
+       loop. The avdd coupling of each half is fitted from an OTA
+       ripple ac on one fixed-seed mismatch sample.
+     - The model bench in CI prints the model's THD at 1.0 Vpp and
+       1 kHz beside the transistors' at every corner (stretch rows
+       model_thd, model_thd_transistors and model_thd_gap), and the row
+       model_f3db holds its -3 dB frequency within 3%.
    * - DR-21
      - On a slow fall of avdd, bias_ok fell only at 1.18 to 1.29 V, after
        the outputs had left their value, and the clamp was judged by its
