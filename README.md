@@ -55,7 +55,7 @@ The capacitor array can grow upward by five rows to the 80 integrating units tha
 ## 2 Results
 
 <!-- results table: begin -->
-The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit d4428d9 on 2026-12-24 (`signoff run` on both configurations, 3 min 26 s). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
+The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 87d085f on 2026-12-24 (`signoff run` on both configurations, 5 min 14 s of CI time). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
@@ -74,12 +74,12 @@ The table below is copied by scripts/results_table.py from the tables of the cle
 | haylet | Differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 74.12 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | Common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 81.09 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | Bias start-up to within 5% of final current | at most 50 | 4.6967 | us | ss_cold | met on the schematic | schematic |
-| haylet | Verilog-A model against transistors, -3 dB frequency error | at most 3 |  | % |  | not measured | not built |
-| haylet | Sequencer self-checking bench, failed checks | at most 0 |  |  |  | not measured | not built |
-| haylet | Sequencer reset test in Icarus, unknown outputs | at most 0 |  |  |  | not measured | not built |
-| haylet | Worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured | not built |
-| haylet | Worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured | not built |
-| haylet | Routing violations of the sequencer | at most 0 |  |  |  | not measured | not built |
+| haylet | Verilog-A model against transistors, -3 dB frequency error | at most 3 | 0.78173 | % | ss_cold | met on the schematic | model against extracted integrator A, other blocks schematic |
+| haylet | Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | met | sequencer RTL in Icarus |
+| haylet | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | met | sequencer RTL in Icarus |
+| haylet | Worst setup slack at slow and fast corners, 5% derate | at least 0 | 993.96 | ns | tt | met | sequencer routed by OpenROAD on sky130hd |
+| haylet | Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1063 | ns | tt | met | sequencer routed by OpenROAD on sky130hd |
+| haylet | Routing violations of the sequencer | at most 0 | 0 |  | tt | met | sequencer routed by OpenROAD on sky130hd |
 | haylet | ready after both outputs are within 10 mV, default counts | at least 0 | 28.975 | us | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 18.975 | us | ss_hot ready_count=0 settle_count=0 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | Wake-up with counts at 0 and 255 | at most 300 | 261.5 | us | ss_cold ready_count=0 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
@@ -107,6 +107,9 @@ The table below is copied by scripts/results_table.py from the tables of the cle
 | haylet | avdd at which bias_ok falls, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.4203 | V | ff_cold ramp_ms=1 | met on the schematic | schematic |
 | haylet | Bias start-up to within 5% of final current, 8 mismatch samples | at most 50 | 4.7526 | us | ss_cold sample 2 | met on the schematic | schematic |
 | haylet | bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 1.2097 | us | tt sample 7 | met on the schematic | schematic |
+| haylet | THD at 1 kHz and 1.0 Vpp differential on the Verilog-A model | no limit | -129.5 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
+| haylet | THD at 1 kHz and 1.0 Vpp differential on transistors, in the model bench | no limit | -133.03 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
+| haylet | THD of the Verilog-A model less that of the transistors | no limit | 3.5371 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
 | integ_a | Integrator A characteristic frequency, DC gain times pole frequency | at least 7, at most 13 | 7.1463 | kHz | ss_hot | met | extracted integrator A |
 <!-- results table: end -->
 
@@ -114,7 +117,11 @@ The THD run has no mismatch, and the kit's poly and MIM models carry no voltage 
 
 Two rows are out of reach and stay unmet: ready falling before the outputs move, and the clamped nodes, when avdd falls to 0 V in 1 us. In the third recorded attempt an output left 10 mV of its value 22 to 28 ns after such a fall started, while avdd was still 1.57 to 1.92 V, and no level check that must hold at 1.62 V can see that. The three attempts are recorded in signoff/attempts/, each with the runs that made its figures.
 
-The crossings of the corner ranges ran outside CI with `make crossings`, and crossings/results.md holds their figures, as printed, with the run that made them. The Verilog-A model, the sequencer's own bench and flow, the datasheet and the 5 kHz corner are not built yet, and signoff/pending lists them with every other open item.
+The crossings of the corner ranges ran outside CI with `make crossings`, and crossings/results.md holds their figures, as printed, with the run that made them. The 5 kHz corner is not built yet, and signoff/pending lists it with every other open item.
+
+The Verilog-A model (model/haylet_filter.va, compiled by OpenVAF) is the filter with each OTA as its two stages. The model bench fits it at each corner from block simulations of the OTA, the bias and one unit of each passive, and compares it with the transistor filter, extracted integrator A included, on the -3 dB frequency (row model_f3db) and on THD at 1.0 Vpp and 1 kHz (stretch rows). `make thd-sweep` runs THD against amplitude and frequency on the model at tt and ss_cold into model/thd_sweep.csv. The sequencer has a self-checking testbench and a reset test in Icarus (bench seq_sim), and one script takes it through the OpenROAD flow on sky130hd and times it at the slow and fast Liberty corners (bench seq_flow).
+
+The datasheet, doc/datasheet.md, gives every figure with its source, corner and run, the main curves, the wake-up timing and the supply rules.
 
 ## 3 Use
 
@@ -125,7 +132,15 @@ Two commands serve the project, run from its root.
 | `make sim` | Builds the sequencer and runs the filter at tt: the function bench (wake-up with the sequencer, then the 1 kHz gain) and the ac bench |
 | `make test` | Builds everything from source, runs the Python tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-`make sim CORNER=ss_hot` runs the same benches at another corner. `make crossings` runs the block benches at the crossings of the corner ranges into crossings/results.md, and `make picture` renders the layout picture.
+`make sim CORNER=ss_hot` runs the same benches at another corner. The make targets below run outside CI, and their results are committed.
+
+| Target | What it does |
+|---|---|
+| `make crossings` | Block benches at the crossings of the corner ranges, into crossings/results.md |
+| `make thd-sweep` | THD of the Verilog-A model against amplitude and frequency, into model/thd_sweep.csv |
+| `make plots` | The datasheet's curves in doc/, from `signoff sim` runs and the THD sweep |
+| `make picture` | The layout picture |
+| `make seq-sim`, `make seq-flow` | The sequencer's benches and its flow, by hand |
 
 ## 4 Tools
 
@@ -135,14 +150,15 @@ The project needs the tools below on the PATH. `.ci/run` installs the Debian and
 |---|---|
 | signoff | The project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending. |
 | ngspice 45 with XSPICE and d_cosim | Every bench |
-| Icarus Verilog | The sequencer, built for d_cosim |
+| Icarus Verilog | The sequencer, built for d_cosim, its testbench and its reset test |
+| OpenVAF | The Verilog-A model, compiled to OSDI for ngspice |
+| OpenROAD-flow-scripts under FLOW_HOME, with OpenROAD and Yosys | The sequencer's place and route on sky130hd and its timing |
 | Magic | The drawn integrator A, built from its script; signoff also runs it for DRC, LVS and extraction |
 | Netgen and KLayout | Used by signoff for LVS and DRC |
 | $PYTHON_EXE with the klayout module | The layout picture (`make picture`) |
-| Python 3.11 with numpy and pytest | The measurement package haylet/ and its tests |
+| Python 3.11 with numpy, scipy and pytest | The measurement package haylet/ and its tests |
+| matplotlib | The datasheet's curves (`make plots`), outside CI |
 | SKY130 PDK under PDK_ROOT | Device models and the sky130_fd_sc_hd buffer |
-
-The present measurements need only numpy. scipy, which the specification names beside it, is not installed until a measurement imports it.
 
 ## 5 Files
 
@@ -151,10 +167,12 @@ The present measurements need only numpy. scipy, which the specification names b
 | cells/ | Leaf blocks and the levels above, in SPICE |
 | layout/ | Magic scripts of the drawn integrator A |
 | rtl/ | The sequencer |
-| benches/ | ngspice testbenches, one per figure group |
-| haylet/ | Measurements the decks can't make themselves: FFT THD, settling, phase margin, the single-pole fit, the loop bench |
-| scripts/ | Netlist generator, crossings runner, README table copier, layout picture |
+| model/ | The Verilog-A model and its THD sweep |
+| flow/ | The sequencer's OpenROAD flow settings and constraints |
+| benches/ | ngspice testbenches, one per figure group, and the sequencer's testbenches in benches/seq/ |
+| haylet/ | Measurements the decks can't make themselves: FFT THD, settling, phase margin, the single-pole fit, the loop bench, the model fit and bench, the sequencer's bench and flow commands, the datasheet curves' data |
+| scripts/ | Netlist generator, crossings runner, THD sweep, results table copier, datasheet curves, layout picture |
 | tests/ | pytest tests, with test inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | The locked limits, both configurations, the pending list and the out-of-reach attempts |
 | crossings/ | The configuration and results of the runs at the crossings, outside CI |
-| doc/ | The design review table and the design failure notes |
+| doc/ | The datasheet with its curves, the design review table and the design failure notes |
