@@ -153,3 +153,20 @@ Fix: straps start at the contact centre, every multi-finger gate is strapped on 
 A fall of bias_ok between two clock edges closed the clamp at once, but never reached the synchronised bias_seen. In the settle count the clamp was already closed, so nothing kept the loss, the count ran on and the clamp could open one cycle after bias_ok returned instead of a full settle count later. The self-checking sequencer bench found it (seq_sim, Icarus).
 
 Fix: a flip-flop set by the same asynchronous drop as the clamp and cleared in the bias wait. The settle count returns to the wait when it is set, as the active state already did on a closed clamp.
+
+## 7 Model
+
+### 7.1 DC sweeps of the OTA took minutes
+With haylet_bias in the deck, every point of a DC sweep fell back to gmin stepping, even where the swept source drove nothing, and one sweep took 2 to 6 minutes.
+
+Fix: the model bench takes the stage transfers from slow ramps in a transient of 600 us, which takes 1.5 s. They matched the DC sweep to 1e-8 relative at the corner tried, and the constant capacitive current of the ramp falls into the offset term that the model drops.
+
+### 7.2 Model bandwidth 2.6% high
+A tanh fitted over +-0.3 V of input gave a small-signal gm 2.7% above the slope at the centre, because the input pair is not purely in weak inversion.
+
+Fix: the fit holds the centre slope, taken from a cubic within +-20 mV, and fits only the saturation to the tanh.
+
+### 7.3 Open-loop fit stuck at its bounds
+Fitting the OTA's open-loop response up to ten times its unity-gain frequency reached the region above 10 MHz, where higher poles and feedthrough lie outside a two-stage model. The capacitances ran to their bounds and the relative residual was 0.21.
+
+Fix: the fit stops at twice the unity-gain frequency and has the second stage's gate-drain capacitance as a free parameter. The residual is 0.026 at tt, with agreement within 0.05 dB and a few degrees up to 3 MHz.
