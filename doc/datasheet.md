@@ -20,7 +20,7 @@ Integrator A is lossy and carries the input resistor R1, the damping resistor RQ
  haylet_seq (dvdd): clk, rst_n, pd, bias_ok_d --> bias_en, clamp, ready
 ```
 
-The passives are listed below. Each unit is a separate instance.
+The passives are listed below. Each unit is a separate instance, and the values at tt follow from the unit values that the passives bench gives in the CI run of section 4 (83.79 kohm and 0.999 pF, schematic).
 
 | Element | Units | Unit | Value at tt |
 |---|---|---|---|
@@ -176,11 +176,11 @@ The clamp is held for at least 16 cycles after bias_ok because the OTAs dip as t
 
 ## 7 Power-up and supply rules
 
-avdd and dvdd may come up in either order and may each lie anywhere in 1.62 to 1.98 V. With dvdd at 0 V the level shifters settle in the power-down state and the filter draws no more than its power-down current from avdd. With avdd at 0 V, bias_ok_d stays low, so ready never rises. vcm may stay at 0.9 V while avdd is at 0 V, and the filter then draws under 2 nA from it.
+avdd and dvdd may come up in either order and may each lie anywhere in 1.62 to 1.98 V. With dvdd at 0 V the level shifters settle in the power-down state, and the filter drew 1.9 nA at most from avdd in the no_dvdd case of the crossings run (crossings/results.md, extracted core). With avdd at 0 V, bias_ok_d stays low, so ready never rises. vcm may stay at 0.9 V while avdd is at 0 V, and the filter then draws 1.37 nA at most from it (row vcm_with_avdd_off in section 4).
 
-bias_ok requires avdd above a level with 45 to 70 mV of hysteresis. On 1 ms and 10 ms ramps it rises at 1.54 V at most (1.56 V over eight mismatch samples) and falls at 1.42 V at least, so on a slow ramp ready can rise before avdd reaches 1.62 V. The filter works there, but the figures of section 4 hold only from 1.62 V.
+bias_ok requires avdd above a level with 45 to 70 mV of hysteresis (bias_level bench at the five corners, schematic, in the runs that the README names). On 1 ms and 10 ms ramps it rises at 1.54 V at most (1.56 V over eight mismatch samples) and falls at 1.42 V at least, so on a slow ramp ready can rise before avdd reaches 1.62 V. The filter works there, but the figures of section 4 hold only from 1.62 V.
 
-When avdd falls to 0 V over 100 us, ready falls and the clamp closes before either output leaves 10 mV of its value. When avdd falls in 1 us, an output moves within 30 ns while avdd is still above 1.57 V, before any level check can see the loss, so ready then falls after the outputs have moved. Section 11 gives those figures.
+When avdd falls to 0 V over 100 us, ready falls and the clamp closes before either output leaves 10 mV of its value. When avdd falls in 1 us, an output moves within 30 ns while avdd is still above 1.57 V (third recorded attempt in signoff/attempts/), before any level check can see the loss, so ready then falls after the outputs have moved. Section 11 gives those figures.
 
 ## 8 Sequencer timing
 
