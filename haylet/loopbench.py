@@ -247,11 +247,15 @@ def _control():
     return "\n".join(lines)
 
 
-def write_deck(folder, header, netlist_path):
+AC_SOURCE = "vinp src_p 0 dc 0.9 ac 0.5\nvinn src_n 0 dc 0.9 ac -0.5"
+
+
+def filter_deck(header, netlist, title, source, analysis):
+    """Whole filter on transistors, as the ac and thd benches run it."""
     cells = ROOT / "cells"
-    deck = f"""Haylet loop gain
+    return f"""{title}
 .include {header}
-.include {netlist_path}
+.include {netlist}
 .include {cells / 'haylet_integ_b.spice'}
 .include {cells / 'haylet_filter.spice'}
 .include {ROOT / 'benches' / 'haylet_on.inc'}
@@ -260,8 +264,7 @@ vavdd avdd 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}
 vvcm  vcm_src 0 0.9
 rvcm  vcm_src vcm 1k
-vinp src_p 0 dc 0.9 ac 0.5
-vinn src_n 0 dc 0.9 ac -0.5
+{source}
 rinp src_p inp 1k
 rinn src_n inn 1k
 cloadp outp 0 5p
@@ -269,11 +272,14 @@ cloadn outn 0 5p
 
 xdut avdd 0 dvdd 0 vcm inp inn outp outn haylet_on
 
-{_injections()}
-
-{_control()}
+{analysis}
 .end
 """
+
+
+def write_deck(folder, header, netlist_path):
+    deck = filter_deck(header, netlist_path, "Haylet loop gain", AC_SOURCE,
+                       _injections() + "\n\n" + _control())
     path = folder / "loop.sp"
     path.write_text(deck)
     return path

@@ -101,12 +101,17 @@ def mismatch_header(text, seed):
 # ------------------------------------------------------------------
 # Transistor decks
 # ------------------------------------------------------------------
-def ota_loop_deck(header, netlist):
-    return f"""Haylet OTA open loop and passives for the model fit
+def ota_bench(title, header, netlist, avdd, servo):
+    """OTA fed from haylet_bias, outputs held at DC by a servo through 1 mF.
+
+    servo is the node at the far end of the positive servo capacitor,
+    an ac source for the open-loop run or ground.
+    """
+    return f"""{title}
 .include {header}
 .include {netlist}
 
-vavdd  avdd  0 {{vdd}}
+vavdd  avdd  0 {avdd}
 vpd    pd    0 0
 vcmsrc cmsrc 0 0.9
 rcm    cmsrc vcm 1k
@@ -117,11 +122,16 @@ xspare ibias_b ibias_b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 xol    avdd 0 pd vcm ibias olp oln olop olon haylet_ota
 rsp    olop oln 1g
 rsn    olon olp 1g
-csp    acp  olp 1m
+csp    {servo:<4} olp 1m
 csn    0    oln 1m
-vac    acp  0   dc 0 ac 1
 clp    olop 0 5p
 cln    olon 0 5p
+"""
+
+
+def ota_loop_deck(header, netlist):
+    return ota_bench("Haylet OTA open loop and passives for the model fit", header, netlist,
+                     "{vdd}", "acp") + """vac    acp  0   dc 0 ac 1
 
 * one unit of each passive, and the Miller zero resistor
 xres   rtop 0 0 sky130_fd_pr__res_high_po_1p41 l=362.6
@@ -250,24 +260,8 @@ wrdata sweeps.dat pair_v pair_i gate_v gate_i out_v out_i
 
 
 def ripple_deck(header, netlist):
-    return f"""Haylet OTA supply ripple on one mismatch sample
-.include {header}
-.include {netlist}
-
-vavdd  avdd  0 dc {{vdd}} ac 1
-vpd    pd    0 0
-vcmsrc cmsrc 0 0.9
-rcm    cmsrc vcm 1k
-xbias  avdd 0 pd ibias ibias_b ok haylet_bias
-xspare ibias_b ibias_b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xol    avdd 0 pd vcm ibias olp oln olop olon haylet_ota
-rsp    olop oln 1g
-rsn    olon olp 1g
-csp    0 olp 1m
-csn    0 oln 1m
-clp    olop 0 5p
-cln    olon 0 5p
-
+    return ota_bench("Haylet OTA supply ripple on one mismatch sample", header, netlist,
+                     "dc {vdd} ac 1", "0") + f"""
 .control
 ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}
 let p_re = real(v(olop))
@@ -281,37 +275,10 @@ echo "ripple_n = $&n_re $&n_im"
 """
 
 
-def filter_deck(header, netlist, title, source, analysis):
-    """Whole filter on transistors, as the ac and thd benches run it."""
-    cells = ROOT / "cells"
-    return f"""{title}
-.include {header}
-.include {netlist}
-.include {cells / 'haylet_integ_b.spice'}
-.include {cells / 'haylet_filter.spice'}
-.include {ROOT / 'benches' / 'haylet_on.inc'}
-
-vavdd avdd 0 {{vdd}}
-vdvdd dvdd 0 {{dvdd}}
-vvcm  vcm_src 0 0.9
-rvcm  vcm_src vcm 1k
-{source}
-rinp src_p inp 1k
-rinn src_n inn 1k
-cloadp outp 0 5p
-cloadn outn 0 5p
-
-xdut avdd 0 dvdd 0 vcm inp inn outp outn haylet_on
-
-{analysis}
-.end
-"""
-
-
 # ------------------------------------------------------------------
 # Model decks
 # ------------------------------------------------------------------
-AC_SOURCE = "vinp src_p 0 dc 0.9 ac 0.5\nvinn src_n 0 dc 0.9 ac -0.5"
+AC_SOURCE = loopbench.AC_SOURCE
 
 AC_ANALYSIS = """.control
 save v(outp) v(outn)
@@ -584,15 +551,16 @@ def fit_supply(log_transistor, log_model):
 # Bench
 # ------------------------------------------------------------------
 def transistor_filter(folder, header, netlist):
+    deck = loopbench.filter_deck
     ac_log = simulate(folder, "filter_ac",
-                      filter_deck(header, netlist, "Haylet frequency response for the model",
-                                  AC_SOURCE, AC_ANALYSIS))
+                      deck(header, netlist, "Haylet frequency response for the model",
+                           AC_SOURCE, AC_ANALYSIS))
     simulate(folder, "filter_thd",
-             filter_deck(header, netlist, "Haylet distortion for the model",
-                         tone_source(SOURCE_PEAK_V, TONE_HZ), tran_analysis("filter_thd.dat")))
+             deck(header, netlist, "Haylet distortion for the model",
+                  tone_source(SOURCE_PEAK_V, TONE_HZ), tran_analysis("filter_thd.dat")))
     noise_log = simulate(folder, "filter_noise",
-                         filter_deck(header, netlist, "Haylet output noise for the model",
-                                     NOISE_SOURCE, NOISE_ANALYSIS))
+                         deck(header, netlist, "Haylet output noise for the model",
+                              NOISE_SOURCE, NOISE_ANALYSIS))
     thd, vpp = thd_figures(folder / "filter_thd.dat")
     return figure(ac_log, "f3db_hz"), thd, vpp, figure(noise_log, "vn_uvrms")
 
