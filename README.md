@@ -55,7 +55,7 @@ The capacitor array can grow upward by five rows to the 80 integrating units tha
 ## 2 Results
 
 <!-- results table: begin -->
-The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 87d085f on 2026-12-24 (`signoff run` on both configurations, 5 min 14 s of CI time). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
+The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit ed3bcc9 on 2026-12-24 (`signoff run` on both configurations, 6 min 18 s of CI time). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
