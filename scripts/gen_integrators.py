@@ -21,6 +21,19 @@ CAP_SIDE = 22.2             # 0.999 pF at tt from the passives bench
 R_UNITS = 10                # R = 838 kohm at tt (83.79 kohm a unit)
 RQ_UNITS = 7                # Q = RQ / R = 0.70
 C_UNITS = 20                # C = 20 pF per side
+C_ADDED = 20                # a second 20 pF per side in the 5 kHz mode
+
+# ------------------------------------------------------------------
+# Mode switches
+# ------------------------------------------------------------------
+# Transmission gates. S1 joins the added units to the virtual ground
+# in the 5 kHz mode. At ss_cold its 648 ohm with 20 pF puts a pole near
+# 12 MHz, ten times the OTA's crossover there, and off it adds 19 fF
+# to a virtual ground that the reset switches load with 23 to 27 fF.
+# S2 only keeps the unused units discharged in the 10 kHz mode.
+S1_WIDTH = 24
+S1_FINGERS = 4
+S2_WIDTH = 1
 
 # Estimated loads. The MIM bottom plate (metal 3) over field is about
 # 0.034 fF/um2, so 493 um2 per unit. Wires are about 300 um of metal 2
@@ -28,6 +41,7 @@ C_UNITS = 20                # C = 20 pF per side
 BOTTOM_PLATE_FF = 17.0
 WIRE_VG_FF = 50.0
 WIRE_OUT_FF = 100.0
+WIRE_TOP_FF = 50.0
 
 HEADER = """\
 * ------------------------------------------------------------------
@@ -47,17 +61,40 @@ def resistor_string(prefix, start, end, units):
 
 
 def capacitor_bank(prefix, top, bottom, units):
-    """Parallel unit capacitors, top plate on the virtual ground."""
+    """Parallel unit capacitors, top plate first."""
     return [f"x{prefix}_{k} {top} {bottom} {CAP_MODEL} w={CAP_SIDE:g} l={CAP_SIDE:g}"
             for k in range(units)]
 
 
+def junctions(width, fingers):
+    """Drain and source geometry, the drain on the inner strips."""
+    if fingers == 1:
+        area = 0.29 * width
+        perimeter = 2 * (width + 0.29)
+        return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+    strip = 0.29 * width / fingers
+    drains = fingers // 2
+    sources = fingers + 1 - drains
+    return (f"nf={fingers} ad={strip * drains:.4g} as={strip * sources:.4g} "
+            f"pd={drains * 0.58:.4g} ps={sources * 0.58 + 2 * width / fingers:.4g}")
+
+
+def transmission_gate(name, inner, outer, gate_n, gate_p, width, fingers):
+    """NMOS and PMOS in parallel, the inner net on the drains."""
+    shape = junctions(width, fingers)
+    return [f"x{name}n {inner} {gate_n} {outer} avss sky130_fd_pr__nfet_01v8_lvt "
+            f"w={width:g} l=0.15 {shape}",
+            f"x{name}p {inner} {gate_p} {outer} avdd sky130_fd_pr__pfet_01v8_lvt "
+            f"w={width:g} l=0.35 {shape}"]
+
+
 def wire_loads(sides):
     lines = []
-    for vg, out in sides:
+    for vg, out, top in sides:
         lines.append(f"c{vg}_wire {vg} avss {WIRE_VG_FF:g}f")
         lines.append(f"c{out}_wire {out} avss {WIRE_OUT_FF:g}f")
-        lines.append(f"c{out}_plate {out} avss {C_UNITS * BOTTOM_PLATE_FF:g}f")
+        lines.append(f"c{out}_plate {out} avss {(C_UNITS + C_ADDED) * BOTTOM_PLATE_FF:g}f")
+        lines.append(f"c{top}_wire {top} avss {WIRE_TOP_FF:g}f")
     return lines
 
 
@@ -79,16 +116,25 @@ def integrator(name, title, ports, resistors, loads):
     lines += ["* integrating capacitor"]
     lines += capacitor_bank("cp", "gn", "outp", C_UNITS)
     lines += capacitor_bank("cn", "gp", "outn", C_UNITS)
+    lines += ["", "* added units of the 5 kHz mode, bottom plates on the outputs"]
+    lines += capacitor_bank("cxp", "tp", "outp", C_ADDED)
+    lines += capacitor_bank("cxn", "tn", "outn", C_ADDED)
+    lines += ["", "* S1, top plates to the virtual grounds in the 5 kHz mode"]
+    lines += transmission_gate("s1p", "gn", "tp", "m5", "m5_b", S1_WIDTH, S1_FINGERS)
+    lines += transmission_gate("s1n", "gp", "tn", "m5", "m5_b", S1_WIDTH, S1_FINGERS)
+    lines += ["", "* S2, top plates to the outputs in the 10 kHz mode"]
+    lines += transmission_gate("s2p", "tp", "outp", "m5_b", "m5", S2_WIDTH, 1)
+    lines += transmission_gate("s2n", "tn", "outn", "m5_b", "m5", S2_WIDTH, 1)
     if loads:
         lines += ["", "* wire and bottom-plate loads, estimated"]
-        lines += wire_loads([("gn", "outp"), ("gp", "outn")])
+        lines += wire_loads([("gn", "outp", "tp"), ("gp", "outn", "tn")])
     lines += ["", f".ends {name}", ""]
     return "\n".join(lines)
 
 
 def integrator_a():
     return integrator("haylet_integ_a", "Lossy integrator with input, damping and feedback",
-                      "avdd avss pd vcm ibias inp inn fbp fbn outp outn gp gn",
+                      "avdd avss pd vcm ibias inp inn fbp fbn outp outn gp gn m5 m5_b",
                       [("input resistor R1", "r1", ("inp", "gn"), ("inn", "gp"), R_UNITS),
                        ("feedback resistor R3 from the second integrator", "r3",
                         ("fbp", "gn"), ("fbn", "gp"), R_UNITS),
@@ -98,7 +144,7 @@ def integrator_a():
 
 def integrator_b():
     return integrator("haylet_integ_b", "Lossless integrator driving the outputs",
-                      "avdd avss pd vcm ibias inp inn outp outn gp gn",
+                      "avdd avss pd vcm ibias inp inn outp outn gp gn m5 m5_b",
                       [("input resistor R2", "r2", ("inp", "gn"), ("inn", "gp"), R_UNITS)],
                       loads=True)
 
