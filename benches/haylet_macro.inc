@@ -11,13 +11,13 @@
 * Sequencer, bridges and output buffers on dvdd
 * ------------------------------------------------------------------
 
-.subckt haylet_logic dvdd dvss clk rst_n pd bias_ok_d bias_en_b clamp_b ready
+.subckt haylet_logic dvdd dvss clk rst_n pd sel_5k bias_ok_d bias_en_b clamp_b ready mode_5k
 + settle=16 ready_cnt=160
 
 * Pins to logic at dvdd/2
 .model haylet_pin_in adc_bridge in_low={dvdd/2} in_high={dvdd/2}
 + rise_delay=100p fall_delay=100p
-apins [clk rst_n pd bias_ok_d] [clk_d rst_n_d pd_d bias_ok_dd] haylet_pin_in
+apins [clk rst_n pd bias_ok_d sel_5k] [clk_d rst_n_d pd_d bias_ok_dd sel_5k_d] haylet_pin_in
 
 * Programmed counts, one static level per bit, MSB first
 vsettle7 settle7 dvss {dvdd*(floor(settle/128)    - 2*floor(settle/256))}
@@ -43,21 +43,22 @@ acounts [settle7 settle6 settle5 settle4 settle3 settle2 settle1 settle0
 
 * Sequencer
 .model haylet_seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/haylet_seq.vvp"]
-aseq [clk_d rst_n_d pd_d bias_ok_dd
+aseq [clk_d rst_n_d pd_d bias_ok_dd sel_5k_d
 +     settle7_d settle6_d settle5_d settle4_d settle3_d settle2_d settle1_d settle0_d
 +     ready7_d ready6_d ready5_d ready4_d ready3_d ready2_d ready1_d ready0_d]
-+    [bias_en_d clamp_d ready_d] haylet_seq_vvp
++    [bias_en_d clamp_d ready_d mode_5k_d] haylet_seq_vvp
 
 * Outputs back to dvdd levels. The 200 ps edges stand for the
 * sequencer's own flip-flops, and the buf_2 behind each one sets the
 * edge that the pdn sees.
 .model haylet_pin_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2}
 + t_rise=200p t_fall=200p
-aouts [bias_en_d clamp_d ready_d] [bias_en_q clamp_q ready_q] haylet_pin_out
+aouts [bias_en_d clamp_d ready_d mode_5k_d] [bias_en_q clamp_q ready_q mode_5k_q] haylet_pin_out
 
 xbuf_en    bias_en_q dvss dvss dvdd dvdd bias_en_b sky130_fd_sc_hd__buf_2
 xbuf_clamp clamp_q   dvss dvss dvdd dvdd clamp_b   sky130_fd_sc_hd__buf_2
 xbuf_ready ready_q   dvss dvss dvdd dvdd ready     sky130_fd_sc_hd__buf_2
+xbuf_mode  mode_5k_q dvss dvss dvdd dvdd mode_5k   sky130_fd_sc_hd__buf_2
 
 .ends
 
@@ -65,11 +66,11 @@ xbuf_ready ready_q   dvss dvss dvdd dvdd ready     sky130_fd_sc_hd__buf_2
 * Macro
 * ------------------------------------------------------------------
 
-.subckt haylet_macro avdd avss dvdd dvss vcm inp inn outp outn clk rst_n pd ready
+.subckt haylet_macro avdd avss dvdd dvss vcm inp inn outp outn clk rst_n pd sel_5k ready
 + settle=16 ready_cnt=160
 
-xfilter avdd avss dvdd dvss vcm inp inn outp outn bias_en_b clamp_b bias_ok_d haylet_filter
-xlogic  dvdd dvss clk rst_n pd bias_ok_d bias_en_b clamp_b ready haylet_logic
+xfilter avdd avss dvdd dvss vcm inp inn outp outn bias_en_b clamp_b bias_ok_d mode_5k haylet_filter
+xlogic  dvdd dvss clk rst_n pd sel_5k bias_ok_d bias_en_b clamp_b ready mode_5k haylet_logic
 + settle={settle} ready_cnt={ready_cnt}
 
 .ends

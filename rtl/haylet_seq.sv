@@ -9,11 +9,13 @@ module haylet_seq (
     input  logic       rst_n,
     input  logic       pd,
     input  logic       bias_ok,
+    input  logic       sel_5k,
     input  logic [7:0] settle_count,
     input  logic [7:0] ready_count,
     output logic       bias_en,
     output logic       clamp,
-    output logic       ready
+    output logic       ready,
+    output logic       mode_5k
 );
 
     // ------------------------------------------------------------------
@@ -63,21 +65,26 @@ module haylet_seq (
 
     logic [1:0] hold_sync;
     logic [1:0] bias_sync;
+    logic [1:0] sel_sync;
     logic       run;
     logic       bias_seen;
+    logic       sel_seen;
 
     always_ff @(posedge clk or posedge hold) begin
         if (hold) begin
             hold_sync <= 2'b11;
             bias_sync <= 2'b00;
+            sel_sync  <= 2'b00;
         end else begin
             hold_sync <= {hold_sync[0], 1'b0};
             bias_sync <= {bias_sync[0], bias_ok};
+            sel_sync  <= {sel_sync[0], sel_5k};
         end
     end
 
     assign run       = ~hold_sync[1];
     assign bias_seen = bias_sync[1];
+    assign sel_seen  = sel_sync[1];
 
     // ------------------------------------------------------------------
     // Sequence
@@ -93,6 +100,15 @@ module haylet_seq (
     state_t     state;
     logic [7:0] count;
     logic       lost;
+    logic       change;
+    logic       phase;
+    logic       step;
+
+    // A new mode is taken only while the clamp is closed
+    assign change = sel_seen != mode_5k;
+
+    // In the 5 kHz mode both counts advance every second clock
+    assign step = ~mode_5k | phase;
 
     always_ff @(posedge clk or posedge hold) begin
         if (hold) begin
@@ -116,13 +132,13 @@ module haylet_seq (
                 end
 
                 SETTLE: begin
-                    if (!bias_seen || lost) begin
+                    if (!bias_seen || lost || change) begin
                         state <= WAIT;
                         count <= 8'd0;
-                    end else if (count >= settle_limit) begin
+                    end else if (step && count >= settle_limit) begin
                         state <= ACTIVE;
                         count <= 8'd1;
-                    end else begin
+                    end else if (step) begin
                         count <= count + 8'd1;
                     end
                 end
@@ -130,10 +146,10 @@ module haylet_seq (
                 ACTIVE: begin
                     // Losing the bias, even for less than the synchroniser
                     // can see, restarts the wait with bias_en left high.
-                    if (!bias_seen || clamp) begin
+                    if (!bias_seen || clamp || change) begin
                         state <= WAIT;
                         count <= 8'd0;
-                    end else if (!ready && count < ready_limit) begin
+                    end else if (step && !ready && count < ready_limit) begin
                         count <= count + 8'd1;
                     end
                 end
@@ -160,15 +176,15 @@ module haylet_seq (
         end else begin
             case (state)
                 SETTLE: begin
-                    if (bias_seen && !lost && count >= settle_limit)
+                    if (bias_seen && !lost && !change && step && count >= settle_limit)
                         clamp <= 1'b0;
                 end
 
                 ACTIVE: begin
-                    if (!bias_seen || clamp) begin
+                    if (!bias_seen || clamp || change) begin
                         clamp <= 1'b1;
                         ready <= 1'b0;
-                    end else if (!ready && count >= ready_limit) begin
+                    end else if (step && !ready && count >= ready_limit) begin
                         ready <= 1'b1;
                     end
                 end
@@ -191,6 +207,31 @@ module haylet_seq (
             lost <= 1'b1;
         else if (state == WAIT)
             lost <= 1'b0;
+    end
+
+    // ------------------------------------------------------------------
+    // Mode
+    // ------------------------------------------------------------------
+
+    // mode_5k follows the synchronised pin in OFF and WAIT alone, where
+    // the clamp is closed. A change in SETTLE or ACTIVE first returns the
+    // sequence to WAIT, so mode_5k moves one clock after the clamp closes.
+    always_ff @(posedge clk or posedge hold) begin
+        if (hold)
+            mode_5k <= 1'b0;
+        else if (state == OFF || state == WAIT)
+            mode_5k <= sel_seen;
+    end
+
+    // phase restarts in WAIT, so a count in the 5 kHz mode takes exactly
+    // twice its cycles
+    always_ff @(posedge clk or posedge hold) begin
+        if (hold)
+            phase <= 1'b0;
+        else if (state == OFF || state == WAIT)
+            phase <= 1'b0;
+        else
+            phase <= ~phase;
     end
 
 endmodule
