@@ -126,8 +126,35 @@ def avdd_loss(folder):
          clamped_error(record, clamped, clamped + CLAMP_SETTLE_S, settle.closest) * 1e3)
 
 
+def mode_change(folder):
+    record = waveform.read_wrdata(folder / "mode_change.dat",
+                                  ["outp", "outn", "vod", "voc", "ready", "sel_5k", "dvdd"])
+    time = record["time"]
+    half = float(record["dvdd"][0]) / 2.0
+    selected = record["sel_5k"]
+    step = settle.crossing(time, selected, half, rising=bool(selected[-1] > selected[0]))
+    if np.interp(step, time, record["ready"]) < half:
+        raise settle.SettleError("ready is low when sel_5k changes")
+
+    # ready must fall before either output leaves 10 mV of its value at
+    # the step, and rise again only once both have settled in the new mode
+    unready = settle.crossing(time, record["ready"], half, rising=False, after=step)
+    left = min(settle.departure(time, record["outp"], step, WINDOW_V),
+               settle.departure(time, record["outn"], step, WINDOW_V))
+    ready = settle.crossing(time, record["ready"], half, rising=True, after=unready)
+    differential = settle.settled_at(time, record["vod"], WINDOW_V)
+    common = settle.settled_at(time, record["voc"], WINDOW_V)
+    valid = max(differential, common, step)
+
+    emit("ready_margin_us", (left - unready) * 1e6)
+    emit("t_unready_us", (unready - step) * 1e6)
+    emit("t_change_us", (max(ready, valid) - step) * 1e6)
+    emit("t_ready_us", (ready - step) * 1e6)
+    emit("ready_after_settle_us", (ready - valid) * 1e6)
+
+
 BENCHES = {"thd": thd, "function": function, "wakeup": wakeup, "integ_a": integ_a,
-           "clamp_hold": clamp_hold, "avdd_loss": avdd_loss}
+           "clamp_hold": clamp_hold, "avdd_loss": avdd_loss, "mode_change": mode_change}
 
 
 def main(argv):

@@ -230,3 +230,52 @@ def test_avdd_loss_without_ready_falling_fails(tmp_path):
     loss_record(tmp_path, "outp", ready_fall=1.0, clamped_error=-2e-3)
     with pytest.raises(settle.SettleError):
         post.avdd_loss(tmp_path)
+
+
+# ------------------------------------------------------------------
+# Mode change
+# ------------------------------------------------------------------
+def mode_change_record(tmp_path, unready_at, ready_at, leave_at, settle_tau, ready_at_step=True):
+    time = np.linspace(0, 960e-6, 96001)
+    step = 260e-6
+    selected = np.where(time < step, 0.0, 1.8)
+    ready = np.where((time < unready_at) | (time >= ready_at), 1.8, 0.0)
+    if not ready_at_step:
+        ready = np.where(time < ready_at, 0.0, 1.8)
+    excursion = np.where(time < leave_at, 0.0,
+                         0.5 * np.exp(-np.clip(time - leave_at, 0, None) / settle_tau))
+    vod = -0.5 + excursion
+    outp = 0.9 + vod / 2
+    outn = 0.9 - vod / 2
+    write(tmp_path / "mode_change.dat", {"time": time, "outp": outp, "outn": outn, "vod": vod,
+                                         "voc": np.full_like(time, 0.9), "ready": ready,
+                                         "sel_5k": selected, "dvdd": np.full_like(time, 1.8)})
+
+
+def test_mode_change_ready_falls_first(tmp_path, capsys):
+    mode_change_record(tmp_path, unready_at=260.5e-6, ready_at=620e-6, leave_at=260.6e-6,
+                       settle_tau=40e-6)
+    post.mode_change(tmp_path)
+    found = figures(capsys)
+    # The output leaves 10 mV once the excursion, which starts at 0.5 V,
+    # has taken 20 mV off each side: almost at once.
+    assert found["ready_margin_us"] == pytest.approx(0.1, abs=0.02)
+    settled = 260.6e-6 + 40e-6 * np.log(0.5 / 10e-3)
+    assert found["t_change_us"] == pytest.approx(360, abs=0.02)
+    assert found["ready_after_settle_us"] == pytest.approx((620e-6 - settled) * 1e6, abs=0.05)
+
+
+def test_mode_change_ready_too_early(tmp_path, capsys):
+    mode_change_record(tmp_path, unready_at=260.5e-6, ready_at=300e-6, leave_at=260.6e-6,
+                       settle_tau=40e-6)
+    post.mode_change(tmp_path)
+    found = figures(capsys)
+    assert found["ready_after_settle_us"] < 0
+    assert found["t_change_us"] > 40
+
+
+def test_mode_change_needs_ready_at_the_step(tmp_path):
+    mode_change_record(tmp_path, unready_at=0, ready_at=400e-6, leave_at=400e-6,
+                       settle_tau=40e-6, ready_at_step=False)
+    with pytest.raises(settle.SettleError):
+        post.mode_change(tmp_path)
