@@ -22,11 +22,13 @@ module haylet_seq_reset;
     logic       rst_n        [CASES];
     logic       pd           [CASES];
     logic       bias_ok      [CASES];
+    logic       sel_5k       [CASES];
     logic [7:0] settle_count [CASES];
     logic [7:0] ready_count  [CASES];
     logic       bias_en      [CASES];
     logic       clamp        [CASES];
     logic       ready        [CASES];
+    logic       mode_5k      [CASES];
 
     for (genvar index = 0; index < CASES; index++) begin : sequencer
         haylet_seq dut (
@@ -34,11 +36,13 @@ module haylet_seq_reset;
             .rst_n        (rst_n[index]),
             .pd           (pd[index]),
             .bias_ok      (bias_ok[index]),
+            .sel_5k       (sel_5k[index]),
             .settle_count (settle_count[index]),
             .ready_count  (ready_count[index]),
             .bias_en      (bias_en[index]),
             .clamp        (clamp[index]),
-            .ready        (ready[index])
+            .ready        (ready[index]),
+            .mode_5k      (mode_5k[index])
         );
     end
 
@@ -66,6 +70,8 @@ module haylet_seq_reset;
 
     // One cycle of inputs: held, every other input is filled. Released,
     // the clock runs, bias_ok stays low and the counts keep their fill.
+    // sel_5k is then driven low, high, or with a new random level each
+    // cycle, so that the mode moves in the wait.
     task automatic drive(input int phase);
         for (int index = 0; index < CASES; index++) begin
             int fill;
@@ -77,11 +83,13 @@ module haylet_seq_reset;
                 rst_n[index]   = by_pd ? filled(fill) : 1'b0;
                 pd[index]      = by_pd ? 1'b1 : filled(fill);
                 bias_ok[index] = filled(fill);
+                sel_5k[index]  = filled(fill);
                 clk[index]     = fill == ARBITRARY ? phase[0] : filled(fill);
             end else begin
                 rst_n[index]   = 1'b1;
                 pd[index]      = 1'b0;
                 bias_ok[index] = 1'b0;
+                sel_5k[index]  = fill == ZERO ? 1'b0 : fill == UNKNOWN ? 1'b1 : filled(fill);
                 clk[index]     = phase[0];
             end
             settle_count[index] = filled_count(fill);
@@ -97,13 +105,13 @@ module haylet_seq_reset;
 
     function automatic void count_unknowns(input string when);
         for (int index = 0; index < CASES; index++) begin
-            logic [2:0] outputs;
-            outputs = {bias_en[index], clamp[index], ready[index]};
-            for (int bit_index = 0; bit_index < 3; bit_index++) begin
+            logic [3:0] outputs;
+            outputs = {bias_en[index], clamp[index], ready[index], mode_5k[index]};
+            for (int bit_index = 0; bit_index < 4; bit_index++) begin
                 samples++;
                 if ($isunknown(outputs[bit_index])) begin
                     unknown_outputs++;
-                    $display("UNKNOWN %0.3f us  case %0d  %s: bias_en clamp ready = %b",
+                    $display("UNKNOWN %0.3f us  case %0d  %s: bias_en clamp ready mode_5k = %b",
                              $realtime / 1000.0, index, when, outputs);
                 end
             end

@@ -12,14 +12,17 @@ module haylet_seq_tb;
 
     // The analog delays sit off the 1 us clock grid, so that no input
     // moves on a clock edge and every sample is unambiguous.
-    localparam real PERIOD_NS    = 1000.0;
-    localparam real BIAS_NS      = 24370.0;
-    localparam real SETTLE_NS    = 135000.0;
-    localparam real WAKE_MAX_NS  = 300000.0;
-    localparam real GLITCH_NS    = 300.0;
-    localparam int  SYNC_EDGES   = 3;
-    localparam int  READY_BOUND  = 2000;
-    localparam int  MESSAGES_MAX = 40;
+    localparam real PERIOD_NS       = 1000.0;
+    localparam real BIAS_NS         = 24370.0;
+    localparam real BIAS_5K_NS      = 48740.0;
+    localparam real SETTLE_NS       = 135000.0;
+    localparam real SETTLE_5K_NS    = 281000.0;
+    localparam real WAKE_MAX_NS     = 300000.0;
+    localparam real WAKE_MAX_5K_NS  = 600000.0;
+    localparam real GLITCH_NS       = 300.0;
+    localparam int  SYNC_EDGES      = 3;
+    localparam int  READY_BOUND     = 2000;
+    localparam int  MESSAGES_MAX    = 40;
 
     // ------------------------------------------------------------------
     // Sequencer
@@ -27,23 +30,27 @@ module haylet_seq_tb;
     logic       clk          = 1'b0;
     logic       rst_n        = 1'b1;
     logic       pd           = 1'b0;
+    logic       sel_5k       = 1'b0;
     logic [7:0] settle_count = 8'd16;
     logic [7:0] ready_count  = 8'd160;
     logic       bias_ok;
     logic       bias_en;
     logic       clamp;
     logic       ready;
+    logic       mode_5k;
 
     haylet_seq dut (
         .clk          (clk),
         .rst_n        (rst_n),
         .pd           (pd),
         .bias_ok      (bias_ok),
+        .sel_5k       (sel_5k),
         .settle_count (settle_count),
         .ready_count  (ready_count),
         .bias_en      (bias_en),
         .clamp        (clamp),
-        .ready        (ready)
+        .ready        (ready),
+        .mode_5k      (mode_5k)
     );
 
     // Clock, stopped low while clock_on is clear
@@ -58,17 +65,21 @@ module haylet_seq_tb;
     bit   avdd_good = 1'b1;
     bit   dip       = 1'b0;
     logic bias_up;
-    real  bias_delay_ns = BIAS_NS;
+    real  bias_delay_ns    = BIAS_NS;
+    real  bias_delay_5k_ns = BIAS_5K_NS;
 
     // The model starts after time zero, so that the first fall of
-    // bias_ok is an event that the sequencer's flip-flops see.
+    // bias_ok is an event that the sequencer's flip-flops see. The
+    // half current of the 5 kHz mode starts the bias more slowly.
     initial begin : bias_model
+        real delay_ns;
         #1;
         forever begin
             bias_up = 1'b0;
             wait (bias_en === 1'b1 && avdd_good);
+            #1 delay_ns = mode_5k === 1'b1 ? bias_delay_5k_ns - 1 : bias_delay_ns - 1;
             fork
-                #(bias_delay_ns) bias_up = 1'b1;
+                #(delay_ns) bias_up = 1'b1;
                 @(negedge bias_en or negedge avdd_good);
             join_any
             disable fork;
@@ -78,9 +89,15 @@ module haylet_seq_tb;
 
     assign bias_ok = bias_up & ~dip;
 
-    // Filter outputs within 10 mV of final, lost at once on a clamp
+    // Filter outputs within 10 mV of final, lost at once on a clamp.
+    // The mode never changes with the clamp open, so the delay of the
+    // mode in force is taken.
     logic settled;
-    assign #(SETTLE_NS, 0) settled = (clamp === 1'b0);
+    logic settled_10k;
+    logic settled_5k;
+    assign #(SETTLE_NS, 0)    settled_10k = (clamp === 1'b0);
+    assign #(SETTLE_5K_NS, 0) settled_5k  = (clamp === 1'b0);
+    assign settled = mode_5k === 1'b1 ? settled_5k : settled_10k;
 
     // ------------------------------------------------------------------
     // Expected behaviour
@@ -91,8 +108,9 @@ module haylet_seq_tb;
     // synchroniser flip-flops and the sequence). bias_ok takes the
     // same three edges to start the settle count, so the clamp opens
     // on the edge where bias_ok has been sampled high settle + 3 times
-    // in a row, and ready rises ready cycles after that. A fall of
-    // bias_ok clamps and drops ready at once.
+    // in a row, and ready rises ready cycles after that. In the 5 kHz
+    // mode both counts take twice their cycles. A fall of bias_ok
+    // clamps and drops ready at once.
     logic hold_pin;
     assign hold_pin = pd | ~rst_n;
 
@@ -103,6 +121,17 @@ module haylet_seq_tb;
     int  open_run;
     bit  fell;
     bit  glitched;
+
+    // sel_5k passes its own two flip-flops, reset by hold. The mode
+    // follows the synchronised pin while the sequence waits (OFF and
+    // WAIT). In SETTLE and ACTIVE a new value closes the clamp and drops
+    // ready on the edge that sees it and returns to the wait, so the
+    // mode moves one edge later and the settle count starts again on
+    // that edge. running is true in SETTLE and ACTIVE.
+    logic [1:0] sel_model;
+    logic       mode_model;
+    bit         running;
+    int         mode_moves;
 
     bit  reset_seen;
     int  checks;
@@ -128,13 +157,25 @@ module haylet_seq_tb;
         end
     endfunction
 
+    function automatic int scale();
+        return mode_model === 1'b1 ? 2 : 1;
+    endfunction
+
     // A fall of bias_ok that no edge samples (a glitch) leaves the
     // restart some freedom. The clamp must stay shut for settle full
     // cycles after bias_ok returns and open by settle + 3 edges, and
-    // ready follows the clamp by exactly ready cycles.
+    // ready follows the clamp by exactly ready cycles. The mode is not
+    // compared after a glitch, since the wait may end before bias_run
+    // says, and no mode change is made there.
     function automatic void check_outputs(string when);
+        int settle_edges;
+        int ready_edges;
+
         if (!reset_seen)
             return;
+
+        settle_edges = settle_cycles * scale();
+        ready_edges  = ready_cycles * scale();
 
         expect_level("bias_en", bias_en, !hold_pin && released >= SYNC_EDGES, when);
 
@@ -142,15 +183,20 @@ module haylet_seq_tb;
             expect_level("clamp", clamp, 1'b1, when);
             expect_level("ready", ready, 1'b0, when);
         end else if (!glitched) begin
-            expect_level("clamp", clamp, bias_run < settle_cycles + SYNC_EDGES, when);
-            expect_level("ready", ready, bias_run >= settle_cycles + SYNC_EDGES + ready_cycles, when);
+            expect_level("clamp", clamp, bias_run < settle_edges + SYNC_EDGES, when);
+            expect_level("ready", ready, bias_run >= settle_edges + SYNC_EDGES + ready_edges, when);
         end else begin
-            if (bias_run <= settle_cycles)
+            if (bias_run <= settle_edges)
                 expect_level("clamp", clamp, 1'b1, when);
-            else if (bias_run >= settle_cycles + SYNC_EDGES)
+            else if (bias_run >= settle_edges + SYNC_EDGES)
                 expect_level("clamp", clamp, 1'b0, when);
-            expect_level("ready", ready, open_run > ready_cycles, when);
+            expect_level("ready", ready, open_run > ready_edges, when);
         end
+
+        if (hold_pin)
+            expect_level("mode_5k", mode_5k, 1'b0, when);
+        else if (!glitched)
+            expect_level("mode_5k", mode_5k, mode_model, when);
 
         if (ready === 1'b1)
             expect_true(settled === 1'b1, {when, ": ready before the outputs settled"});
@@ -162,6 +208,9 @@ module haylet_seq_tb;
         bias_run = 0;
         open_run = 0;
         glitched = 1'b0;
+        sel_model  = 2'b00;
+        mode_model = 1'b0;
+        running    = 1'b0;
         #1 check_outputs("hold");
     end
 
@@ -172,10 +221,31 @@ module haylet_seq_tb;
         #1 check_outputs("bias_ok fall");
     end
 
+    // Clamp and edge time ahead of the sequencer's own update
+    logic    clamp_before;
+    realtime edge_time;
+
     always @(posedge clk) begin
+        bit   was_running;
+        bit   change_seen;
+        logic seen;
+
+        clamp_before = clamp;
+        edge_time    = $realtime;
+        change_seen  = 1'b0;
+
         if (!hold_pin) begin
             if (released < 1000000)
                 released++;
+
+            seen        = sel_model[1];
+            sel_model   = {sel_model[0], sel_5k};
+            was_running = running;
+            if (was_running)
+                change_seen = seen !== mode_model;
+            else
+                mode_model = seen;
+
             if (bias_ok) begin
                 if (fell)
                     glitched = 1'b1;
@@ -183,6 +253,15 @@ module haylet_seq_tb;
             end else begin
                 glitched = 1'b0;
                 bias_run = 0;
+            end
+
+            if (was_running) begin
+                if (fell || !bias_ok || change_seen)
+                    running = 1'b0;
+                if (change_seen && bias_run >= SYNC_EDGES)
+                    bias_run = SYNC_EDGES - 1;
+            end else if (bias_run >= SYNC_EDGES) begin
+                running = 1'b1;
             end
         end
         fell = 1'b0;
@@ -195,6 +274,32 @@ module haylet_seq_tb;
         check_outputs("edge");
     end
 
+    // The mode moves on a clock edge, one edge or more after the clamp
+    // closed, and never with ready high. hold resets it at any time.
+    always @(mode_5k) begin
+        if (reset_seen && !hold_pin) begin
+            mode_moves++;
+            expect_true($realtime == edge_time, "mode_5k moved between clock edges");
+            expect_true(clamp_before === 1'b1, "mode_5k moved with the clamp open");
+            #1;
+            expect_level("clamp", clamp, 1'b1, "mode_5k moved");
+            expect_level("ready", ready, 1'b0, "mode_5k moved");
+        end
+    end
+
+    // Times of the last events
+    realtime bias_rise_time;
+    realtime open_time;
+    realtime close_time;
+    realtime ready_rise_time;
+    realtime ready_fall_time;
+
+    always @(posedge bias_ok) bias_rise_time  = $realtime;
+    always @(negedge clamp)   open_time       = $realtime;
+    always @(posedge clamp)   close_time      = $realtime;
+    always @(posedge ready)   ready_rise_time = $realtime;
+    always @(negedge ready)   ready_fall_time = $realtime;
+
     // ------------------------------------------------------------------
     // Stimulus helpers
     // ------------------------------------------------------------------
@@ -205,11 +310,19 @@ module haylet_seq_tb;
         #(PERIOD_NS / 4);
     endtask
 
+    // Mode of the next wake, applied to sel_5k while held
+    bit five_k = 1'b0;
+
+    function automatic int cycles(input int count);
+        return five_k ? 2 * count : count;
+    endfunction
+
     task automatic hold_with_counts(input logic [7:0] settle_value, input logic [7:0] ready_value,
                                     input int settle_wanted, input int ready_wanted);
         edges(1);
         pd = 1'b1;
         edges(2);
+        sel_5k        = five_k;
         settle_count  = settle_value;
         ready_count   = ready_value;
         settle_cycles = settle_wanted;
@@ -235,7 +348,9 @@ module haylet_seq_tb;
         end
         #(PERIOD_NS / 4 - 1);
         expect_true(ready === 1'b1, "ready never rose");
-        if (timed)
+        if (timed && mode_5k === 1'b1)
+            expect_true($realtime - release_time <= WAKE_MAX_5K_NS, "wake-up over 600 us");
+        else if (timed)
             expect_true($realtime - release_time <= WAKE_MAX_NS, "wake-up over 300 us");
     endtask
 
@@ -290,6 +405,93 @@ module haylet_seq_tb;
         release_time = $realtime;
     endtask
 
+    // Mode change a quarter cycle after an edge. The pin reaches the
+    // sequence on the third edge, as bias_ok does, and the mode moves on
+    // the fourth, or on the third where the sequence already waits.
+    task automatic change_mode(input logic value);
+        logic old_mode;
+        bit   was_open;
+        bit   was_ready;
+
+        old_mode     = mode_5k;
+        was_open     = clamp === 1'b0;
+        was_ready    = ready === 1'b1;
+        sel_5k       = value;
+        release_time = $realtime;
+
+        edges(SYNC_EDGES - 1);
+        expect_level("mode_5k", mode_5k, old_mode, "change not yet seen");
+        if (was_open)
+            expect_level("clamp", clamp, 1'b0, "change not yet seen");
+        if (was_ready)
+            expect_level("ready", ready, 1'b1, "change not yet seen");
+
+        edges(1);
+        if (was_open) begin
+            expect_true(close_time == edge_time, "clamp not closed on the edge that saw the change");
+            expect_level("mode_5k", mode_5k, old_mode, "edge that saw the change");
+        end
+        if (was_ready)
+            expect_true(ready_fall_time == edge_time, "ready not dropped on the edge that saw the change");
+
+        edges(1);
+        expect_level("mode_5k", mode_5k, value, "edge after the change was seen");
+    endtask
+
+    // Pulse of sel_5k between two edges, which no edge samples
+    task automatic short_change();
+        int moves;
+        bit was_ready;
+
+        moves     = mode_moves;
+        was_ready = ready === 1'b1;
+        sel_5k    = ~sel_5k;
+        #(GLITCH_NS);
+        sel_5k    = ~sel_5k;
+        edges(SYNC_EDGES + 3);
+        expect_true(mode_moves == moves, "mode_5k moved on an unsampled pulse");
+        if (was_ready)
+            expect_level("ready", ready, 1'b1, "unsampled pulse of sel_5k");
+    endtask
+
+    // Pulse of sel_5k over one edge, seen for one cycle. With the clamp
+    // open it costs a new settling in the same mode.
+    task automatic sampled_change();
+        int moves;
+        bit was_open;
+
+        #(PERIOD_NS / 2);
+        moves    = mode_moves;
+        was_open = clamp === 1'b0;
+        sel_5k   = ~sel_5k;
+        #(0.6 * PERIOD_NS);
+        sel_5k   = ~sel_5k;
+        release_time = $realtime;
+        edges(SYNC_EDGES);
+        if (was_open) begin
+            expect_true(mode_moves == moves, "mode_5k moved on a pulse seen with the clamp open");
+            expect_level("clamp", clamp, 1'b1, "pulse of sel_5k seen");
+        end
+    endtask
+
+    // Edges from bias_ok to the clamp opening, less the synchroniser,
+    // and from the clamp opening to ready
+    int settle_measured;
+    int ready_measured;
+
+    task automatic timed_wake(input logic [7:0] settle_value, input logic [7:0] ready_value,
+                              input int settle_wanted, input int ready_wanted);
+        wake(settle_value, ready_value, settle_wanted, ready_wanted);
+        settle_measured = $rtoi((open_time - bias_rise_time) / PERIOD_NS) + 1 - SYNC_EDGES;
+        ready_measured  = $rtoi((ready_rise_time - open_time) / PERIOD_NS + 0.5);
+        expect_true(settle_measured == cycles(settle_wanted),
+                    $sformatf("settle count took %0d edges, expected %0d",
+                              settle_measured, cycles(settle_wanted)));
+        expect_true(ready_measured == cycles(ready_wanted),
+                    $sformatf("ready count took %0d edges, expected %0d",
+                              ready_measured, cycles(ready_wanted)));
+    endtask
+
     // Saturation rule of both counts
     function automatic int clip(input int value, input int low, input int high);
         if (value < low)
@@ -303,7 +505,11 @@ module haylet_seq_tb;
     // Sequences
     // ------------------------------------------------------------------
     initial begin
-        int ready_wanted;
+        int    ready_wanted;
+        int    settle_10k;
+        int    ready_10k;
+        string prefix;
+        string direction;
 
         // Reset with pd low
         scenario = "reset";
@@ -341,222 +547,242 @@ module haylet_seq_tb;
         release_time = $realtime;
         wait_ready(1'b1);
 
-        // pd during the settle count
-        scenario = "pd during settle count";
-        wake(8'd40, 8'd160, 40, 160);
-        hold_with_counts(8'd40, 8'd160, 40, 160);
-        release_hold();
-        wait_bias_ok();
-        edges(SYNC_EDGES + 20);
-        pulse_pd(2.5 * PERIOD_NS);
-        wait_ready(1'b1);
+        // ------------------------------------------------------------------
+        // Holds and losses of bias_ok, in both modes
+        // ------------------------------------------------------------------
+        for (int mode = 0; mode < 2; mode++) begin
+            five_k = mode;
+            prefix = five_k ? "5 kHz, " : "";
 
-        scenario = "short pd during settle count";
-        hold_with_counts(8'd40, 8'd160, 40, 160);
-        release_hold();
-        wait_bias_ok();
-        edges(SYNC_EDGES + 30);
-        pulse_pd(0.3 * PERIOD_NS);
-        wait_ready(1'b1);
+            // pd during the settle count
+            scenario = {prefix, "pd during settle count"};
+            wake(8'd40, 8'd160, 40, 160);
+            hold_with_counts(8'd40, 8'd160, 40, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(SYNC_EDGES + cycles(20));
+            pulse_pd(2.5 * PERIOD_NS);
+            wait_ready(1'b1);
 
-        // pd during the ready count
-        scenario = "pd during ready count";
-        hold_with_counts(8'd16, 8'd160, 16, 160);
-        release_hold();
-        wait_clamp_open();
-        edges(80);
-        pulse_pd(4.5 * PERIOD_NS);
-        wait_ready(1'b1);
+            scenario = {prefix, "short pd during settle count"};
+            hold_with_counts(8'd40, 8'd160, 40, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(SYNC_EDGES + cycles(30));
+            pulse_pd(0.3 * PERIOD_NS);
+            wait_ready(1'b1);
 
-        scenario = "short pd during ready count";
-        hold_with_counts(8'd16, 8'd160, 16, 160);
-        release_hold();
-        wait_bias_ok();
-        edges(10);
-        pulse_pd(0.2 * PERIOD_NS);
-        wait_clamp_open();
-        edges(159);
-        pulse_pd(0.4 * PERIOD_NS);
-        wait_ready(1'b1);
+            // pd during the ready count
+            scenario = {prefix, "pd during ready count"};
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            release_hold();
+            wait_clamp_open();
+            edges(cycles(80));
+            pulse_pd(4.5 * PERIOD_NS);
+            wait_ready(1'b1);
 
-        // bias_ok lost in each state
-        scenario = "bias_ok lost in WAIT";
-        hold_with_counts(8'd16, 8'd160, 16, 160);
-        release_hold();
-        wait_bias_ok();
-        edges(1);
-        lose_avdd(3.3 * PERIOD_NS);
-        wait_ready(1'b0);
+            scenario = {prefix, "short pd during ready count"};
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(10);
+            pulse_pd(0.2 * PERIOD_NS);
+            wait_clamp_open();
+            edges(cycles(160) - 1);
+            pulse_pd(0.4 * PERIOD_NS);
+            wait_ready(1'b1);
 
-        scenario = "bias_ok lost in SETTLE";
-        hold_with_counts(8'd30, 8'd160, 30, 160);
-        release_hold();
-        wait_bias_ok();
-        edges(SYNC_EDGES + 10);
-        lose_avdd(4.3 * PERIOD_NS);
-        wait_ready(1'b0);
+            // bias_ok lost in each state
+            scenario = {prefix, "bias_ok lost in WAIT"};
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(1);
+            lose_avdd(3.3 * PERIOD_NS);
+            wait_ready(1'b0);
 
-        scenario = "bias_ok lost at the end of SETTLE";
-        hold_with_counts(8'd30, 8'd160, 30, 160);
-        release_hold();
-        wait_bias_ok();
-        edges(SYNC_EDGES + 28);
-        lose_avdd(1.5 * PERIOD_NS);
-        wait_ready(1'b0);
+            scenario = {prefix, "bias_ok lost in SETTLE"};
+            hold_with_counts(8'd30, 8'd160, 30, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(SYNC_EDGES + cycles(10));
+            lose_avdd(4.3 * PERIOD_NS);
+            wait_ready(1'b0);
 
-        scenario = "bias_ok lost in ACTIVE before ready";
-        hold_with_counts(8'd30, 8'd160, 30, 160);
-        release_hold();
-        wait_clamp_open();
-        edges(60);
-        lose_avdd(6.1 * PERIOD_NS);
-        wait_ready(1'b0);
+            scenario = {prefix, "bias_ok lost at the end of SETTLE"};
+            hold_with_counts(8'd30, 8'd160, 30, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(SYNC_EDGES + cycles(30) - 2);
+            lose_avdd(1.5 * PERIOD_NS);
+            wait_ready(1'b0);
 
-        scenario = "bias_ok lost in ACTIVE before ready, last cycle";
-        hold_with_counts(8'd30, 8'd160, 30, 160);
-        release_hold();
-        wait_clamp_open();
-        edges(159);
-        lose_avdd(1.2 * PERIOD_NS);
-        wait_ready(1'b0);
+            scenario = {prefix, "bias_ok lost in ACTIVE before ready"};
+            hold_with_counts(8'd30, 8'd160, 30, 160);
+            release_hold();
+            wait_clamp_open();
+            edges(cycles(60));
+            lose_avdd(6.1 * PERIOD_NS);
+            wait_ready(1'b0);
 
-        scenario = "bias_ok lost in ACTIVE after ready";
-        edges(20);
-        lose_avdd(8.8 * PERIOD_NS);
-        wait_ready(1'b0);
+            scenario = {prefix, "bias_ok lost in ACTIVE before ready, last cycle"};
+            hold_with_counts(8'd30, 8'd160, 30, 160);
+            release_hold();
+            wait_clamp_open();
+            edges(cycles(160) - 1);
+            lose_avdd(1.2 * PERIOD_NS);
+            wait_ready(1'b0);
 
-        scenario = "bias_ok lost twice in ACTIVE after ready";
-        edges(20);
-        lose_avdd(0.6 * PERIOD_NS);
-        edges(1);
-        lose_avdd(2.6 * PERIOD_NS);
-        wait_ready(1'b0);
+            scenario = {prefix, "bias_ok lost in ACTIVE after ready"};
+            edges(20);
+            lose_avdd(8.8 * PERIOD_NS);
+            wait_ready(1'b0);
 
-        // bias_ok glitches that no clock edge samples
-        scenario = "bias_ok glitch in WAIT";
-        hold_with_counts(8'd16, 8'd160, 16, 160);
-        release_hold();
-        wait_bias_ok();
-        edges(1);
-        glitch();
-        wait_ready(1'b0);
+            scenario = {prefix, "bias_ok lost twice in ACTIVE after ready"};
+            edges(20);
+            lose_avdd(0.6 * PERIOD_NS);
+            edges(1);
+            lose_avdd(2.6 * PERIOD_NS);
+            wait_ready(1'b0);
 
-        scenario = "bias_ok glitch in SETTLE";
-        hold_with_counts(8'd30, 8'd160, 30, 160);
-        release_hold();
-        wait_bias_ok();
-        edges(SYNC_EDGES + 5);
-        glitch();
-        wait_ready(1'b0);
+            // bias_ok glitches that no clock edge samples
+            scenario = {prefix, "bias_ok glitch in WAIT"};
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(1);
+            glitch();
+            wait_ready(1'b0);
 
-        scenario = "bias_ok glitch at the end of SETTLE";
-        hold_with_counts(8'd30, 8'd160, 30, 160);
-        release_hold();
-        wait_bias_ok();
-        edges(SYNC_EDGES + 28);
-        glitch();
-        wait_ready(1'b0);
+            scenario = {prefix, "bias_ok glitch in SETTLE"};
+            hold_with_counts(8'd30, 8'd160, 30, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(SYNC_EDGES + cycles(5));
+            glitch();
+            wait_ready(1'b0);
 
-        scenario = "bias_ok glitch in ACTIVE before ready";
-        hold_with_counts(8'd30, 8'd160, 30, 160);
-        release_hold();
-        wait_clamp_open();
-        edges(100);
-        glitch();
-        wait_ready(1'b0);
+            scenario = {prefix, "bias_ok glitch at the end of SETTLE"};
+            hold_with_counts(8'd30, 8'd160, 30, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(SYNC_EDGES + cycles(30) - 2);
+            glitch();
+            wait_ready(1'b0);
 
-        scenario = "bias_ok glitch in ACTIVE after ready";
-        edges(30);
-        glitch();
-        wait_ready(1'b0);
+            scenario = {prefix, "bias_ok glitch in ACTIVE before ready"};
+            hold_with_counts(8'd30, 8'd160, 30, 160);
+            release_hold();
+            wait_clamp_open();
+            edges(cycles(100));
+            glitch();
+            wait_ready(1'b0);
 
-        // avdd late and absent
-        scenario = "avdd late";
-        hold_with_counts(8'd16, 8'd160, 16, 160);
-        avdd_good = 1'b0;
-        release_hold();
-        edges(400);
-        avdd_good = 1'b1;
-        wait_ready(1'b0);
+            scenario = {prefix, "bias_ok glitch in ACTIVE after ready"};
+            edges(30);
+            glitch();
+            wait_ready(1'b0);
 
-        scenario = "avdd absent";
-        hold_with_counts(8'd16, 8'd160, 16, 160);
-        avdd_good = 1'b0;
-        release_hold();
-        edges(1500);
-        expect_true(bias_en === 1'b1 && clamp === 1'b1 && ready === 1'b0,
-                    "waiting for bias_ok without avdd");
-        avdd_good = 1'b1;
-        wait_ready(1'b0);
+            // avdd late and absent
+            scenario = {prefix, "avdd late"};
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            avdd_good = 1'b0;
+            release_hold();
+            edges(400);
+            avdd_good = 1'b1;
+            wait_ready(1'b0);
 
-        // bias_ok early, and at the end of its budget with the longest counts
-        scenario = "fast bias";
-        bias_delay_ns = 4620.0;
-        wake(8'd16, 8'd160, 16, 160);
-        scenario = "slowest bias, longest counts";
-        bias_delay_ns = 27910.0;
-        wake(8'd255, 8'd0, 100, 150);
-        bias_delay_ns = BIAS_NS;
+            scenario = {prefix, "avdd absent"};
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            avdd_good = 1'b0;
+            release_hold();
+            edges(1500);
+            expect_true(bias_en === 1'b1 && clamp === 1'b1 && ready === 1'b0,
+                        "waiting for bias_ok without avdd");
+            avdd_good = 1'b1;
+            wait_ready(1'b0);
+        end
 
-        // Counts at their extremes and at each saturation edge
-        scenario = "counts 0 and 0";
-        wake(8'd0, 8'd0, 16, 150);
-        scenario = "counts 255 and 255";
-        wake(8'd255, 8'd255, 16, 234);
-        scenario = "counts 0 and 255";
-        wake(8'd0, 8'd255, 16, 234);
-        scenario = "counts 255 and 0";
-        wake(8'd255, 8'd0, 100, 150);
+        // ------------------------------------------------------------------
+        // Count limits, in both modes
+        // ------------------------------------------------------------------
+        for (int mode = 0; mode < 2; mode++) begin
+            five_k = mode;
+            prefix = five_k ? "5 kHz, " : "";
 
-        scenario = "ready_count 149";
-        wake(8'd16, 8'd149, 16, 150);
-        scenario = "ready_count 150";
-        wake(8'd16, 8'd150, 16, 150);
-        scenario = "ready_count 151";
-        wake(8'd16, 8'd151, 16, 151);
-        scenario = "ready_count 233";
-        wake(8'd16, 8'd233, 16, 233);
-        scenario = "ready_count 234";
-        wake(8'd16, 8'd234, 16, 234);
-        scenario = "ready_count 235";
-        wake(8'd16, 8'd235, 16, 234);
+            // bias_ok early, and at the end of its budget with the longest counts
+            scenario = {prefix, "fast bias"};
+            bias_delay_ns    = 4620.0;
+            bias_delay_5k_ns = 9240.0;
+            wake(8'd16, 8'd160, 16, 160);
+            scenario = {prefix, "slowest bias, longest counts"};
+            bias_delay_ns    = 27910.0;
+            bias_delay_5k_ns = 49910.0;
+            wake(8'd255, 8'd0, 100, 150);
+            bias_delay_ns    = BIAS_NS;
+            bias_delay_5k_ns = BIAS_5K_NS;
 
-        scenario = "settle_count 15";
-        wake(8'd15, 8'd160, 16, 160);
-        scenario = "settle_count 16";
-        wake(8'd16, 8'd160, 16, 160);
-        scenario = "settle_count 17";
-        wake(8'd17, 8'd160, 17, 160);
+            // Counts at their extremes and at each saturation edge
+            scenario = {prefix, "counts 0 and 0"};
+            wake(8'd0, 8'd0, 16, 150);
+            scenario = {prefix, "counts 255 and 255"};
+            wake(8'd255, 8'd255, 16, 234);
+            scenario = {prefix, "counts 0 and 255"};
+            wake(8'd0, 8'd255, 16, 234);
+            scenario = {prefix, "counts 255 and 0"};
+            wake(8'd255, 8'd0, 100, 150);
 
-        scenario = "settle_count 89, ready limit 160";
-        wake(8'd89, 8'd160, 89, 160);
-        scenario = "settle_count 90, ready limit 160";
-        wake(8'd90, 8'd160, 90, 160);
-        scenario = "settle_count 91, ready limit 160";
-        wake(8'd91, 8'd160, 90, 160);
+            scenario = {prefix, "ready_count 149"};
+            wake(8'd16, 8'd149, 16, 150);
+            scenario = {prefix, "ready_count 150"};
+            wake(8'd16, 8'd150, 16, 150);
+            scenario = {prefix, "ready_count 151"};
+            wake(8'd16, 8'd151, 16, 151);
+            scenario = {prefix, "ready_count 233"};
+            wake(8'd16, 8'd233, 16, 233);
+            scenario = {prefix, "ready_count 234"};
+            wake(8'd16, 8'd234, 16, 234);
+            scenario = {prefix, "ready_count 235"};
+            wake(8'd16, 8'd235, 16, 234);
 
-        scenario = "settle_count 99, ready limit 150";
-        wake(8'd99, 8'd100, 99, 150);
-        scenario = "settle_count 100, ready limit 150";
-        wake(8'd100, 8'd100, 100, 150);
-        scenario = "settle_count 101, ready limit 150";
-        wake(8'd101, 8'd100, 100, 150);
+            scenario = {prefix, "settle_count 15"};
+            wake(8'd15, 8'd160, 16, 160);
+            scenario = {prefix, "settle_count 16"};
+            wake(8'd16, 8'd160, 16, 160);
+            scenario = {prefix, "settle_count 17"};
+            wake(8'd17, 8'd160, 17, 160);
 
-        scenario = "settle_count 15, ready limit 234";
-        wake(8'd15, 8'd240, 16, 234);
-        scenario = "settle_count 16, ready limit 234";
-        wake(8'd16, 8'd240, 16, 234);
-        scenario = "settle_count 17, ready limit 234";
-        wake(8'd17, 8'd240, 16, 234);
+            scenario = {prefix, "settle_count 89, ready limit 160"};
+            wake(8'd89, 8'd160, 89, 160);
+            scenario = {prefix, "settle_count 90, ready limit 160"};
+            wake(8'd90, 8'd160, 90, 160);
+            scenario = {prefix, "settle_count 91, ready limit 160"};
+            wake(8'd91, 8'd160, 90, 160);
 
-        scenario = "settle_count 49, ready limit 200";
-        wake(8'd49, 8'd200, 49, 200);
-        scenario = "settle_count 50, ready limit 200";
-        wake(8'd50, 8'd200, 50, 200);
-        scenario = "settle_count 51, ready limit 200";
-        wake(8'd51, 8'd200, 50, 200);
+            scenario = {prefix, "settle_count 99, ready limit 150"};
+            wake(8'd99, 8'd100, 99, 150);
+            scenario = {prefix, "settle_count 100, ready limit 150"};
+            wake(8'd100, 8'd100, 100, 150);
+            scenario = {prefix, "settle_count 101, ready limit 150"};
+            wake(8'd101, 8'd100, 100, 150);
+
+            scenario = {prefix, "settle_count 15, ready limit 234"};
+            wake(8'd15, 8'd240, 16, 234);
+            scenario = {prefix, "settle_count 16, ready limit 234"};
+            wake(8'd16, 8'd240, 16, 234);
+            scenario = {prefix, "settle_count 17, ready limit 234"};
+            wake(8'd17, 8'd240, 16, 234);
+
+            scenario = {prefix, "settle_count 49, ready limit 200"};
+            wake(8'd49, 8'd200, 49, 200);
+            scenario = {prefix, "settle_count 50, ready limit 200"};
+            wake(8'd50, 8'd200, 50, 200);
+            scenario = {prefix, "settle_count 51, ready limit 200"};
+            wake(8'd51, 8'd200, 50, 200);
+        end
 
         // Every ready_count, settle_count at its top
+        five_k = 1'b0;
         scenario = "ready_count sweep";
         for (int value = 0; value < 256; value++) begin
             ready_wanted = clip(value, 150, 234);
@@ -567,6 +793,285 @@ module haylet_seq_tb;
         scenario = "settle_count sweep";
         for (int value = 0; value < 256; value++)
             wake(value[7:0], 8'd160, clip(value, 16, 90), 160);
+
+        // ------------------------------------------------------------------
+        // Count times of the 5 kHz mode against the 10 kHz mode
+        // ------------------------------------------------------------------
+        for (int pair = 0; pair < 3; pair++) begin
+            logic [7:0] settle_value;
+            logic [7:0] ready_value;
+            int         settle_wanted;
+
+            settle_value  = pair == 0 ? 8'd16  : pair == 1 ? 8'd0 : 8'd255;
+            ready_value   = pair == 0 ? 8'd160 : pair == 1 ? 8'd0 : 8'd255;
+            settle_wanted = 16;
+            ready_wanted  = pair == 0 ? 160 : pair == 1 ? 150 : 234;
+
+            scenario = $sformatf("count times, counts %0d and %0d", settle_value, ready_value);
+            five_k = 1'b0;
+            timed_wake(settle_value, ready_value, settle_wanted, ready_wanted);
+            settle_10k = settle_measured;
+            ready_10k  = ready_measured;
+
+            scenario = $sformatf("5 kHz, count times, counts %0d and %0d", settle_value, ready_value);
+            five_k = 1'b1;
+            timed_wake(settle_value, ready_value, settle_wanted, ready_wanted);
+            expect_true(settle_measured == 2 * settle_10k,
+                        $sformatf("settle count took %0d edges against %0d in the 10 kHz mode",
+                                  settle_measured, settle_10k));
+            expect_true(ready_measured == 2 * ready_10k,
+                        $sformatf("ready count took %0d edges against %0d in the 10 kHz mode",
+                                  ready_measured, ready_10k));
+        end
+
+        // ------------------------------------------------------------------
+        // Changes of sel_5k, both directions
+        // ------------------------------------------------------------------
+        for (int value = 0; value < 2; value++) begin
+            direction = value ? ", into 5 kHz" : ", into 10 kHz";
+
+            // OFF, the clock running and stopped
+            scenario = {"change in OFF", direction};
+            five_k = !value;
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            release_hold();
+            edges(1);
+            sel_5k = value;
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            scenario = {"change in OFF with the clock stopped", direction};
+            five_k = !value;
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            clock_on = 1'b0;
+            #(3 * PERIOD_NS);
+            release_hold();
+            #(2 * PERIOD_NS);
+            sel_5k = value;
+            #(2 * PERIOD_NS);
+            check_outputs("clock stopped, sel_5k changed");
+            clock_on = 1'b1;
+            release_time = $realtime;
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            // WAIT, with avdd late
+            scenario = {"change in WAIT", direction};
+            five_k = !value;
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            avdd_good = 1'b0;
+            release_hold();
+            edges(20);
+            change_mode(value);
+            edges(10);
+            avdd_good = 1'b1;
+            wait_ready(1'b0);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            // Seen on the edge that starts the settle count
+            scenario = {"change in WAIT as bias_ok rises", direction};
+            five_k = !value;
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            release_hold();
+            @(posedge bias_ok);
+            change_mode(value);
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            // SETTLE, early and at its last edges
+            five_k = !value;
+            scenario = {"change in SETTLE", direction};
+            hold_with_counts(8'd30, 8'd160, 30, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(SYNC_EDGES + cycles(10));
+            change_mode(value);
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            five_k = !value;
+            scenario = {"change seen on the last edge of SETTLE", direction};
+            hold_with_counts(8'd30, 8'd160, 30, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(cycles(30) - 1);
+            change_mode(value);
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            five_k = !value;
+            scenario = {"change seen on the first edge of ACTIVE", direction};
+            hold_with_counts(8'd30, 8'd160, 30, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(cycles(30));
+            change_mode(value);
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            // ACTIVE, before ready, on the edge of ready and after it
+            five_k = !value;
+            scenario = {"change in ACTIVE before ready", direction};
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            release_hold();
+            wait_clamp_open();
+            edges(cycles(80));
+            change_mode(value);
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            five_k = !value;
+            scenario = {"change seen on the edge that raises ready", direction};
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            release_hold();
+            wait_clamp_open();
+            edges(cycles(160) - SYNC_EDGES);
+            change_mode(value);
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            five_k = !value;
+            scenario = {"change in ACTIVE after ready", direction};
+            wake(8'd16, 8'd160, 16, 160);
+            edges(20);
+            change_mode(value);
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            scenario = {"change in ACTIVE after ready, saturated counts", direction};
+            five_k = !value;
+            wake(8'd255, 8'd255, 16, 234);
+            edges(20);
+            change_mode(value);
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            // Back again before the mode moved
+            scenario = {"change and back on the edge that saw it", direction};
+            five_k = !value;
+            wake(8'd16, 8'd160, 16, 160);
+            edges(20);
+            sel_5k = value;
+            edges(SYNC_EDGES);
+            sel_5k = !value;
+            wait_ready(1'b0);
+            expect_level("mode_5k", mode_5k, !value, "ready");
+
+            // Pulses shorter than a cycle
+            five_k = !value;
+            scenario = {"unsampled pulse of sel_5k in ACTIVE", direction};
+            wake(8'd16, 8'd160, 16, 160);
+            edges(20);
+            short_change();
+
+            scenario = {"unsampled pulse of sel_5k in SETTLE", direction};
+            hold_with_counts(8'd30, 8'd160, 30, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(SYNC_EDGES + cycles(5));
+            short_change();
+            wait_ready(1'b1);
+
+            scenario = {"sampled pulse of sel_5k in ACTIVE", direction};
+            edges(20);
+            sampled_change();
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, !value, "ready");
+
+            scenario = {"sampled pulse of sel_5k in SETTLE", direction};
+            hold_with_counts(8'd30, 8'd160, 30, 160);
+            release_hold();
+            wait_bias_ok();
+            edges(SYNC_EDGES + cycles(5));
+            sampled_change();
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, !value, "ready");
+
+            scenario = {"sampled pulse of sel_5k in WAIT", direction};
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            avdd_good = 1'b0;
+            release_hold();
+            edges(20);
+            sampled_change();
+            edges(5);
+            avdd_good = 1'b1;
+            wait_ready(1'b0);
+            expect_level("mode_5k", mode_5k, !value, "ready");
+
+            // Changes while held
+            scenario = {"change during pd", direction};
+            five_k = !value;
+            wake(8'd16, 8'd160, 16, 160);
+            pd = 1'b1;
+            edges(3);
+            sel_5k = value;
+            edges(2);
+            sel_5k = !value;
+            #(GLITCH_NS);
+            sel_5k = value;
+            edges(4);
+            release_hold();
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            scenario = {"change during rst_n", direction};
+            five_k = !value;
+            wake(8'd16, 8'd160, 16, 160);
+            rst_n = 1'b0;
+            edges(3);
+            sel_5k = value;
+            edges(4);
+            release_hold();
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            scenario = {"change during pd with the clock stopped", direction};
+            five_k = !value;
+            wake(8'd16, 8'd160, 16, 160);
+            clock_on = 1'b0;
+            #(2 * PERIOD_NS);
+            pd = 1'b1;
+            #(3 * PERIOD_NS);
+            sel_5k = value;
+            #(3 * PERIOD_NS);
+            check_outputs("clock stopped, pd high");
+            pd = 1'b0;
+            #(2 * PERIOD_NS);
+            clock_on = 1'b1;
+            release_time = $realtime;
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            scenario = {"change in flight at pd", direction};
+            five_k = !value;
+            wake(8'd16, 8'd160, 16, 160);
+            sel_5k = value;
+            edges(1);
+            pulse_pd(2.5 * PERIOD_NS);
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            // bias_ok lost while the new mode settles
+            scenario = {"bias_ok lost after a change", direction};
+            five_k = !value;
+            wake(8'd16, 8'd160, 16, 160);
+            edges(20);
+            change_mode(value);
+            edges(2);
+            lose_avdd(1.7 * PERIOD_NS);
+            wait_ready(1'b0);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            scenario = {"bias_ok glitch after a change", direction};
+            five_k = !value;
+            wake(8'd16, 8'd160, 16, 160);
+            edges(20);
+            change_mode(value);
+            edges(6);
+            glitch();
+            wait_ready(1'b0);
+            expect_level("mode_5k", mode_5k, value, "ready");
+        end
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
