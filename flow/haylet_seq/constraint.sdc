@@ -14,7 +14,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # Ports
-set inputs [get_ports {pd rst_n bias_ok settle_count[*] ready_count[*]}]
+set inputs [get_ports {pd rst_n bias_ok sel_5k settle_count[*] ready_count[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_input_delay 0.0 -clock clk $inputs
 set_output_delay 0.0 -clock clk [all_outputs]
@@ -27,6 +27,12 @@ set_load 0.01 [all_outputs]
 # read a cycle later, as the RTL explains, so recovery and removal are
 # not timed and every path from them is false.
 set_false_path -from [get_ports {pd rst_n bias_ok}]
+
+# sel_5k may change at any time and reaches only the D pin of the first
+# flip-flop of its own synchroniser. The second flip-flop absorbs a
+# metastable first stage, and the mode and the sequence read only the
+# second, so the path from the pin is false.
+set_false_path -from [get_ports sel_5k]
 
 # Programmed counts, static
 set_false_path -from [get_ports {settle_count[*] ready_count[*]}]
