@@ -31,7 +31,8 @@ vfb   fb_src 0 0.9
 rfbp  fb_src fbp 10
 rfbn  fb_src fbn 10
 
-xdut avdd 0 pd vcm ibias_a inp inn fbp fbn va_p va_n gp gn haylet_integ_a
+* m5 low and m5_b high hold the 10 kHz mode
+xdut avdd 0 pd vcm ibias_a inp inn fbp fbn va_p va_n gp gn 0 avdd haylet_integ_a
 
 * ------------------------------------------------------------------
 * Next stage

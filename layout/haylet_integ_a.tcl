@@ -9,6 +9,7 @@
 set here [file dirname [info script]]
 source [file join $here haylet_ota_core.tcl]
 source [file join $here haylet_integ_a_passives.tcl]
+source [file join $here haylet_mode_switches.tcl]
 
 # ------------------------------------------------------------------
 # Blocks
@@ -19,8 +20,9 @@ haylet_draw_passives
 
 # The OTA sits under the capacitor array, right of the resistor array,
 # with a routing channel between its top edge and the array's ports.
+# Its bottom edge is the cell's.
 set ota_x 200.0
-set ota_y 80.0
+set ota_y 0.0
 
 load haylet_integ_a -silent
 box 0um 0um 0um 0um
@@ -50,13 +52,13 @@ set right_pin [expr {[lindex $haylet_passives_bbox 2] + 2.5}]
 
 # net, OTA port, track y, whether the track runs on to a pin at the right edge
 set channel {
-    g1   g1   172.0 0
-    g2   g2   170.0 0
-    outp outp 168.0 1
-    gn   inn  166.0 1
-    cms  cms  164.0 0
-    gp   inp  162.0 1
-    outn outn 160.0 1
+    g1   g1   92.0 0
+    g2   g2   90.0 0
+    outp outp 88.0 1
+    gn   inn  86.0 1
+    cms  cms  84.0 0
+    gp   inp  82.0 1
+    outn outn 80.0 1
 }
 
 set index 0
@@ -97,6 +99,21 @@ haylet_vwire m4 $riser_x [expr {$ground_y - 0.6}] $array_ground_y 1.2
 haylet_via m3 m4 $riser_x $array_ground_y
 
 # ------------------------------------------------------------------
+# Supplies of the mode switches
+# ------------------------------------------------------------------
+# avdd rises on metal4 over the OTA's own avdd trunk. avss leaves the
+# ground riser above the top of the avdd wire, so the two never cross.
+
+lassign [ota_port avdd] supply_x supply_y
+lassign [passives_port switch_avdd] line_x line_y
+haylet_via m3 m4 $supply_x $supply_y
+haylet_vwire m4 $supply_x [expr {$supply_y - 0.35}] [expr {$line_y + 0.4}] 0.8
+haylet_hwire m4 $line_y [expr {$supply_x - 0.4}] $line_x 0.8
+
+lassign [passives_port switch_avss] line_x line_y
+haylet_hwire m4 $line_y [expr {$riser_x - 0.6}] $line_x 0.8
+
+# ------------------------------------------------------------------
 # Pins
 # ------------------------------------------------------------------
 # Each pin is labelled on metal in this cell, over its block's pad.
@@ -113,6 +130,14 @@ foreach net {avdd avss pd vcm ibias} {
     haylet_square m3 $x $y 1.2
     haylet_box [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
     label $net center m3
+    port make [incr index]
+}
+foreach net {m5 m5_b} {
+    lassign [passives_port $net] x y
+    haylet_hwire m2 $y $x $right_pin 0.5
+    haylet_paint m2 [expr {$right_pin - 1.0}] [expr {$y - 0.4}] $right_pin [expr {$y + 0.4}]
+    haylet_box [expr {$right_pin - 1.0}] [expr {$y - 0.4}] $right_pin [expr {$y + 0.4}]
+    label $net center m2
     port make [incr index]
 }
 

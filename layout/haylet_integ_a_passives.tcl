@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# haylet_integ_a_passives.tcl  Resistor and capacitor arrays, integrator A
+# haylet_integ_a_passives.tcl  Arrays and mode switches, integrator A
 # ------------------------------------------------------------------
 
 # ------------------------------------------------------------------
@@ -269,25 +269,36 @@ proc haylet_draw_zero_resistors {llx lly} {
 # ------------------------------------------------------------------
 # Capacitor array
 # ------------------------------------------------------------------
-# Rows are listed top row first. a = gn/outp, b = gp/outn, m and n
-# are the Miller halves, s and t the CMFB halves, d a dummy. The
-# array grows by rows at the top, away from the buses below it.
+# Rows are listed top row first. a = gn/outp, b = gp/outn, x = tp/outp
+# and y = tn/outn are the units added in the 5 kHz mode, m and n the
+# Miller halves, s and t the CMFB halves, d a dummy. The halves
+# alternate like a checkerboard, with one step at the Miller row.
+# Turning the map about its centre keeps a, b, x and y in place, and
+# mirroring it left to right swaps the halves, so all four share the
+# array's centroid and the halves see the same neighbours.
 
 set haylet_cap_pitch_x 25.4
 set haylet_cap_pitch_y 24.0
 set haylet_cap_map {
     d d d d d d d d d d
-    d b a b a b a b a d
-    d a b a b a b a b d
-    d b a m n n t b a d
-    d a b s m m n a b d
-    d b a b a b a b a d
-    d a b a b a b a b d
+    d b x b x y a y a d
+    d a y a y x b x b d
+    d b x y a b x y a d
+    d x b x b a y a y d
+    d y a y a b x b x d
+    d s m n m n m n t d
+    d x b x b a y a y d
+    d y a y a b x b x d
+    d a y x b a y x b d
+    d b x b x y a y a d
+    d a y a y x b x b d
     d d d d d d d d d d
 }
 set haylet_cap_nets {
     a {gn   outp}
     b {gp   outn}
+    x {tp   outp}
+    y {tn   outn}
     m {z1   outp}
     n {z2   outn}
     s {cms  outp}
@@ -297,8 +308,14 @@ set haylet_cap_nets {
 # Top plate nets ride m5 over each column and bottom plate nets m2
 # under it. In the generator's unit the capm spans 0.2 to 22.4, the
 # bottom plate runs on to 24.06 and carries an m4 strip from 23.56.
-set haylet_cap_top_order {gn z1 cms z2 gp}
-set haylet_cap_m5_pitch  3.2
+# In the 10 kHz mode tp and tn follow the outputs, so an m5 wire of tp
+# beside gn along a column adds to the integrating capacitor. Alternate
+# columns swap tp and tn, and the two couplings cancel.
+set haylet_cap_top_orders {
+    {tp gn z1 cms z2 gp tn}
+    {tn gn z1 cms z2 gp tp}
+}
+set haylet_cap_m5_pitch  4.0
 set haylet_cap_m2_slot   {outp 22.95 outn 23.7}
 
 # The top plate contact is a narrow strip down the middle of each
@@ -310,7 +327,7 @@ set haylet_cap_coverage  6
 
 proc haylet_draw_cap_array {x0 y0 buses} {
     global haylet_cap_pitch_x haylet_cap_pitch_y haylet_cap_map haylet_cap_nets
-    global haylet_cap_top_order haylet_cap_m5_pitch haylet_cap_m2_slot haylet_cap_coverage
+    global haylet_cap_top_orders haylet_cap_m5_pitch haylet_cap_m2_slot haylet_cap_coverage
 
     set columns 10
     set rows [expr {[llength $haylet_cap_map] / $columns}]
@@ -348,7 +365,7 @@ proc haylet_draw_cap_array {x0 y0 buses} {
         set slot [dict create]
         set count [llength [lsort -unique $present]]
         set index 0
-        foreach net $haylet_cap_top_order {
+        foreach net [lindex $haylet_cap_top_orders [expr {$column % 2}]] {
             if {$net ni $present} continue
             dict set slot $net [expr {11.3 + ($index - ($count - 1) / 2.0) * $haylet_cap_m5_pitch}]
             incr index
@@ -405,7 +422,7 @@ proc haylet_draw_cap_array {x0 y0 buses} {
 # ------------------------------------------------------------------
 
 proc haylet_draw_passives {} {
-    global haylet_rz_length haylet_res_pad_high
+    global haylet_rz_length haylet_res_pad_high haylet_switch_gate_y haylet_switch_tap_y
     array unset ::haylet_passives_port
 
     load haylet_integ_a_passives
@@ -415,18 +432,22 @@ proc haylet_draw_passives {} {
     set res_lly 13.35
     set rz_llx  184.0
     set cap_x0  191.0
-    set cap_y0  193.35
+    set cap_y0  129.85
     set channel [dict create avss 168.0 gn 170.0 gp 172.0 cms 174.0 \
         outp 176.0 outn 178.0 z1 180.0 z2 182.0]
 
-    # buses under the capacitor array: m3 for bottom plates, m4 for top
+    # Buses under the capacitor array: m3 for bottom plates, m4 for top.
+    # tp and tn keep a bus away from the virtual grounds.
     set buses [dict create outp [expr {$cap_y0 - 1.8}] outn [expr {$cap_y0 - 3.6}]]
     set index 0
-    foreach net {gn z1 cms z2 gp} {
+    foreach net {gn z1 tp cms tn z2 gp} {
         dict set buses $net [expr {$cap_y0 - 5.7 - 2.2 * $index}]
         incr index
     }
-    set port_y [expr {$cap_y0 - 17.4}]
+
+    # mode switches in a row between the buses and the ports
+    set switch_y [expr {[dict get $buses gp] - 7.5}]
+    set port_y   [expr {$switch_y - 7.5}]
 
     set res [haylet_draw_res_array $res_llx $res_lly $channel]
     array set track_y [dict get $res track_y]
@@ -444,6 +465,9 @@ proc haylet_draw_passives {} {
     }
     foreach net {gn z1 cms z2 gp} {
         haylet_hwire m4 [dict get $buses $net] [expr {[dict get $channel $net] - 0.7}] $cap_urx 1.4
+    }
+    foreach net {tp tn} {
+        haylet_hwire m4 [dict get $buses $net] $cap_x0 $cap_urx 1.4
     }
 
     # channel risers
@@ -498,6 +522,35 @@ proc haylet_draw_passives {} {
     haylet_vwire m2 $x $port_y [dict get $buses outp] 0.6
     haylet_via m2 m3 $x $port_y
     haylet_port outp m3 $x $port_y 1.4 2.0 [incr index]
+
+    # mode switches, each half beside its virtual ground's stub
+    set halves [list \
+        tp [haylet_draw_mode_switches p -1 [dict get $port_x gn] [dict get $port_x outp] m2 $switch_y] \
+        tn [haylet_draw_mode_switches n 1 [dict get $port_x gp] [dict get $port_x outn] m3 $switch_y]]
+    set stacks [dict create avdd {} avss {}]
+    foreach {net half} $halves {
+        set x [dict get $half riser]
+        haylet_vwire m3 $x [expr {$switch_y - 0.1}] [dict get $buses $net] 0.8
+        haylet_via m3 m4 $x [dict get $buses $net]
+        dict for {supply xs} [dict get $half stacks] {
+            dict lappend stacks $supply {*}$xs
+        }
+    }
+
+    # gate lines run to the right edge, supply lines leave at the left
+    set gate_left [dict get [lindex $halves 1] gate_left]
+    foreach {net y} [list m5 [expr {$switch_y + $haylet_switch_gate_y}] \
+                          m5_b [expr {$switch_y - $haylet_switch_gate_y}]] {
+        haylet_hwire m2 $y $gate_left $cap_urx 0.5
+        set ::haylet_passives_port($net) [list $cap_urx $y m2]
+    }
+    foreach {net y} [list avss [expr {$switch_y + $haylet_switch_tap_y}] \
+                          avdd [expr {$switch_y - $haylet_switch_tap_y}]] {
+        set xs [dict get $stacks $net]
+        set left [tcl::mathfunc::min {*}$xs]
+        haylet_hwire m4 $y [expr {$left - 0.4}] [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] 0.8
+        set ::haylet_passives_port(switch_$net) [list $left $y m4]
+    }
 
     haylet_port avss m3 [dict get $channel avss] [expr {$top_edge - 0.6}] 1.2 1.2 [incr index]
 
