@@ -9,7 +9,12 @@ haylet_bias flag on slow avdd ramps
 vavdd   avdd    0       pwl(0 0 {ramp_ms*1m} {vdd} {ramp_ms*1.1m} {vdd} {ramp_ms*2.1m} 0)
 vpd     pd      0       0
 
-xdut avdd 0 pd ibias_a ibias_b bias_ok haylet_bias
+* Mode lines as the pdn drives them, on avdd, 1 for 5 kHz
+.param sel_5k = 0
+em5     m5      0       avdd 0  {sel_5k}
+em5_b   m5_b    0       avdd 0  {1 - sel_5k}
+
+xdut avdd 0 pd ibias_a ibias_b bias_ok m5 m5_b haylet_bias
 
 * OTAs as the load, each closed as a unity-gain buffer around vcm
 vvcm    vcm_src 0       0.9

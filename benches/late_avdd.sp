@@ -20,12 +20,17 @@ rvcm  vcm_src vcm 1k
 * ------------------------------------------------------------------
 * Logic inputs
 * ------------------------------------------------------------------
+* sel_5k is 1 for the 5 kHz mode
+.param sel_5k = 0
+
 vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 100
 vpd  pd_src 0 pwl(0 {dvdd} 5u {dvdd} 5.01u 0)
 rpd  pd_src pd 100
 vrst rst_src 0 {dvdd}
 rrst rst_src rst_n 100
+vsel sel_src 0 {sel_5k*dvdd}
+rsel sel_src sel_5k 100
 cready ready 0 10f
 
 * ------------------------------------------------------------------
@@ -38,7 +43,7 @@ rinn src_n inn 1k
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd ready haylet_macro
+xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd sel_5k ready haylet_macro
 
 .control
 save v(outp) v(outn) v(pd) v(ready) v(dvdd) v(avdd)

@@ -10,7 +10,10 @@ Haylet with avdd up and the logic supply at 0 V
 * ------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------
-* avdd ramps up over 10 us. dvdd and every logic pin stay at 0 V.
+* avdd ramps up over 10 us. dvdd and every logic pin stay at 0 V,
+* except that sel_5k may be held high from a powered domain.
+.param sel_5k = 0
+
 vavdd avdd 0 pwl(0 0 5u 0 15u {vdd})
 vdvdd dvdd 0 0
 vvcm  vcm_src 0 pwl(0 0 5u 0 15u 0.9)
@@ -19,6 +22,8 @@ vlogic logic_src 0 0
 rclk logic_src clk 100
 rpd  logic_src pd 100
 rrst logic_src rst_n 100
+vsel sel_src 0 {sel_5k*dvdd}
+rsel sel_src sel_5k 100
 cready ready 0 10f
 
 * ------------------------------------------------------------------
@@ -31,7 +36,7 @@ rinn src_n inn 1k
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd ready haylet_macro
+xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd sel_5k ready haylet_macro
 
 .control
 save v(outp) v(outn) v(vcm) i(vavdd) v(ready)

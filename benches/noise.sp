@@ -21,7 +21,10 @@ rinn src_n inn 1k
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-xdut avdd 0 dvdd 0 vcm inp inn outp outn haylet_on
+* Mode, 0 for 10 kHz and 1 for 5 kHz
+.param sel_5k = 0
+
+xdut avdd 0 dvdd 0 vcm inp inn outp outn haylet_on sel={sel_5k}
 
 * ------------------------------------------------------------------
 * Lone unit resistor

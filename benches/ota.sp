@@ -27,7 +27,10 @@ vidd   avdd   avdd1  0
 vpd    pd     0      0
 vcmsrc cmsrc  0      0.9
 rcm    cmsrc  vcm    1k
-xbias  avdd   0      pd     ibias_a ibias_b bias_ok haylet_bias
+.param sel_5k = 0
+vm5    m5     0      {sel_5k*vdd}
+vm5_b  m5_b   0      {(1 - sel_5k)*vdd}
+xbias  avdd   0      pd     ibias_a ibias_b bias_ok m5 m5_b haylet_bias
 vib    ibias_a ibias 0
 vib2   ibias_b ibias2 0
 

@@ -29,7 +29,13 @@ cclk  clk   0 5f
 crst  rst_n 0 5f
 cpd   pd    0 5f
 
-xlogic dvdd dvss clk rst_n pd bias_ok_d bias_en clamp ready haylet_logic
+* sel_5k is 1 for the 5 kHz mode
+.param sel_5k = 0
+vsel  sel_src 0   {sel_5k*dvdd}
+rsel  sel_src sel_5k 1k
+csel  sel_5k 0 5f
+
+xlogic dvdd dvss clk rst_n pd sel_5k bias_ok_d bias_en clamp ready mode_5k haylet_logic
 + settle=16 ready_cnt=160
 
 * ------------------------------------------------------------------
@@ -37,7 +43,7 @@ xlogic dvdd dvss clk rst_n pd bias_ok_d bias_en clamp ready haylet_logic
 * ------------------------------------------------------------------
 
 xpdn avdd avss dvdd dvss bias_en clamp bias_ok bias_ok_d pd_a
-+ va_p va_n ga_p ga_n vb_p vb_n gb_p gb_n haylet_pdn
++ va_p va_n ga_p ga_n vb_p vb_n gb_p gb_n mode_5k m5 m5_b haylet_pdn
 
 * ------------------------------------------------------------------
 * Stand-ins for the next stages
@@ -50,6 +56,10 @@ cok   bias_ok 0 10f
 
 * Power-down gates of the bias block and both OTAs
 cpd_a pd_a 0 50f
+
+* Mode switch gates of both integrators and the bias block
+cm5   m5   0 0.3p
+cm5_b m5_b 0 0.5p
 
 * Integrator outputs and virtual grounds, each 1 Mohm to 0.9 V and 1 pF
 vnode node_ref 0 0.9

@@ -12,7 +12,12 @@ vavdd   avdd    0       pwl(0 {avdd_start} {ramp} {vdd})
 vpd     pd_src  0       pwl(0 {pd_high} 20u {pd_high} 20.01u 0)
 rpd     pd_src  pd      1k
 
-xdut avdd 0 pd ibias_a ibias_b bias_ok haylet_bias
+* Mode lines as the pdn drives them, on avdd, 1 for 5 kHz
+.param sel_5k = 0
+em5     m5      0       avdd 0  {sel_5k}
+em5_b   m5_b    0       avdd 0  {1 - sel_5k}
+
+xdut avdd 0 pd ibias_a ibias_b bias_ok m5 m5_b haylet_bias
 
 * OTAs as the load, each closed as a unity-gain buffer around vcm
 vvcm    vcm_src 0       0.9

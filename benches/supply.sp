@@ -33,7 +33,12 @@ xbuf_en    en_src    0 0 dvdd dvdd bias_en sky130_fd_sc_hd__buf_2
 xbuf_clamp clamp_src 0 0 dvdd dvdd clamp   sky130_fd_sc_hd__buf_2
 cbias_ok_d bias_ok_d 0 2f
 
-xdut avdd 0 dvdd 0 vcm inp inn outp outn bias_en clamp bias_ok_d haylet_filter
+* Mode held through power-down and activity, 1 for 5 kHz
+.param sel_5k = 0
+vsel       sel_src   0 {sel_5k*dvdd}
+xbuf_mode  sel_src   0 0 dvdd dvdd mode_5k sky130_fd_sc_hd__buf_2
+
+xdut avdd 0 dvdd 0 vcm inp inn outp outn bias_en clamp bias_ok_d mode_5k haylet_filter
 
 .control
 save i(vavdd) i(vvcm) v(outp) v(outn)

@@ -23,13 +23,18 @@ rvcm  vcm_src vcm 1k
 xbuf_en    dvdd 0 0 dvdd dvdd bias_en sky130_fd_sc_hd__buf_2
 xbuf_clamp 0    0 0 dvdd dvdd clamp   sky130_fd_sc_hd__buf_2
 
+* Mode, 1 for 5 kHz
+.param sel_5k = 0
+vsel       sel_src 0 {sel_5k*dvdd*dvdd_on}
+xbuf_mode  sel_src 0 0 dvdd dvdd mode_5k sky130_fd_sc_hd__buf_2
+
 * bias_ok of the bias block, absent with avdd
 vok  ok_src 0 {vdd*avdd_on}
 rok  ok_src bias_ok 10k
 cok  bias_ok_d 0 2f
 
 xpdn avdd 0 dvdd 0 bias_en clamp bias_ok bias_ok_d pd_a
-+ va_p va_n ga_p ga_n vb_p vb_n gb_p gb_n haylet_pdn
++ va_p va_n ga_p ga_n vb_p vb_n gb_p gb_n mode_5k m5 m5_b haylet_pdn
 
 * ------------------------------------------------------------------
 * Next stages, stood in by their loads
@@ -37,6 +42,8 @@ xpdn avdd 0 dvdd 0 bias_en clamp bias_ok bias_ok_d pd_a
 * pd_a drives the power-down gates of the bias block and both OTAs.
 * The switch nodes sit on 1 pF and a 1 Mohm path to vcm.
 cpd_a pd_a 0 50f
+cm5   m5   0 0.3p
+cm5_b m5_b 0 0.5p
 rva_p va_p vcm 1meg
 rva_n va_n vcm 1meg
 rga_p ga_p vcm 1meg
@@ -57,9 +64,10 @@ cgb_n gb_n 0 1p
 .ic v(xpdn.ok_d)={dvdd*ok_start} v(xpdn.ok_d_b)={dvdd*(1-ok_start)}
 +   v(xpdn.en_a)={vdd*en_start} v(xpdn.en_a_b)={vdd*(1-en_start)}
 +   v(xpdn.open_a)={vdd*en_start} v(xpdn.open_a_b)={vdd*(1-en_start)}
++   v(xpdn.md_a)={vdd*en_start} v(xpdn.md_a_b)={vdd*(1-en_start)}
 
 .control
-save v(bias_ok_d) v(pd_a) v(xpdn.sw_n) v(avdd) i(vavdd)
+save v(bias_ok_d) v(pd_a) v(xpdn.sw_n) v(m5) v(avdd) i(vavdd)
 
 * ------------------------------------------------------------------
 * dvdd up, avdd at 0 V: bias_ok_d must read low
@@ -91,6 +99,8 @@ let sw_drop_on = avdd_on - sw_on
 let idd_on_na = -idd_on * 1e9
 echo "no_dvdd_pd_a_drop_v = $&pd_drop_on"
 echo "no_dvdd_clamp_drop_v = $&sw_drop_on"
+meas tran m5_on find v(m5) at=40u
+echo "no_dvdd_m5_v = $&m5_on"
 echo "no_dvdd_idd_na = $&idd_on_na"
 
 alterparam en_start = 0
@@ -105,6 +115,8 @@ let sw_drop_off = avdd_off - sw_off
 let idd_off_na = -idd_off * 1e9
 echo "no_dvdd_pd_a_drop_v = $&pd_drop_off"
 echo "no_dvdd_clamp_drop_v = $&sw_drop_off"
+meas tran m5_off find v(m5) at=40u
+echo "no_dvdd_m5_v = $&m5_off"
 echo "no_dvdd_idd_na = $&idd_off_na"
 .endc
 .end

@@ -24,13 +24,18 @@ xbuf_en    en_src    0 0 dvdd dvdd bias_en sky130_fd_sc_hd__buf_2
 xbuf_clamp clamp_src 0 0 dvdd dvdd clamp   sky130_fd_sc_hd__buf_2
 cbias_ok_d bias_ok_d 0 2f
 
+* Mode, 1 for 5 kHz
+.param sel_5k = 0
+vsel       sel_src   0 {sel_5k*dvdd}
+xbuf_mode  sel_src   0 0 dvdd dvdd mode_5k sky130_fd_sc_hd__buf_2
+
 * Input driver off, 1 kohm each side, 5 pF loads
 rinp inp 0 1k
 rinn inn 0 1k
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-xdut avdd 0 dvdd 0 vcm inp inn outp outn bias_en clamp bias_ok_d haylet_filter
+xdut avdd 0 dvdd 0 vcm inp inn outp outn bias_en clamp bias_ok_d mode_5k haylet_filter
 
 .control
 save i(vvcm) i(vavdd)

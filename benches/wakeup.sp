@@ -18,12 +18,17 @@ rvcm  vcm_src vcm 1k
 * ------------------------------------------------------------------
 * Logic inputs
 * ------------------------------------------------------------------
+* sel_5k is 1 for the 5 kHz mode
+.param sel_5k = 0
+
 vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 100
 vpd  pd_src 0 pwl(0 {dvdd} 5u {dvdd} 5.01u 0)
 rpd  pd_src pd 100
 vrst rst_src 0 {dvdd}
 rrst rst_src rst_n 100
+vsel sel_src 0 {sel_5k*dvdd}
+rsel sel_src sel_5k 100
 cready ready 0 10f
 
 * ------------------------------------------------------------------
@@ -40,14 +45,19 @@ cloadn outn 0 5p
 .param settle_count = 16
 .param ready_count  = 160
 
-xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd ready haylet_macro
+xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd sel_5k ready haylet_macro
 + settle={settle_count} ready_cnt={ready_count}
+
+* Run length. The 5 kHz mode with the counts saturated at 16 and 234
+* takes about 523 us to ready, so it runs 700 us.
+.csparam t_stop = {450u + 250u*sel_5k}
+.csparam t_late = {430u + 250u*sel_5k}
 
 .control
 save v(outp) v(outn) v(pd) v(ready) v(dvdd) v(vcm) v(xdut.clamp_b)
 + v(xdut.xfilter.va_p) v(xdut.xfilter.va_n) v(xdut.xfilter.ga_p) v(xdut.xfilter.ga_n)
 + v(xdut.xfilter.gb_p) v(xdut.xfilter.gb_n)
-tran 0.2u 450u 0 0.2u
+tran 0.2u $&t_stop 0 0.2u
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn)) / 2
 let pd = v(pd)
@@ -79,7 +89,7 @@ wrdata clamp.dat clamp_b dvdd vcm node_outp node_outn node_va_p node_va_n node_g
 * the nodes
 let common = voc - vcm
 let voc_offset = 1
-meas tran voc_offset avg common from=430u to=450u
+meas tran voc_offset avg common from=$&t_late to=$&t_stop
 if voc_offset lt 1
   let voc_offset_mv = voc_offset*1e3
   echo "voc_offset_mv = $&voc_offset_mv"

@@ -8,7 +8,7 @@
 *
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 
-.subckt haylet_bias avdd avss pd ibias_a ibias_b bias_ok
+.subckt haylet_bias avdd avss pd ibias_a ibias_b bias_ok m5 m5_b
 
 * ------------------------------------------------------------------
 * Core
@@ -50,7 +50,12 @@ xcas2_3   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=
 
 * source resistor, two filter units, 0.98 uA at the outputs with K = 13
 xr0       rtop     rmid  avss sky130_fd_pr__res_high_po_1p41 l=362.6
-xr1       rmid     avss  avss sky130_fd_pr__res_high_po_1p41 l=362.6
+xr1       rmid     radd  avss sky130_fd_pr__res_high_po_1p41 l=362.6
+
+* 5 kHz mode, two more units halve every current
+xr2       radd     radd1 avss sky130_fd_pr__res_high_po_1p41 l=362.6
+xr3       radd1    avss  avss sky130_fd_pr__res_high_po_1p41 l=362.6
+xr_sw     radd     m5_b  avss  avss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------
 * Outputs
@@ -101,7 +106,12 @@ xsense_n3  sense    nbias    sense_r0 avss sky130_fd_pr__nfet_01v8     w=20   l=
 xsense_r0  sense_r0 sense_r1 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xsense_r1  sense_r1 sense_r2 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xsense_r2  sense_r2 sense_r3 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xsense_r3  sense_r3 avss     avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xsense_r3  sense_r3 sense_r4 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xsense_r4  sense_r4 sense_r5 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xsense_r5  sense_r5 sense_r6 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xsense_r6  sense_r6 sense_r7 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xsense_r7  sense_r7 avss     avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xsense_sw  sense_r4 m5_b     avss     avss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9    as=2.9    pd=20.58 ps=20.58
 xsense_rst sense    start    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * Gate load on sense holds the flag back until the current has settled.
@@ -132,8 +142,17 @@ xlvl_n     lvl_d    lvl_d    lvl_r0   avss sky130_fd_pr__nfet_01v8     w=20   l=
 xlvl_r0    lvl_r0   lvl_r1   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xlvl_r1    lvl_r1   lvl_r2   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xlvl_r2    lvl_r2   lvl_r3   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xlvl_r3    lvl_r3   lvl_r4   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xlvl_r4    lvl_r4   avss     avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r3    lvl_r3   lvl_r5   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r5    lvl_r5   lvl_r6   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r6    lvl_r6   lvl_r7   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r7    lvl_r7   lvl_r8   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r8    lvl_r8   lvl_r10  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r10   lvl_r10  lvl_r11  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r11   lvl_r11  lvl_r4   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r4    lvl_r4   lvl_r9   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r9    lvl_r9   avss     avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_sw_hi lvl_r5   m5_b     lvl_r4   avss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9    as=2.9    pd=20.58 ps=20.58
+xlvl_sw_lo lvl_r9   m5_b     avss     avss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9    as=2.9    pd=20.58 ps=20.58
 xlvl_hys   lvl_r4   bias_ok  avss     avss sky130_fd_pr__nfet_01v8     w=2    l=0.5 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xlvl_tri   low      pbias    level    level sky130_fd_pr__pfet_01v8_lvt w=1   l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xlvl_pdn   low      nbias    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42

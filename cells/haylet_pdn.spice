@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 
 .subckt haylet_pdn avdd avss dvdd dvss bias_en clamp bias_ok bias_ok_d pd_a
-+ va_p va_n ga_p ga_n vb_p vb_n gb_p gb_n
++ va_p va_n ga_p ga_n vb_p vb_n gb_p gb_n mode_5k m5 m5_b
 
 * Gates outside the switches are 0.5 um long or more, because a 0.15 um
 * pfet leaks orders of magnitude more at ff_hot. Only nfet gates see
@@ -57,6 +57,39 @@ xcl_pu2    open_a_b  avss    cl_pu avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0
 * Switch gate driver on avdd, sw_n high while clamped
 xsn_n      sw_n      open_a  avss avss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ four 20 um gates
 xsn_p      sw_n      open_a  avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow edge
+
+* ------------------------------------------------------------------
+* Mode up to avdd
+* ------------------------------------------------------------------
+* mode_5k passes only while bias_en is high. The shifter's pull-up
+* draws current while its input is high, and power-down is then one
+* state in both modes with the shifter idle.
+
+xmg_n1     mg_b      mode_5k mg_mid dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one shifter input
+xmg_n2     mg_mid    bias_en dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one shifter input
+xmg_p1     mg_b      mode_5k dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one shifter input
+xmg_p2     mg_b      bias_en dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one shifter input
+xmg_inv_n  mg        mg_b    dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one shifter input
+xmg_inv_p  mg        mg_b    dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one shifter input
+
+* A copy of the bias_en shifter. Without dvdd, xmd_pu holds md_a_b
+* high and the latch rests in the 10 kHz mode with m5 low.
+
+xmd_n1     md_a_b    mg      avss avss sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ overpowers xmd_p1 at dvdd 1.62 V
+xmd_n2     md_a      mg_b    avss avss sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ same as xmd_n1
+xmd_p1     md_a_b    md_a    avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, so the inputs win
+xmd_p2     md_a      md_a_b  avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, so the inputs win
+xmd_keep   md_a      md_a_b  avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ stronger than xmd_p2 as md_a_b rises
+xmd_pu1    md_pu     avss    avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two in series keep the on current small
+xmd_pu2    md_a_b    avss    md_pu avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two in series keep the on current small
+
+* Mode drivers on avdd, m5 high in the 5 kHz mode
+xm5_pre_n  m5_pre    md_a    avss avss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ one driver input
+xm5_pre_p  m5_pre    md_a    avdd avdd sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ one driver input
+xm5_n      m5        m5_pre  avss avss sky130_fd_pr__nfet_01v8 w=2    l=0.5 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ switch gates, about 0.3 pF
+xm5_p      m5        m5_pre  avdd avdd sky130_fd_pr__pfet_01v8 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ switch gates, about 0.3 pF
+xm5b_n     m5_b      m5      avss avss sky130_fd_pr__nfet_01v8 w=2    l=0.5 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ switch gates, about 0.5 pF
+xm5b_p     m5_b      m5      avdd avdd sky130_fd_pr__pfet_01v8 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ switch gates, about 0.5 pF
 
 * ------------------------------------------------------------------
 * bias_ok down to dvdd

@@ -250,7 +250,7 @@ def _control():
 AC_SOURCE = "vinp src_p 0 dc 0.9 ac 0.5\nvinn src_n 0 dc 0.9 ac -0.5"
 
 
-def filter_deck(header, netlist, title, source, analysis):
+def filter_deck(header, netlist, title, source, analysis, sel_5k=0):
     """Whole filter on transistors, as the ac and thd benches run it."""
     cells = ROOT / "cells"
     return f"""{title}
@@ -270,19 +270,31 @@ rinn src_n inn 1k
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-xdut avdd 0 dvdd 0 vcm inp inn outp outn haylet_on
+xdut avdd 0 dvdd 0 vcm inp inn outp outn haylet_on sel={sel_5k}
 
 {analysis}
 .end
 """
 
 
-def write_deck(folder, header, netlist_path):
+def write_deck(folder, header, netlist_path, sel_5k=0):
     deck = filter_deck(header, netlist_path, "Haylet loop gain", AC_SOURCE,
-                       _injections() + "\n\n" + _control())
+                       _injections() + "\n\n" + _control(), sel_5k)
     path = folder / "loop.sp"
     path.write_text(deck)
     return path
+
+
+def mode_from_environment():
+    """The sel_5k parameter of the run, 0 (10 kHz) unless set to 1."""
+    text = os.environ.get("SIGNOFF_SEL_5K", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_SEL_5K is {text!r}, 0 or 1 expected") from None
+    if value not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_SEL_5K is {text!r}, 0 or 1 expected")
+    return int(value)
 
 
 def simulate(folder, deck):
@@ -321,7 +333,7 @@ def main():
 
     opened = folder / "cells_opened.spice"
     opened.write_text(open_loops(netlist))
-    f0 = simulate(folder, write_deck(folder, header, opened))
+    f0 = simulate(folder, write_deck(folder, header, opened, mode_from_environment()))
 
     margins = {}
     crossings = {}

@@ -115,7 +115,7 @@ vavdd  avdd  0 {avdd}
 vpd    pd    0 0
 vcmsrc cmsrc 0 0.9
 rcm    cmsrc vcm 1k
-xbias  avdd 0 pd ibias ibias_b ok haylet_bias
+xbias  avdd 0 pd ibias ibias_b ok 0 avdd haylet_bias
 xspare ibias_b ibias_b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * open loop, outputs held by a DC servo
@@ -201,8 +201,8 @@ vref   ref   0 0.9
 vcmsrc cmsrc 0 0.9
 rcm    cmsrc vcm 1k
 vhold  hold  0 {gate_bias:.9g}
-xbias1 avdd 0 pd ib_s1 ib_x1 ok1 haylet_bias
-xbias2 avdd 0 pd ib_s2 ib_s3 ok2 haylet_bias
+xbias1 avdd 0 pd ib_s1 ib_x1 ok1 0 avdd haylet_bias
+xbias2 avdd 0 pd ib_s2 ib_s3 ok2 0 avdd haylet_bias
 xspare ib_x1 ib_x1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair against a swept input, first-stage nodes held
@@ -612,6 +612,8 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    if loopbench.mode_from_environment() != 0:
+        raise BenchError("the model has no 5 kHz mode yet, run it with sel_5k = 0")
     osdi = osdi_path()
     (folder / ".spiceinit").write_text(SPICEINIT)
 
@@ -665,7 +667,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, modelfit.FitError, waveform.WaveformError, spectrum.SpectrumError,
-            KeyError, ValueError, subprocess.TimeoutExpired) as error:
+    except (BenchError, loopbench.BenchError, modelfit.FitError, waveform.WaveformError,
+            spectrum.SpectrumError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
