@@ -12,10 +12,13 @@ Haylet loss of avdd during operation
 * ------------------------------------------------------------------
 * avdd falls linearly from its corner value to 0 V over fall_us,
 * starting at 240 us, once ready is high and the outputs have settled.
-* vcm stays up, as it does when the ADC's reference buffer outlives
-* avdd.
+* The 5 kHz mode (sel_5k = 1) takes twice the counts, so the loss
+* comes 200 us later there. vcm stays up, as it does when the ADC's
+* reference buffer outlives avdd.
+.param sel_5k  = 0
 .param fall_us = 1
-.param t_loss  = 240u
+.param t_loss  = {240u + 200u*sel_5k}
+.csparam t_stop = {360u + 200u*sel_5k}
 
 vavdd avdd 0 pwl(0 {vdd} {t_loss} {vdd} {t_loss + fall_us*1u} 0)
 vdvdd dvdd 0 {dvdd}
@@ -25,9 +28,6 @@ rvcm  vcm_src vcm 1k
 * ------------------------------------------------------------------
 * Logic inputs
 * ------------------------------------------------------------------
-* sel_5k is 1 for the 5 kHz mode
-.param sel_5k = 0
-
 vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 100
 vpd  pd_src 0 pwl(0 {dvdd} 5u {dvdd} 5.01u 0)
@@ -54,7 +54,7 @@ xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd sel_5k ready haylet_macro
 save v(avdd) v(dvdd) v(outp) v(outn) v(ready) v(vcm) v(xdut.clamp_b) v(xdut.xfilter.bias_ok)
 + v(xdut.xfilter.va_p) v(xdut.xfilter.va_n) v(xdut.xfilter.ga_p) v(xdut.xfilter.ga_n)
 + v(xdut.xfilter.gb_p) v(xdut.xfilter.gb_n)
-tran 0.2u 360u 0 0.2u
+tran 0.2u $&t_stop 0 0.2u
 
 * post.py finds the loss, the first departure of either output by
 * 10 mV, the falls of ready and bias_ok, and the worst clamped node.

@@ -45,9 +45,12 @@ cloadn outn 0 5p
 
 xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd sel_5k ready haylet_macro
 
+* The 5 kHz mode takes twice the counts and runs 200 us longer
+.csparam t_stop = {950u + 200u*sel_5k}
+
 .control
 save v(outp) v(outn) v(pd) v(ready) v(dvdd) v(avdd)
-tran 0.2u 950u 0 0.2u
+tran 0.2u $&t_stop 0 0.2u
 let half = v(dvdd)[0] / 2
 meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_avdd when v(avdd)=1.62 rise=1

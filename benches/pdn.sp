@@ -88,11 +88,15 @@ iret  ga_n 0    pwl(0 0 20u 0 20.1u 2u 40u 2u 40.1u 0)
 * ------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------
+* The counts take twice their cycles in the 5 kHz mode, which puts
+* ready near 480 us, so that run is 200 us longer.
+.csparam t_stop = {330u + 200u*sel_5k}
+
 
 .control
 save v(clk) v(pd) v(bias_en) v(clamp) v(ready) v(bias_ok) v(bias_ok_d) v(pd_a)
 + v(va_p) v(ga_n) v(xpdn.sw_n) i(vavdd)
-tran 20n 330u
+tran 20n $&t_stop
 
 * Reset switch resistance at 0.9 V, from the step of the test current
 let v_clamp = v(va_p) - v(ga_n)
