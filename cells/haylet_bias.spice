@@ -5,6 +5,8 @@
 * resistor is a unit of the filter's own array (1.41 um high-sheet
 * poly, 362.6 um long), so I = n Ut ln(K) / R and gm = ln(K) / R follow
 * 1/R of the filter resistors. The current is PTAT over R by design.
+* In the 5 kHz mode (m5 high, m5_b low) every resistor string gains
+* its added units, which halves every current and so every OTA's.
 *
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 
@@ -50,12 +52,16 @@ xcas2_3   pbias    ncascode ndrain avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=
 
 * source resistor, two filter units, 0.98 uA at the outputs with K = 13
 xr0       rtop     rmid  avss sky130_fd_pr__res_high_po_1p41 l=362.6
-xr1       rmid     radd  avss sky130_fd_pr__res_high_po_1p41 l=362.6
+xr1       rmid     rmode avss sky130_fd_pr__res_high_po_1p41 l=362.6
 
-* 5 kHz mode, two more units halve every current
-xr2       radd     radd1 avss sky130_fd_pr__res_high_po_1p41 l=362.6
-xr3       radd1    avss  avss sky130_fd_pr__res_high_po_1p41 l=362.6
-xr_sw     radd     m5_b  avss  avss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Two more units in the 5 kHz mode halve every current (0.48 uA at
+* the outputs, startup testbench, tt). xr_mode shorts them in the
+* 10 kHz mode with 159 to 277 ohm over the five corners, 0.11 to
+* 0.14% of the two units, and sits at the grounded end for full gate
+* drive. It moved the 10 kHz current by 0.12% at tt.
+xr2       rmode    rmode1 avss sky130_fd_pr__res_high_po_1p41 l=362.6
+xr3       rmode1   avss  avss sky130_fd_pr__res_high_po_1p41 l=362.6
+xr_mode   rmode    m5_b  avss  avss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------
 * Outputs
@@ -107,12 +113,14 @@ xsense_r0  sense_r0 sense_r1 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xsense_r1  sense_r1 sense_r2 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xsense_r2  sense_r2 sense_r3 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xsense_r3  sense_r3 sense_r4 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xsense_rst sense    start    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* 5 kHz mode, four more units, so the I R terms and the fraction hold
 xsense_r4  sense_r4 sense_r5 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xsense_r5  sense_r5 sense_r6 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xsense_r6  sense_r6 sense_r7 avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xsense_r7  sense_r7 avss     avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xsense_sw  sense_r4 m5_b     avss     avss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9    as=2.9    pd=20.58 ps=20.58
-xsense_rst sense    start    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsense_mode sense_r4 m5_b    avss     avss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9    as=2.9    pd=20.58 ps=20.58
 
 * Gate load on sense holds the flag back until the current has settled.
 * It rose at least 1.2 us after the current entered its 5% band in 8
@@ -130,11 +138,11 @@ xhead_n    headroom nbias    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=
 * Supply level. A copy of the xp1 branch runs into the same two diodes
 * as the core over five more units, so xlvl_tri conducts an I R drop
 * above the headroom limit of the core. The drop is PTAT and the diodes
-* are CTAT, which holds the level within 1.47 to 1.54 V rising and 1.42
-* to 1.49 V falling over the five corners (bias_level testbench), under
-* 1.62 V in both directions and above the 1.2 V at which the outputs
-* leave their value. While bias_ok is high xlvl_hys shorts one unit,
-* which gives 45 to 70 mV of hysteresis.
+* are CTAT, which holds the level in the 10 kHz mode within 1.47 to
+* 1.54 V rising and 1.42 to 1.49 V falling over the five corners
+* (bias_level testbench), under 1.62 V in both directions and above
+* the 1.2 V at which the outputs leave their value. While bias_ok is
+* high xlvl_hys shorts one unit, which gives 45 to 70 mV of hysteresis.
 xlvl_p0    level    pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xlvl_p1    level    pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xlvl_cas   level    level    lvl_d    avss sky130_fd_pr__nfet_01v8_lvt w=20   l=2   ad=5.8    as=5.8    pd=40.58 ps=40.58
@@ -142,20 +150,29 @@ xlvl_n     lvl_d    lvl_d    lvl_r0   avss sky130_fd_pr__nfet_01v8     w=20   l=
 xlvl_r0    lvl_r0   lvl_r1   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xlvl_r1    lvl_r1   lvl_r2   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xlvl_r2    lvl_r2   lvl_r3   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xlvl_r3    lvl_r3   lvl_r5   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xlvl_r5    lvl_r5   lvl_r6   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xlvl_r6    lvl_r6   lvl_r7   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xlvl_r7    lvl_r7   lvl_r8   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xlvl_r8    lvl_r8   lvl_r10  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xlvl_r10   lvl_r10  lvl_r11  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xlvl_r11   lvl_r11  lvl_r4   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xlvl_r4    lvl_r4   lvl_r9   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xlvl_r9    lvl_r9   avss     avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xlvl_sw_hi lvl_r5   m5_b     lvl_r4   avss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9    as=2.9    pd=20.58 ps=20.58
-xlvl_sw_lo lvl_r9   m5_b     avss     avss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9    as=2.9    pd=20.58 ps=20.58
+xlvl_r3    lvl_r3   lvl_hi0  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_r4    lvl_r4   lvl_lo0  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xlvl_hys   lvl_r4   bias_ok  avss     avss sky130_fd_pr__nfet_01v8     w=2    l=0.5 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xlvl_tri   low      pbias    level    level sky130_fd_pr__pfet_01v8_lvt w=1   l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xlvl_pdn   low      nbias    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* 5 kHz mode. One added unit goes below xlvl_r4, so xlvl_hys shorts
+* two units, and the hysteresis keeps its voltage at half the current.
+* Five more would match the other strings, but at half current the
+* diodes and the mirror's overdrive lose about 120 mV (bias_level
+* testbench, tt), which put the fall of bias_ok at 1.305 V at ff_cold.
+* Six units above xlvl_r4 raise it to 1.353 V there. The switches
+* short their groups in the 10 kHz mode with 0.3% at most of the one
+* unit below and far less of the six above.
+xlvl_hi0   lvl_hi0  lvl_hi1  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_hi1   lvl_hi1  lvl_hi2  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_hi2   lvl_hi2  lvl_hi3  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_hi3   lvl_hi3  lvl_hi4  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_hi4   lvl_hi4  lvl_hi5  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_hi5   lvl_hi5  lvl_r4   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_lo0   lvl_lo0  avss     avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_mode_hi lvl_hi0 m5_b    lvl_r4   avss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9    as=2.9    pd=20.58 ps=20.58
+xlvl_mode_lo lvl_lo0 m5_b    avss     avss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9    as=2.9    pd=20.58 ps=20.58
 
 * bias_ok = sense and not headroom and not low
 xflag_invn sense_b  sense    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
