@@ -27,6 +27,9 @@ vidd   avdd   avdd1  0
 vpd    pd     0      0
 vcmsrc cmsrc  0      0.9
 rcm    cmsrc  vcm    1k
+
+* Mode of the bias block, 1 for 5 kHz. The integrating plates below
+* stay those of the 10 kHz mode.
 .param sel_5k = 0
 vm5    m5     0      {sel_5k*vdd}
 vm5_b  m5_b   0      {(1 - sel_5k)*vdd}

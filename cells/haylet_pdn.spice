@@ -62,13 +62,13 @@ xsn_p      sw_n      open_a  avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0
 * Mode up to avdd
 * ------------------------------------------------------------------
 * mode_5k passes only while bias_en is high. The shifter's pull-up
-* draws current while its input is high, and power-down is then one
-* state in both modes with the shifter idle.
+* draws 0.27 uA while its input is high (pdn testbench, tt), and the
+* gate keeps it from doing so in power-down, whatever sel_5k holds.
 
-xmg_n1     mg_b      mode_5k mg_mid dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one shifter input
-xmg_n2     mg_mid    bias_en dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one shifter input
-xmg_p1     mg_b      mode_5k dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one shifter input
-xmg_p2     mg_b      bias_en dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one shifter input
+xmg_n1     mg_b      mode_5k mg_mid dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NAND, static
+xmg_n2     mg_mid    bias_en dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NAND, static
+xmg_p1     mg_b      mode_5k dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND, static
+xmg_p2     mg_b      bias_en dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND, static
 xmg_inv_n  mg        mg_b    dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one shifter input
 xmg_inv_p  mg        mg_b    dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one shifter input
 
@@ -86,10 +86,10 @@ xmd_pu2    md_a_b    avss    md_pu avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0
 * Mode drivers on avdd, m5 high in the 5 kHz mode
 xm5_pre_n  m5_pre    md_a    avss avss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ one driver input
 xm5_pre_p  m5_pre    md_a    avdd avdd sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ one driver input
-xm5_n      m5        m5_pre  avss avss sky130_fd_pr__nfet_01v8 w=2    l=0.5 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ switch gates, about 0.3 pF
-xm5_p      m5        m5_pre  avdd avdd sky130_fd_pr__pfet_01v8 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ switch gates, about 0.3 pF
-xm5b_n     m5_b      m5      avss avss sky130_fd_pr__nfet_01v8 w=2    l=0.5 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ switch gates, about 0.5 pF
-xm5b_p     m5_b      m5      avdd avdd sky130_fd_pr__pfet_01v8 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ switch gates, about 0.5 pF
+xm5_n      m5        m5_pre  avss avss sky130_fd_pr__nfet_01v8 w=2    l=0.5 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ S1 and S2 gates, about 0.2 pF estimated
+xm5_p      m5        m5_pre  avdd avdd sky130_fd_pr__pfet_01v8 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ S1 and S2 gates, about 0.2 pF estimated
+xm5b_n     m5_b      m5      avss avss sky130_fd_pr__nfet_01v8 w=2    l=0.5 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ S1, S2 and bias switch gates, about 0.5 pF estimated
+xm5b_p     m5_b      m5      avdd avdd sky130_fd_pr__pfet_01v8 w=4    l=0.5 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ S1, S2 and bias switch gates, about 0.5 pF estimated
 
 * ------------------------------------------------------------------
 * bias_ok down to dvdd
