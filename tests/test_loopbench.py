@@ -141,3 +141,27 @@ def test_worst_margin_and_crossing_either_order(worse):
     assert figures["cm_ugf_khz"] == pytest.approx(400.0)
     assert figures["gbw_over_f0"] == pytest.approx(200.0)
     assert figures[f"dm_pm_{worse}_deg"] == 50.0
+
+
+# ------------------------------------------------------------------
+# Mode parameter
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("text, mode", [(None, 0), ("0", 0), ("1.0", 1), ("1", 1)])
+def test_mode_from_environment(monkeypatch, text, mode):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_SEL_5K", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEL_5K", text)
+    assert loopbench.mode_from_environment() == mode
+
+
+@pytest.mark.parametrize("text", ["0.5", "2", "high"])
+def test_mode_other_than_zero_or_one_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_SEL_5K", text)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.mode_from_environment()
+
+
+def test_filter_deck_passes_the_mode():
+    deck = loopbench.filter_deck("header.spice", "cells.spice", "title", "", "", 1)
+    assert "xdut avdd 0 dvdd 0 vcm inp inn outp outn haylet_on sel=1" in deck.splitlines()
