@@ -49,7 +49,7 @@ xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd sel_5k ready haylet_macro
 + settle={settle_count} ready_cnt={ready_count}
 
 * Run length. The 5 kHz mode with the counts saturated at 16 and 234
-* takes about 523 us to ready, so it runs 700 us.
+* raised ready at 515.5 us at ss_cold (schematic), so it runs 700 us.
 .csparam t_stop = {450u + 250u*sel_5k}
 .csparam t_late = {430u + 250u*sel_5k}
 
