@@ -29,7 +29,13 @@ cclk  clk   0 5f
 crst  rst_n 0 5f
 cpd   pd    0 5f
 
-xlogic dvdd dvss clk rst_n pd bias_ok_d bias_en clamp ready haylet_logic
+* sel_5k is 1 for the 5 kHz mode
+.param sel_5k = 0
+vsel  sel_src 0   {sel_5k*dvdd}
+rsel  sel_src sel_5k 1k
+csel  sel_5k 0 5f
+
+xlogic dvdd dvss clk rst_n pd sel_5k bias_ok_d bias_en clamp ready mode_5k haylet_logic
 + settle=16 ready_cnt=160
 
 * ------------------------------------------------------------------
@@ -37,7 +43,7 @@ xlogic dvdd dvss clk rst_n pd bias_ok_d bias_en clamp ready haylet_logic
 * ------------------------------------------------------------------
 
 xpdn avdd avss dvdd dvss bias_en clamp bias_ok bias_ok_d pd_a
-+ va_p va_n ga_p ga_n vb_p vb_n gb_p gb_n haylet_pdn
++ va_p va_n ga_p ga_n vb_p vb_n gb_p gb_n mode_5k m5 m5_b haylet_pdn
 
 * ------------------------------------------------------------------
 * Stand-ins for the next stages
@@ -50,6 +56,10 @@ cok   bias_ok 0 10f
 
 * Power-down gates of the bias block and both OTAs
 cpd_a pd_a 0 50f
+
+* Mode switch gates of both integrators and the bias block
+cm5   m5   0 0.3p
+cm5_b m5_b 0 0.5p
 
 * Integrator outputs and virtual grounds, each 1 Mohm to 0.9 V and 1 pF
 vnode node_ref 0 0.9
@@ -78,11 +88,15 @@ iret  ga_n 0    pwl(0 0 20u 0 20.1u 2u 40u 2u 40.1u 0)
 * ------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------
+* The counts take twice their cycles in the 5 kHz mode, which puts
+* ready near 480 us, so that run is 200 us longer.
+.csparam t_stop = {330u + 200u*sel_5k}
+
 
 .control
 save v(clk) v(pd) v(bias_en) v(clamp) v(ready) v(bias_ok) v(bias_ok_d) v(pd_a)
 + v(va_p) v(ga_n) v(xpdn.sw_n) i(vavdd)
-tran 20n 330u
+tran 20n $&t_stop
 
 * Reset switch resistance at 0.9 V, from the step of the test current
 let v_clamp = v(va_p) - v(ga_n)
