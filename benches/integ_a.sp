@@ -12,7 +12,7 @@ vvcm  vcm_src 0 0.9
 rvcm  vcm_src vcm 1k
 vpd   pd_src 0 0
 rpd   pd_src pd 1k
-xbias avdd 0 pd ibias_a ibias_b bias_ok haylet_bias
+xbias avdd 0 pd ibias_a ibias_b bias_ok 0 avdd haylet_bias
 cbias_ok bias_ok 0 5f
 
 * Integrator B's bias input, the other output of the bias block
@@ -31,7 +31,7 @@ vfb   fb_src 0 0.9
 rfbp  fb_src fbp 10
 rfbn  fb_src fbn 10
 
-* m5 low and m5_b high hold the 10 kHz mode
+* m5 low and m5_b high hold the 10 kHz mode, in the bias too
 xdut avdd 0 pd vcm ibias_a inp inn fbp fbn va_p va_n gp gn 0 avdd haylet_integ_a
 
 * ------------------------------------------------------------------
