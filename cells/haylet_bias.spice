@@ -78,6 +78,45 @@ xoutb_1   ibias_b  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 
 xoutb_2   ibias_b  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutb_3   ibias_b  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Loss boost, 5 kHz mode. When bias_ok falls after it has been high,
+* each output gains a copy of itself, so both OTAs return to their
+* 10 kHz currents while the clamp holds. On a falling avdd the Miller
+* capacitors draw about 54 nA a side from the first stage, which the
+* half-current common-mode loop met with a 5.7 mV error at tt
+* (avdd_loss testbench, 100 us fall, schematic). The copies are short,
+* since only their gain matters here.
+xboost_a   boost_a0 pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4   ad=0.58   as=0.58   pd=4.58  ps=4.58
+xbsw_a0    boost_a1 m5_b     boost_a0 avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xbsw_a1    boost_a2 ok_late  boost_a1 avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xbsw_a2    ibias_a  armed_b  boost_a2 avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xboost_b   boost_b0 pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4   ad=0.58   as=0.58   pd=4.58  ps=4.58
+xbsw_b0    boost_b1 m5_b     boost_b0 avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xbsw_b1    boost_b2 ok_late  boost_b1 avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xbsw_b2    ibias_b  armed_b  boost_b2 avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* ok_late follows bias_ok down through a starved pull-down, so the
+* boost starts after ready has fallen and the clamp has closed. An
+* undelayed boost moved an output by 10 mV 21 ns before ready fell at
+* tt (avdd_loss testbench, schematic).
+xlate_invn ok_n     bias_ok  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xlate_invp ok_n     bias_ok  avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xlate_p    ok_late  ok_n     avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xlate_n    ok_late  ok_n     late_s   avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xlate_s    late_s   nbias    avss     avss sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29   as=0.29   pd=2.58  ps=2.58
+xlate_cap  avss     ok_late  avss     avss sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* Armed once bias_ok has risen, cleared while sense is low (start-up,
+* power-down), so the boost never runs before the first bias_ok and
+* the current still settles ahead of the flag.
+xarm_p1    arm_m1   sense_b  avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xarm_p2    armed    armed_b  arm_m1   avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xarm_n1    armed    sense_b  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xarm_n2    armed    armed_b  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xarmb_p1   armb_m1  bias_ok  avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xarmb_p2   armed_b  armed    armb_m1  avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xarmb_n1   armed_b  bias_ok  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xarmb_n2   armed_b  armed    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
 * ------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------
