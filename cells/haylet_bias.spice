@@ -6,7 +6,8 @@
 * poly, 362.6 um long), so I = n Ut ln(K) / R and gm = ln(K) / R follow
 * 1/R of the filter resistors. The current is PTAT over R by design.
 * In the 5 kHz mode (m5 high, m5_b low) every resistor string gains
-* its added units, which halves every current and so every OTA's.
+* its added units, which halves every current and so every OTA's,
+* except after a loss of bias_ok (loss boost, below).
 *
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 
@@ -78,26 +79,39 @@ xoutb_1   ibias_b  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 
 xoutb_2   ibias_b  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutb_3   ibias_b  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Loss boost, 5 kHz mode. When bias_ok falls after it has been high,
+* Loss boost, 5 kHz mode. Once bias_ok falls after having been high,
 * each output gains a copy of itself, so both OTAs return to their
-* 10 kHz currents while the clamp holds. On a falling avdd the Miller
-* capacitors draw about 54 nA a side from the first stage, which the
-* half-current common-mode loop met with a 5.7 mV error at tt
-* (avdd_loss testbench, 100 us fall, schematic). The copies are short,
-* since only their gain matters here.
-xboost_a   boost_a0 pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4   ad=0.58   as=0.58   pd=4.58  ps=4.58
-xbsw_a0    boost_a1 m5_b     boost_a0 avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xbsw_a1    boost_a2 ok_late  boost_a1 avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xbsw_a2    ibias_a  armed_b  boost_a2 avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xboost_b   boost_b0 pbias    avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=2    l=4   ad=0.58   as=0.58   pd=4.58  ps=4.58
-xbsw_b0    boost_b1 m5_b     boost_b0 avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xbsw_b1    boost_b2 ok_late  boost_b1 avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xbsw_b2    ibias_b  armed_b  boost_b2 avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* 10 kHz currents while the clamp holds. A falling avdd drags g1 and g2
+* down with it, and the Miller capacitors then draw about 54 nA a side
+* from the first stage, which the half-current common-mode loop met
+* with 4.6 to 7.0 mV of error on the clamped nodes. With the boost the
+* worst node comes within 0.53 to 2.00 mV of vcm (avdd_loss testbench,
+* 100 us fall, five corners, schematic). The copies are short because
+* their accuracy does not matter here. Each copy is switched at its
+* source by one gated enable, so its drain never leaves ibias_a and no
+* edge reaches it in the 10 kHz mode. Switched at the drain through a
+* chain gated by m5_b, bias_ok and the latch, a floating node spilled
+* onto ibias_a as bias_ok rose and the startup testbench saw the
+* current leave its band.
+xbsw_a     boost_a  boost_b  avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xboost_a   ibias_a  pbias    boost_a  avdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=1   ad=0.145  as=0.145  pd=1.58  ps=1.58
+xbsw_b     boost_b1 boost_b  avdd     avdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xboost_b   ibias_b  pbias    boost_b1 avdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=1   ad=0.145  as=0.145  pd=1.58  ps=1.58
 
-* ok_late follows bias_ok down through a starved pull-down, so the
-* boost starts after ready has fallen and the clamp has closed. An
-* undelayed boost moved an output by 10 mV 21 ns before ready fell at
-* tt (avdd_loss testbench, schematic).
+* boost = m5 and armed and not ok_late
+xbst_p0    bst_m0   m5_b     avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xbst_p1    bst_m1   armed_b  bst_m0   avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xbst_p2    boost    ok_late  bst_m1   avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xbst_n0    boost    m5_b     avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xbst_n1    boost    armed_b  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xbst_n2    boost    ok_late  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xbst_invn  boost_b  boost    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xbst_invp  boost_b  boost    avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
+* ok_late follows bias_ok down through a starved pull-down and takes
+* about 3 us to fall at tt (avdd_loss testbench, schematic), so the
+* boost starts after ready has fallen and the clamp has closed. Without
+* the delay an output left 10 mV of its value 21 ns before ready fell.
 xlate_invn ok_n     bias_ok  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xlate_invp ok_n     bias_ok  avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xlate_p    ok_late  ok_n     avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -105,16 +119,22 @@ xlate_n    ok_late  ok_n     late_s   avss sky130_fd_pr__nfet_01v8     w=0.42 l=
 xlate_s    late_s   nbias    avss     avss sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xlate_cap  avss     ok_late  avss     avss sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* Armed once bias_ok has risen, cleared while sense is low (start-up,
-* power-down), so the boost never runs before the first bias_ok and
-* the current still settles ahead of the flag.
+* Armed once bias_ok and ok_late are both high, cleared while sense is
+* low (start-up, power-down), so the boost never runs before the first
+* bias_ok and the current still settles ahead of the flag. Set from
+* bias_ok alone it raced ok_late at start-up. Set from ok_late alone,
+* the floating ok_late armed it on a slow avdd ramp, and the current
+* entered its band 0.02 us before bias_ok rose (startup testbench,
+* case 2, tt, 5 kHz mode).
 xarm_p1    arm_m1   sense_b  avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xarm_p2    armed    armed_b  arm_m1   avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xarm_n1    armed    sense_b  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xarm_n2    armed    armed_b  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xarmb_p1   armb_m1  bias_ok  avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xarmb_p0   armb_m1  bias_ok  avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xarmb_p1   armb_m1  ok_late  avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xarmb_p2   armed_b  armed    armb_m1  avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xarmb_n1   armed_b  bias_ok  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xarmb_n0   armed_b  bias_ok  armb_n   avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xarmb_n1   armb_n   ok_late  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xarmb_n2   armed_b  armed    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------
