@@ -170,3 +170,15 @@ Fix: the fit holds the centre slope, taken from a cubic within +-20 mV, and fits
 Fitting the OTA's open-loop response up to ten times its unity-gain frequency reached the region above 10 MHz, where higher poles and feedthrough lie outside a two-stage model. The capacitances ran to their bounds and the relative residual was 0.21.
 
 Fix: the fit stops at twice the unity-gain frequency and has the second stage's gate-drain capacitance as a free parameter. The residual is 0.026 at tt, with agreement within 0.05 dB and a few degrees up to 3 MHz.
+
+## 8 5 kHz mode
+
+### 8.1 Level string short of its target
+With the five added level units that a doubled string has, bias_ok fell at 1.305 V at ff_cold in the 5 kHz mode (bias_level testbench, schematic). At half current the diodes of the level branch and the overdrive of its mirror lose about 120 mV, more than the 50 to 100 mV that was expected.
+
+Fix: six added units above xlvl_r4 and one below it, each group with its own switch. The fall is 1.353 V at ff_cold, and xlvl_hys shorts two units of the string in the 5 kHz mode, so the hysteresis keeps its voltage.
+
+### 8.2 Benches ended before ready in the 5 kHz mode
+The counts take twice their cycles in the 5 kHz mode. The pdn testbench's 330 us run ended before ready, near 480 us, and lost its t_rdy measure, and the avdd loss testbench would have dropped avdd before ready had risen.
+
+Fix: the pdn, avdd_loss and late_avdd testbenches run 200 us longer and the loss comes 200 us later when sel_5k is 1. The wakeup testbench runs 700 us in the mode, long enough for the saturated counts.
