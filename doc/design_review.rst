@@ -11,7 +11,8 @@ Haylet design review
 
 The plan of the filter was read against the Haylet specification before
 any circuit was drawn, again in a second reading of the plan, then on
-the first transistor cut, and last on the plan for the drawn core. Each
+the first transistor cut, on the plan for the drawn core, on the third
+landing, and last on the plan of the 5 kHz mode. Each
 row below is a case in which the plan or the circuit, as first written,
 failed. The plan and the circuit carry every fix, and no limit of the
 specification was eased. Figures in the failing cases are those of the
@@ -270,6 +271,56 @@ cover.
        picked by post.py with pytest tests in both orders, held to 5 mV
        by clamp_hold at every corner and by counts_clamp_hold at the
        programmed extremes, in CI.
+   * - DR-24
+     - Supply rejection on the worst mismatch sample fell from 73.4 dB
+       at the first cut to 66.6 dB (ss_cold, sample 1) with no note of
+       the change that took it.
+     - Medium
+     - The same sample was run with the schematic and with the
+       extracted integrator A (71.0 and 66.6 dB). The drawn core
+       coupled 2 fF more of avdd into one virtual ground than into the
+       other and loaded the two first-stage outputs unequally. The
+       layout was rebalanced (doc/failures.md, section 5.5).
+     - The psrr and psrr_5k rows at every corner on the extracted core
+       in CI.
+   * - DR-25
+     - Five added level units at the grounded end of the level string
+       would triple the hysteresis of bias_ok in the 5 kHz mode and
+       put its fall under the 1.30 V floor at ff_cold.
+     - High
+     - Six added level units sit above xlvl_r4 and one below it, each
+       group with its own switch, so xlvl_hys shorts two units of the
+       doubled string and the hysteresis keeps its voltage. One more
+       unit than the plan's five holds the fall above 1.35 V at ff_cold.
+     - bias_ok_rise_level_5k and bias_ok_fall_level_5k on the 1 ms ramp
+       at every corner in CI.
+   * - DR-26
+     - The mode's level shifter, held high by sel_5k through power-down,
+       would draw about 0.27 uA and fail the power-down current.
+     - High
+     - mode_5k passes a NAND with bias_en on dvdd ahead of its shifter,
+       so power-down is one state in both modes.
+     - idd_pd_5k with sel_5k high on the pin, at every corner in CI.
+   * - DR-27
+     - The wake-up bench stopped at 450 us, before ready in a 5 kHz
+       wake-up with saturated counts, and no bench changed the mode.
+     - High
+     - The wakeup bench runs 700 us in the 5 kHz mode. A mode-change
+       bench of the whole macro steps sel_5k at its pin while ready and
+       runs 700 us after the step.
+     - counts_wakeup_5k and counts_ready_lag_5k at ss_cold and ss_hot,
+       and the six mode_change rows in both directions at every corner,
+       in CI.
+   * - DR-28
+     - The Miller zero resistor does not scale with the current, so the
+       differential margin in the 5 kHz mode was estimated at 50 to 57
+       degrees at ff_hot, under the 60 degree target.
+     - Medium
+     - The loop bench was run at ff_hot in the 5 kHz mode first. It gave
+       61.9 degrees on the schematic, above the target, so Rz keeps one
+       unit.
+     - loop_dm_5k and loop_cm_5k at every corner on the extracted core
+       in CI.
 
 3 Checked and found sound
 =========================
