@@ -20,14 +20,17 @@ haylet_draw_passives
 
 # The OTA sits under the capacitor array, right of the resistor array,
 # with a routing channel between its top edge and the array's ports.
-# Its bottom edge is the cell's.
-set ota_x 200.0
+# Its bottom edge is the cell's, and its signal axis is the array's.
+set axis  317.3
+set ota_x [expr {$axis - 119.4}]
 set ota_y 0.0
 
 load haylet_integ_a -silent
 box 0um 0um 0um 0um
 getcell haylet_integ_a_passives
-haylet_box $ota_x $ota_y $ota_x $ota_y
+# getcell puts the lower left corner of the cell's box at the box
+lassign $haylet_ota_bbox ota_llx ota_lly
+haylet_box [expr {$ota_x + $ota_llx}] [expr {$ota_y + $ota_lly}] [expr {$ota_x + $ota_llx}] [expr {$ota_y + $ota_lly}]
 getcell haylet_ota_core
 
 proc ota_port {net} {
@@ -44,43 +47,66 @@ proc passives_port {net} {
 # Channel between the arrays and the OTA
 # ------------------------------------------------------------------
 # One metal2 track a net, metal3 stubs from each port down or up to
-# it. Every stub has its own x, so stubs cross only other nets' tracks.
+# it. Every stub has its own x. Track 1 is the highest.
 
-set ota_top   [expr {$ota_y + [lindex $haylet_ota_bbox 3]}]
-set pad_low   [expr {[lindex [passives_port outp] 1] - 1.0}]
-set right_pin [expr {[lindex $haylet_passives_bbox 2] + 2.5}]
+set ota_top [expr {$ota_y + [lindex $haylet_ota_bbox 3]}]
+set pad_low [expr {[lindex [passives_port outp] 1] - 1.0}]
+set pitch   1.5
+set lowest  [expr {$ota_top + 1.6}]
+proc track_y {index} {
+    return [expr {$::lowest + (9 - $index) * $::pitch}]
+}
+if {[track_y 1] + 0.4 > $pad_low - 1.0} {error "channel does not fit under the ports"}
 
-# net, OTA port, track y, whether the track runs on to a pin at the right edge
+# net, OTA port, track
 set channel {
-    g1   g1   92.0 0
-    g2   g2   90.0 0
-    outp outp 88.0 1
-    gn   inn  86.0 1
-    cms  cms  84.0 0
-    gp   inp  82.0 1
-    outn outn 80.0 1
+    outp outp 1
+    outn outn 1
+    g1   g1   3
+    g2   g2   4
+    gn   inn  6
+    gp   inp  7
+    cms  cms  9
 }
 
-set index 0
-foreach {net ota_net track pin} $channel {
+# g1 and g2 both run from the zero resistors to the far side of the
+# OTA, so the two see the same length and the same crossings. cms runs
+# symmetric about the axis.
+set g_left  [tcl::mathfunc::min [lindex [passives_port g1] 0] [lindex [passives_port g2] 0]]
+set g_right [tcl::mathfunc::max [lindex [ota_port g1] 0] [lindex [ota_port g2] 0]]
+
+foreach {net ota_net track} $channel {
+    set y [track_y $track]
     lassign [passives_port $net] upper_x upper_y
     lassign [ota_port $ota_net] lower_x lower_y
 
-    haylet_vwire m3 $upper_x $track $pad_low 0.8
-    haylet_via m2 m3 $upper_x $track
-    haylet_vwire m3 $lower_x [expr {$ota_top - 0.6}] $track 0.8
-    haylet_via m2 m3 $lower_x $track
+    haylet_vwire m3 $upper_x $y $pad_low 0.8
+    haylet_via m2 m3 $upper_x $y
+    haylet_vwire m3 $lower_x [expr {$ota_top - 0.6}] $y 0.8
+    haylet_via m2 m3 $lower_x $y
 
-    set left  [expr {min($upper_x, $lower_x) - 0.4}]
-    set right [expr {max($upper_x, $lower_x) + 0.4}]
-    if {$pin} {
-        set right $right_pin
-        haylet_paint m2 [expr {$right - 1.0}] [expr {$track - 0.4}] $right [expr {$track + 0.4}]
-        haylet_box [expr {$right - 1.0}] [expr {$track - 0.4}] $right [expr {$track + 0.4}]
-        label $net center m2
-        port make [incr index]
+    set left  [expr {min($upper_x, $lower_x)}]
+    set right [expr {max($upper_x, $lower_x)}]
+    switch $net {
+        g1 - g2 {set left $g_left; set right $g_right}
+        cms     {set left [expr {2 * $axis - $right}]}
     }
-    haylet_hwire m2 $track $left $right 0.8
+    haylet_hwire m2 $y [expr {$left - 0.4}] [expr {$right + 0.4}] 0.8
+}
+
+# avss shields on tracks 2, 5 and 8, tied to both avss trunks of the
+# OTA. They keep every pair of mates between the same neighbours.
+lassign [ota_port avss_left] shield_left_x
+lassign [ota_port avss_right] shield_right_x
+foreach x [list $shield_left_x $shield_right_x] {
+    haylet_vwire m3 $x [expr {$ota_top - 0.6}] [track_y 2] 0.8
+}
+foreach track {2 5 8} {
+    set y [track_y $track]
+    haylet_hwire m2 $y [expr {$g_left - 1.6}] [expr {$shield_right_x + 0.4}] 0.8
+    foreach x [list $shield_left_x $shield_right_x] {
+        haylet_via m2 m3 $x $y
+    }
 }
 
 # ------------------------------------------------------------------
@@ -101,14 +127,17 @@ haylet_via m3 m4 $riser_x $array_ground_y
 # ------------------------------------------------------------------
 # Supplies of the mode switches
 # ------------------------------------------------------------------
-# avdd rises on metal4 over the OTA's own avdd trunk. avss leaves the
-# ground riser above the top of the avdd wire, so the two never cross.
+# Each half of the switches takes avdd from the OTA's avdd trunk on
+# its own side, so no avdd wire passes a virtual ground's stub. avss
+# leaves the ground riser above the top of the avdd wires.
 
-lassign [ota_port avdd] supply_x supply_y
-lassign [passives_port switch_avdd] line_x line_y
-haylet_via m3 m4 $supply_x $supply_y
-haylet_vwire m4 $supply_x [expr {$supply_y - 0.35}] [expr {$line_y + 0.4}] 0.8
-haylet_hwire m4 $line_y [expr {$supply_x - 0.4}] $line_x 0.8
+foreach {trunk half} {avdd_left p avdd_right n} {
+    lassign [ota_port $trunk] supply_x supply_y
+    lassign [passives_port switch_avdd_$half] line_x line_y
+    haylet_via m3 m4 $supply_x $supply_y
+    haylet_vwire m4 $supply_x [expr {$supply_y - 0.35}] [expr {$line_y + 0.4}] 0.8
+    haylet_hwire m4 $line_y [expr {min($supply_x, $line_x) - 0.4}] [expr {max($supply_x, $line_x) + 0.4}] 0.8
+}
 
 lassign [passives_port switch_avss] line_x line_y
 haylet_hwire m4 $line_y [expr {$riser_x - 0.6}] $line_x 0.8
@@ -118,7 +147,8 @@ haylet_hwire m4 $line_y [expr {$riser_x - 0.6}] $line_x 0.8
 # ------------------------------------------------------------------
 # Each pin is labelled on metal in this cell, over its block's pad.
 
-foreach net {inp inn fbp fbn} {
+set index 0
+foreach net {inp inn fbp fbn outp outn gp gn} {
     lassign [passives_port $net] x y
     haylet_square m3 $x $y 1.2
     haylet_box [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
@@ -134,9 +164,8 @@ foreach net {avdd avss pd vcm ibias} {
 }
 foreach net {m5 m5_b} {
     lassign [passives_port $net] x y
-    haylet_hwire m2 $y $x $right_pin 0.5
-    haylet_paint m2 [expr {$right_pin - 1.0}] [expr {$y - 0.4}] $right_pin [expr {$y + 0.4}]
-    haylet_box [expr {$right_pin - 1.0}] [expr {$y - 0.4}] $right_pin [expr {$y + 0.4}]
+    haylet_paint m2 [expr {$x - 1.0}] [expr {$y - 0.25}] $x [expr {$y + 0.25}]
+    haylet_box [expr {$x - 1.0}] [expr {$y - 0.25}] $x [expr {$y + 0.25}]
     label $net center m2
     port make [incr index]
 }

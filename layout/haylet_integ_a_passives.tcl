@@ -498,7 +498,7 @@ proc haylet_draw_passives {} {
     haylet_paint m4 [expr {$cap_x0 + 9.0}] [expr {[dict get $cap ury] - 1.0}] [expr {$cap_x0 + 13.0}] [expr {$y + 0.6}]
 
     # ports facing the amplifier
-    set port_x [dict create g1 195.0 g2 199.0 outp 254.5 gn 279.9 cms 317.3 gp 354.7 outn 380.1]
+    set port_x [dict create g1 192.6 g2 195.0 outp 254.5 gn 279.9 cms 317.3 gp 354.7 outn 380.1]
     set index 4
     foreach {net y_link x_unit} [list g1 [expr {$port_y - 0.6}] [dict get $rz x1] \
                                      g2 [expr {$port_y + 0.6}] [dict get $rz x2]] {
@@ -537,19 +537,25 @@ proc haylet_draw_passives {} {
         }
     }
 
-    # gate lines run to the right edge, supply lines leave at the left
+    # The gate lines span both halves symmetric about the axis and stop
+    # short of the output stubs. avss leaves at the left, and each half's
+    # avdd tap is fed by the caller from its own side.
+    set axis [dict get $port_x cms]
     set gate_left [dict get [lindex $halves 1] gate_left]
+    set gate_right [expr {2 * $axis - $gate_left}]
     foreach {net y} [list m5 [expr {$switch_y + $haylet_switch_gate_y}] \
                           m5_b [expr {$switch_y - $haylet_switch_gate_y}]] {
-        haylet_hwire m2 $y $gate_left $cap_urx 0.5
-        set ::haylet_passives_port($net) [list $cap_urx $y m2]
+        haylet_hwire m2 $y $gate_left $gate_right 0.5
+        set ::haylet_passives_port($net) [list $gate_right $y m2]
     }
-    foreach {net y} [list avss [expr {$switch_y + $haylet_switch_tap_y}] \
-                          avdd [expr {$switch_y - $haylet_switch_tap_y}]] {
-        set xs [dict get $stacks $net]
-        set left [tcl::mathfunc::min {*}$xs]
-        haylet_hwire m4 $y [expr {$left - 0.4}] [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] 0.8
-        set ::haylet_passives_port(switch_$net) [list $left $y m4]
+    set y [expr {$switch_y + $haylet_switch_tap_y}]
+    set xs [dict get $stacks avss]
+    set left [tcl::mathfunc::min {*}$xs]
+    haylet_hwire m4 $y [expr {$left - 0.4}] [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] 0.8
+    set ::haylet_passives_port(switch_avss) [list $left $y m4]
+    set y [expr {$switch_y - $haylet_switch_tap_y}]
+    foreach {net half} $halves suffix {p n} {
+        set ::haylet_passives_port(switch_avdd_$suffix) [list [dict get $half stacks avdd] $y m4]
     }
 
     haylet_port avss m3 [dict get $channel avss] [expr {$top_edge - 0.6}] 1.2 1.2 [incr index]

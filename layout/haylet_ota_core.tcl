@@ -9,7 +9,7 @@
 # outp and outn leave on the top edge.
 #
 # Floorplan, bottom to top, mirrored about the signal axis x = 119.4 um:
-#   bottom ports  avss avdd pd ibias (left), vcm (right)
+#   bottom ports  avdd pd ibias avss (left), vcm (right)
 #   C0            ptap, source tracks of N1
 #   N1            SVT NMOS: xm7 xbl1 xsib xmb xmt xme xinvn xbl2 xm8
 #   C1            drain tracks of N1, ptap, source tracks of N2
@@ -20,19 +20,28 @@
 #   P             PMOS in one nwell: xscm xinvp xhd xsg1 xm5,
 #                 loads L1 L2 D1 D2 L2 L1, xm6 xsg2 xsref
 #   C3            drain tracks of P, ntap
-#   top ports     inp outp g1 (left), inn outn g2 cms (right)
+#   top ports     g1 outp inp (left), inn outn g2 cms (right), and
+#                 unlabelled pads on both avss and both avdd trunks
 #
 # Wiring is by hand, in three layers with fixed roles:
 #   metal1  device terminals, and gate jumpers straight up or down from
 #           a gate contact to its track
 #   metal2  horizontal tracks in the channels, one per net and half
 #   metal3  vertical: a stub from each source or drain column (stacked
-#           via1 and via2 on the column) to its track, and one trunk a
-#           net in the zones left and right of the devices
+#           via1 and via2 on the column) to its track, and the trunks
+#           in the zones left and right of the devices
 # Drain columns (even columns of a generator device) go up, source
 # columns (odd) go down, so the stubs of two neighbouring columns never
 # share a height. Tracks of the row below sit in the lower half of a
 # channel, tracks of the row above in the upper half.
+#
+# Each half of the OTA sees the same wiring as its mirror image. The
+# trunks of g1 outp inp and of inn outn g2 sit innermost, between two
+# full-height avss trunks. Mates whose tracks do not overlap share one
+# height, mates that do overlap lie next to each other between avss
+# shields, and every other track runs symmetric about the axis, so it
+# passes both mates alike. The nwell and its ntaps stop short of the
+# trunk zones, so no trunk crosses avdd there.
 #
 # All coordinates are internal units of 5 nm (200 to the um).
 #
@@ -71,10 +80,10 @@ proc haylet_draw_ota_core {} {
     # ------------------------------------------------------------------
     # Devices
     # ------------------------------------------------------------------
-    # name kind W L nf cx(um) row column-nets gate-net gate-side
+    # name kind W L nf cx(um) row column-nets gate-net gate-side [flip]
     # kind: n = nfet_01v8, nl = nfet_01v8_lvt, p = pfet_01v8,
     # pl = pfet_01v8_lvt. W is per finger. Columns run left to right,
-    # drain first.
+    # drain first, or right to left when flip is set.
     set xc 119.4
     set devs {}
 
@@ -85,7 +94,7 @@ proc haylet_draw_ota_core {} {
         for {set k 0} {$k <= 8} {incr k} {lappend cols [expr {$k % 2 ? "avss" : $d7}]}
         lappend devs [list $nm n 11 4 8 [expr {$xc + $sgn * 46.98}] N1 $cols ibias top]
         set nm [expr {$side == 1 ? "xbl1" : "xbl2"}]
-        lappend devs [list $nm n 1 16 1 [expr {$xc + $sgn * 19.385}] N1 [list $dbl avss] ibias top]
+        lappend devs [list $nm n 1 16 1 [expr {$xc + $sgn * 19.385}] N1 [list $dbl avss] ibias top [expr {$sgn > 0}]]
     }
     lappend devs [list xmt   n 8 2   2 $xc                    N1 {tailc avss tailc} ibias top]
     lappend devs [list xmb   n 4 2   1 [expr {$xc - 5.225}]   N1 {ibias avss} ibias top]
@@ -131,20 +140,26 @@ proc haylet_draw_ota_core {} {
     lappend devs [list xsg1  p 1 0.5 1 [expr {$xc - 35.0}]   P {g1 avdd} pdb top]
     lappend devs [list xinvp p 1 0.5 1 [expr {$xc - 43.21}]  P {pdb avdd} pd bottom]
     lappend devs [list xscm  p 1 0.5 1 [expr {$xc - 45.79}]  P {cmfb avdd} pdb top]
-    lappend devs [list xsg2  p 1 0.5 1 [expr {$xc + 35.0}]   P {g2 avdd} pdb top]
+    lappend devs [list xsg2  p 1 0.5 1 [expr {$xc + 35.0}]   P {g2 avdd} pdb top 1]
     lappend devs [list xsref p 1 0.5 1 [expr {$xc + 37.58}]  P {cmref avdd} pdb top]
 
     # ------------------------------------------------------------------
     # Trunks (metal3, vertical) and ports
     # ------------------------------------------------------------------
-    # x in um; the signal trunks are mirrored about xc.
-    set trunkx [dict create \
-        avss 1.4 avdd 3.4 pd 5.4 ibias 7.4 tailc 9.4 tail 11.4 pdb 13.4 \
-        g1 15.4 outp 17.4 inp 19.4 \
-        inn 219.4 outn 221.4 g2 223.4 cms 225.4 vcm 227.4 etail 229.4 \
-        cmfb 231.4 cmref 233.4]
+    # net and x in um. The signal trunks are mirrored about xc, and
+    # avss and avdd have a trunk on each side.
+    set trunks {
+        avdd 1.4  pd 3.4  ibias 5.4  tailc 7.4  tail 9.4  pdb 11.4  avss 13.4
+        g1 15.4  outp 17.4  inp 19.4
+        inn 219.4  outn 221.4  g2 223.4
+        avss 225.4  cms 227.4  vcm 229.4  etail 231.4  cmfb 233.4  cmref 235.4  avdd 237.4
+    }
     set topports {inp inn outp outn g1 g2 cms}
     set botports {avdd avss pd vcm ibias}
+    set fullheight {avss avdd}
+    set mates {g1 g2 outp outn inp inn}
+    set trunkx [dict create]
+    foreach {net x} $trunks {dict lappend trunkx $net $x}
 
     # ------------------------------------------------------------------
     # Geometry of each device, and the nets of each channel half
@@ -156,15 +171,16 @@ proc haylet_draw_ota_core {} {
     set halves {C0hi C1lo C1hi C2lo C2hi C3lo}
     foreach h $halves {set hnets($h) {}}
 
-    # Track order in each half, bottom to top. Each net of a
-    # differential pair has the same kind of neighbours as its mate.
+    # Track order in each half, bottom to top. a|b puts two mates on one
+    # height, =avss is a shield. Nets whose devices sit on one side only
+    # stay clear of the mates' tracks, so their stubs cross neither.
     set order [dict create \
         C0hi {avss pd} \
-        C1lo {ibias g1 outp tailc etail outn g2 pdb} \
-        C1hi {avss tailc ibias inp tail inn etail vcm} \
-        C2lo {g1 g2 avss tail cmfb cms cmref} \
+        C1lo {g1|g2 outp|outn ibias tailc etail pdb} \
+        C1hi {tail =avss inp inn avss tailc ibias etail vcm} \
+        C2lo {tail cmfb cms cmref avss g1 g2 =avss} \
         C2hi {avdd avdd2 pd} \
-        C3lo {g1 outp cmfb cmref avdd pdb outn g2}]
+        C3lo {cmfb cmref avdd pdb outp|outn =avss g1 g2 =avss}]
 
     set rowhalf [dict create]
     foreach d $devs {
@@ -184,16 +200,38 @@ proc haylet_draw_ota_core {} {
         if {[lsearch $hnets($h) $gnet] < 0} {lappend hnets($h) $gnet}
     }
 
+    # hnets(half) becomes the list of slots, each one height
     foreach h $halves {
-        set sorted {}
-        foreach n [dict get $order $h] {
-            if {[lsearch $hnets($h) $n] >= 0} {lappend sorted $n}
+        set slots {}
+        set placed {}
+        foreach slot [dict get $order $h] {
+            if {[string index $slot 0] eq "="} {
+                lappend slots $slot
+                continue
+            }
+            set members {}
+            foreach n [split $slot |] {
+                if {[lsearch $hnets($h) $n] >= 0} {lappend members $n}
+            }
+            if {$members ne {}} {
+                lappend slots [join $members |]
+                lappend placed {*}$members
+            }
         }
         foreach n $hnets($h) {
-            if {[lsearch $sorted $n] < 0} {error "net $n has no place in $h"}
+            if {[lsearch $placed $n] < 0} {error "net $n has no place in $h"}
         }
-        set hnets($h) $sorted
+        set hnets($h) $slots
     }
+    set shields {}
+    set slotproc {{h slot y} {
+        upvar 1 ty ty shields shields
+        if {[string index $slot 0] eq "="} {
+            lappend shields [list $h [string range $slot 1 end] $y]
+        } else {
+            foreach n [split $slot |] {set ty($h,$n) $y}
+        }
+    }}
 
     # ------------------------------------------------------------------
     # Vertical plan
@@ -203,13 +241,13 @@ proc haylet_draw_ota_core {} {
     # C0: tap, then source tracks of N1
     set tapy(C0) [expr {$y + 160}]
     set y [expr {$tapy(C0) + 60 + 140}]
-    foreach n $hnets(C0hi) {set ty(C0hi,$n) $y; incr y $pitch}
+    foreach n $hnets(C0hi) {apply $slotproc C0hi $n $y; incr y $pitch}
     set y [expr {$y - $pitch + 40 + 120}]
     foreach {row lo hi ch} {N1 C1lo C1hi C1 N2 C2lo C2hi C2 P C3lo {} C3} {
         set hr [dict get $rowhalf $row]
         set rowy($row) [expr {$y + $hr}]
         set y [expr {$y + 2 * $hr + 120}]
-        foreach n $hnets($lo) {set ty($lo,$n) $y; incr y $pitch}
+        foreach n $hnets($lo) {apply $slotproc $lo $n $y; incr y $pitch}
         set y [expr {$y - $pitch + 40}]
         if {$ch eq "C2"} {
             # a ptap above N2 for latch-up, then the nwell edge and
@@ -222,7 +260,7 @@ proc haylet_draw_ota_core {} {
         }
         set y [expr {$tapy($ch) + 60 + 140}]
         if {$hi ne {}} {
-            foreach n $hnets($hi) {set ty($hi,$n) $y; incr y $pitch}
+            foreach n $hnets($hi) {apply $slotproc $hi $n $y; incr y $pitch}
             set y [expr {$y - $pitch + 40 + 120}]
         }
     }
@@ -239,7 +277,7 @@ proc haylet_draw_ota_core {} {
     set devxmin 1e9
     set devxmax -1e9
     foreach d $devs {
-        lassign $d nm kind W L nf cx row cols gnet gside
+        lassign $d nm kind W L nf cx row cols gnet gside flip
         set Wi [apply $I $W]
         set Li [apply $I $L]
         set cxi [apply $I $cx]
@@ -265,7 +303,8 @@ proc haylet_draw_ota_core {} {
         # source and drain columns
         set k 0
         foreach net $cols {
-            set x [expr {$x0 + 29 + $k * ($Li + 58)}]
+            set position [expr {$flip eq "1" ? $nf - $k : $k}]
+            set x [expr {$x0 + 29 + $position * ($Li + 58)}]
             if {$k % 2} {
                 set h [dict get $dnch $row]
                 set ys [expr {$cy - $Wi / 2 + 38}]
@@ -317,65 +356,111 @@ proc haylet_draw_ota_core {} {
     }
 
     # ------------------------------------------------------------------
-    # Taps: ptap under N1 and between N1 and N2, ntap in C2 and C3
+    # Taps: ptap under N1 and between the rows, ntap in C2 and C3
     # ------------------------------------------------------------------
-    set tx0 [expr {[apply $I [dict get $trunkx avss]] - 100}]
-    set tx1 [expr {$devxmax + 400}]
+    # The ptaps run from one avss trunk to the other. Each ntap reaches
+    # the avdd track beside it through two mirrored metal1 jumpers.
+    set xci [apply $I $xc]
+    lassign [lmap x [dict get $trunkx avss] {apply $I $x}] avss_left avss_right
+    set well_x0 [apply $I 21.5]
+    set well_x1 [expr {2 * $xci - $well_x0}]
+    set jumper_x [apply $I 23.2]
     foreach {ch net} {C0 avss C1 avss C2p avss C2 avdd C3 avdd} {
         set t $tapy($ch)
-        if {$net eq "avss"} {set d psd; set c psc} else {set d nsd; set c nsc}
-        apply $rect $d [expr {$tx0}] [expr {$t - 60}] [expr {$tx1}] [expr {$t + 60}]
-        apply $rect $c [expr {$tx0 + 40}] [expr {$t - 17}] [expr {$tx1 - 40}] [expr {$t + 17}]
-        apply $rect li [expr {$tx0 + 20}] [expr {$t - 30}] [expr {$tx1 - 20}] [expr {$t + 30}]
-        set x [apply $I [dict get $trunkx $net]]
-        apply $rect mcon   [expr {$x - 17}] [expr {$t - 17}] [expr {$x + 17}] [expr {$t + 17}]
-        apply $rect metal1 [expr {$x - 32}] [expr {$t - 32}] [expr {$x + 32}] [expr {$t + 32}]
-        apply $rect via1   [expr {$x - 26}] [expr {$t - 26}] [expr {$x + 26}] [expr {$t + 26}]
-        apply $rect metal2 [expr {$x - 38}] [expr {$t - 38}] [expr {$x + 38}] [expr {$t + 38}]
-        apply $rect via2   [expr {$x - 28}] [expr {$t - 28}] [expr {$x + 28}] [expr {$t + 28}]
-        lappend tapys($net) $t
+        if {$net eq "avss"} {
+            set d psd; set c psc
+            set x0 [expr {$avss_left - 100}]; set x1 [expr {$avss_right + 100}]
+        } else {
+            set d nsd; set c nsc
+            set x0 [expr {$well_x0 + 180}]; set x1 [expr {$well_x1 - 180}]
+        }
+        apply $rect $d $x0 [expr {$t - 60}] $x1 [expr {$t + 60}]
+        apply $rect $c [expr {$x0 + 40}] [expr {$t - 17}] [expr {$x1 - 40}] [expr {$t + 17}]
+        apply $rect li [expr {$x0 + 20}] [expr {$t - 30}] [expr {$x1 - 20}] [expr {$t + 30}]
+        if {$net eq "avss"} {
+            foreach x [list $avss_left $avss_right] {
+                apply $rect mcon   [expr {$x - 17}] [expr {$t - 17}] [expr {$x + 17}] [expr {$t + 17}]
+                apply $rect metal1 [expr {$x - 32}] [expr {$t - 32}] [expr {$x + 32}] [expr {$t + 32}]
+                apply $rect via1   [expr {$x - 26}] [expr {$t - 26}] [expr {$x + 26}] [expr {$t + 26}]
+                apply $rect metal2 [expr {$x - 38}] [expr {$t - 38}] [expr {$x + 38}] [expr {$t + 38}]
+                apply $rect via2   [expr {$x - 28}] [expr {$t - 28}] [expr {$x + 28}] [expr {$t + 28}]
+            }
+            lappend tapys(avss) $t
+        } else {
+            set h [expr {$ch eq "C2" ? "C2hi" : "C3lo"}]
+            set track $ty($h,avdd)
+            foreach x [list $jumper_x [expr {2 * $xci - $jumper_x}]] {
+                apply $rect mcon   [expr {$x - 17}] [expr {$t - 17}] [expr {$x + 17}] [expr {$t + 17}]
+                apply $rect metal1 [expr {$x - 32}] [expr {min($t, $track) - 32}] [expr {$x + 32}] [expr {max($t, $track) + 32}]
+                apply $rect via1   [expr {$x - 26}] [expr {$track - 26}] [expr {$x + 26}] [expr {$track + 26}]
+                lappend trk($h,avdd) $x
+            }
+        }
     }
     # one nwell over the PMOS row and its two ntaps
-    apply $rect nwell [expr {$tx0 - 180}] $nwy0 [expr {$tx1 + 180}] [expr {$tapy(C3) + 60 + 180}]
+    apply $rect nwell $well_x0 $nwy0 $well_x1 [expr {$tapy(C3) + 60 + 180}]
 
     # ------------------------------------------------------------------
-    # Tracks and trunks
+    # Tracks, shields and trunks
     # ------------------------------------------------------------------
+    # A net without a mate gets a track symmetric about the axis.
     array set span {}
     foreach key [array names trk] {
         lassign [split $key ,] h net
         set t $ty($h,$net)
         set xs $trk($key)
+        set own {}
         if {[dict exists $trunkx $net]} {
-            set x [apply $I [dict get $trunkx $net]]
-            lappend xs $x
+            set own [lmap x [dict get $trunkx $net] {apply $I $x}]
+        }
+        lappend xs {*}$own
+        if {[lsearch $mates $net] < 0} {
+            set xa [tcl::mathfunc::min {*}$xs]
+            set xb [tcl::mathfunc::max {*}$xs]
+            lappend xs [expr {2 * $xci - $xa}] [expr {2 * $xci - $xb}]
+        }
+        foreach x $own {
             apply $rect via2 [expr {$x - 28}] [expr {$t - 28}] [expr {$x + 28}] [expr {$t + 28}]
-            lappend span($net) $t
+            lappend span($net,$x) $t
         }
         set xa [tcl::mathfunc::min {*}$xs]
         set xb [tcl::mathfunc::max {*}$xs]
         apply $rect metal2 [expr {$xa - 60}] [expr {$t - 40}] [expr {$xb + 60}] [expr {$t + 40}]
     }
-    foreach net [array names tapys] {
-        foreach t $tapys($net) {lappend span($net) $t}
+    foreach shield $shields {
+        lassign $shield h net t
+        set own [lmap x [dict get $trunkx $net] {apply $I $x}]
+        foreach x $own {
+            apply $rect via2 [expr {$x - 28}] [expr {$t - 28}] [expr {$x + 28}] [expr {$t + 28}]
+            lappend span($net,$x) $t
+        }
+        apply $rect metal2 [expr {[tcl::mathfunc::min {*}$own] - 60}] [expr {$t - 40}] \
+            [expr {[tcl::mathfunc::max {*}$own] + 60}] [expr {$t + 40}]
     }
-    foreach net [dict keys $trunkx] {
-        set x [apply $I [dict get $trunkx $net]]
-        set ys $span($net)
-        set ya [expr {[tcl::mathfunc::min {*}$ys] - 60}]
-        set yb [expr {[tcl::mathfunc::max {*}$ys] + 60}]
-        if {[lsearch $botports $net] >= 0} {set ya 0}
-        if {[lsearch $topports $net] >= 0} {set yb $ytop}
+    foreach {net x} $trunks {
+        set x [apply $I $x]
+        if {[lsearch $fullheight $net] >= 0} {
+            set ya 0; set yb $ytop
+        } else {
+            set ys $span($net,$x)
+            set ya [expr {[tcl::mathfunc::min {*}$ys] - 60}]
+            set yb [expr {[tcl::mathfunc::max {*}$ys] + 60}]
+            if {[lsearch $botports $net] >= 0} {set ya 0}
+            if {[lsearch $topports $net] >= 0} {set yb $ytop}
+        }
         apply $rect metal3 [expr {$x - 60}] $ya [expr {$x + 60}] $yb
     }
 
     # ------------------------------------------------------------------
     # Ports: 1.2 um metal3 pads on the top and bottom edges
     # ------------------------------------------------------------------
+    # The ports take the first trunk of their net. Both trunks of avss
+    # and avdd also get an unlabelled pad on the top edge, named
+    # avss_left and so on in haylet_ota_port.
     array unset haylet_ota_port
     set idx 1
     foreach net [concat $topports $botports] {
-        set x [apply $I [dict get $trunkx $net]]
+        set x [apply $I [lindex [dict get $trunkx $net] 0]]
         if {[lsearch $topports $net] >= 0} {
             set ya [expr {$ytop - 240}]; set yb $ytop
         } else {
@@ -387,6 +472,14 @@ proc haylet_draw_ota_core {} {
         port make $idx
         incr idx
         set haylet_ota_port($net) [list [expr {$x / 200.0}] [expr {($ya + $yb) / 400.0}] metal3]
+    }
+    foreach net $fullheight {
+        foreach x [dict get $trunkx $net] side {left right} {
+            set x [apply $I $x]
+            set ya [expr {$ytop - 240}]
+            apply $rect metal3 [expr {$x - 120}] $ya [expr {$x + 120}] $ytop
+            set haylet_ota_port(${net}_$side) [list [expr {$x / 200.0}] [expr {($ya + $ytop) / 400.0}] metal3]
+        }
     }
 
     select top cell
