@@ -94,42 +94,29 @@ foreach {net ota_net track} $channel {
     haylet_hwire m2 $y [expr {$left - 0.4}] [expr {$right + 0.4}] 0.8
 }
 
-# avss shields on tracks 2, 5 and 8, tied to both avss trunks of the
-# OTA. They keep every pair of mates between the same neighbours.
+# avss shields on tracks 2, 5 and 8 keep every pair of mates between
+# the same neighbours. They tie both avss trunks of the OTA to the
+# arrays' full-height avss riser, which is the ground between the
+# blocks.
 lassign [ota_port avss_left] shield_left_x
 lassign [ota_port avss_right] shield_right_x
+lassign [passives_port avss] ground_x
 foreach x [list $shield_left_x $shield_right_x] {
     haylet_vwire m3 $x [expr {$ota_top - 0.6}] [track_y 2] 0.8
 }
 foreach track {2 5 8} {
     set y [track_y $track]
-    haylet_hwire m2 $y [expr {$g_left - 1.6}] [expr {$shield_right_x + 0.4}] 0.8
-    foreach x [list $shield_left_x $shield_right_x] {
+    haylet_hwire m2 $y [expr {$ground_x - 0.4}] [expr {$shield_right_x + 0.4}] 0.8
+    foreach x [list $ground_x $shield_left_x $shield_right_x] {
         haylet_via m2 m3 $x $y
     }
 }
 
 # ------------------------------------------------------------------
-# Ground between the blocks
-# ------------------------------------------------------------------
-# The arrays' ground leaves on metal4 along their top edge. A metal4
-# wire runs from the OTA's ground pad left into the gap beside the
-# resistor array and up to it, clear of the capacitor buses.
-
-lassign [ota_port avss] ground_x ground_y
-lassign [passives_port avss] array_ground_x array_ground_y
-set riser_x $array_ground_x
-haylet_via m3 m4 $ground_x $ground_y
-haylet_hwire m4 $ground_y $riser_x [expr {$ground_x + 0.35}] 1.2
-haylet_vwire m4 $riser_x [expr {$ground_y - 0.6}] $array_ground_y 1.2
-haylet_via m3 m4 $riser_x $array_ground_y
-
-# ------------------------------------------------------------------
 # Supplies of the mode switches
 # ------------------------------------------------------------------
 # Each half of the switches takes avdd from the OTA's avdd trunk on
-# its own side, so no avdd wire passes a virtual ground's stub. avss
-# leaves the ground riser above the top of the avdd wires.
+# its own side, so no avdd wire passes a virtual ground's stub.
 
 foreach {trunk half} {avdd_left p avdd_right n} {
     lassign [ota_port $trunk] supply_x supply_y
@@ -138,9 +125,6 @@ foreach {trunk half} {avdd_left p avdd_right n} {
     haylet_vwire m4 $supply_x [expr {$supply_y - 0.35}] [expr {$line_y + 0.4}] 0.8
     haylet_hwire m4 $line_y [expr {min($supply_x, $line_x) - 0.4}] [expr {max($supply_x, $line_x) + 0.4}] 0.8
 }
-
-lassign [passives_port switch_avss] line_x line_y
-haylet_hwire m4 $line_y [expr {$riser_x - 0.6}] $line_x 0.8
 
 # ------------------------------------------------------------------
 # Pins

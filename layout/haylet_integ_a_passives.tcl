@@ -432,21 +432,39 @@ proc haylet_draw_passives {} {
     set res_lly 13.35
     set rz_llx  184.0
     set cap_x0  191.0
-    set cap_y0  129.85
-    set channel [dict create avss 168.0 gn 170.0 gp 172.0 cms 174.0 \
-        outp 176.0 outn 178.0 z1 180.0 z2 182.0]
+    set cap_y0  135.65
 
-    # Buses under the capacitor array: m3 for bottom plates, m4 for top.
-    # tp and tn keep a bus away from the virtual grounds.
+    # Channel risers on metal3 beside the resistor array. gn, gp and cms
+    # rise from their buses to the top of the resistor array, the others
+    # come up from below to their buses, so z1 and z2 take the places of
+    # gn and gp below the buses. avss risers part the nets.
+    set channel [dict create avss 168.0 gn 169.6 gp 171.2 cms 174.4 \
+        outp 177.6 outn 180.8 z1 169.6 z2 171.2]
+    set channel_avss {168.0 172.8 176.0 179.2}
+
+    # Buses under the capacitor array, top down: m3 for the bottom
+    # plates, then m4 for the top plates with mates side by side and an
+    # avss shield between every group. The columns of a net cross every
+    # bus above its own, so mates cross the same buses and see the same
+    # neighbours. The last shield carries avss to the switches' ptaps.
     set buses [dict create outp [expr {$cap_y0 - 1.8}] outn [expr {$cap_y0 - 3.6}]]
-    set index 0
-    foreach net {gn z1 tp cms tn z2 gp} {
-        dict set buses $net [expr {$cap_y0 - 5.7 - 2.2 * $index}]
-        incr index
+    set shields {}
+    set y [expr {$cap_y0 - 4.2 - 0.8}]
+    foreach net {avss gn gp avss tp tn avss z1 z2 avss cms avss} {
+        set width [expr {$net eq "avss" ? 0.6 : 1.4}]
+        if {$net eq "avss" && $y < $cap_y0 - 25.0} {set width 0.8}
+        set centre [expr {$y - $width / 2.0}]
+        if {$net eq "avss"} {
+            lappend shields $centre $width
+        } else {
+            dict set buses $net $centre
+        }
+        set y [expr {$y - $width - 0.8}]
     }
+    set switch_avss_y [lindex $shields end-1]
 
     # mode switches in a row between the buses and the ports
-    set switch_y [expr {[dict get $buses gp] - 7.5}]
+    set switch_y [expr {$switch_avss_y - $haylet_switch_tap_y}]
     set port_y   [expr {$switch_y - 7.5}]
 
     set res [haylet_draw_res_array $res_llx $res_lly $channel]
@@ -459,25 +477,29 @@ proc haylet_draw_passives {} {
     set rz_lly [expr {round(($port_y - $haylet_rz_length - $haylet_res_pad_high) * 200.0) / 200.0}]
     set rz [haylet_draw_zero_resistors $rz_llx $rz_lly]
 
-    # buses
+    # buses and shields
     foreach net {outp outn} {
         haylet_hwire m3 [dict get $buses $net] [expr {[dict get $channel $net] - 0.5}] $cap_urx 1.2
     }
-    foreach net {gn z1 cms z2 gp} {
+    foreach net {gn gp z1 z2 cms} {
         haylet_hwire m4 [dict get $buses $net] [expr {[dict get $channel $net] - 0.7}] $cap_urx 1.4
     }
     foreach net {tp tn} {
         haylet_hwire m4 [dict get $buses $net] $cap_x0 $cap_urx 1.4
     }
+    foreach {y width} $shields {
+        haylet_hwire m4 $y [expr {[lindex $channel_avss 0] - 0.4}] $cap_urx $width
+    }
 
     # channel risers
+    set riser_top [tcl::mathfunc::max $track_y(top,gn) $track_y(top,gp) $track_y(top,cms)]
     foreach net {gn gp cms} {
         set x [dict get $channel $net]
-        haylet_vwire m3 $x [dict get $buses $net] $track_y(top,$net) 1.0
+        haylet_vwire m3 $x [dict get $buses $net] $track_y(top,$net) 0.8
         haylet_via m3 m4 $x [dict get $buses $net]
     }
     foreach net {outp outn} {
-        haylet_vwire m3 [dict get $channel $net] $track_y(bottom,$net) [expr {[dict get $buses $net] + 0.6}] 1.0
+        haylet_vwire m3 [dict get $channel $net] $track_y(bottom,$net) [expr {[dict get $buses $net] + 0.6}] 0.8
     }
     foreach {net x_unit y_link} [list z1 [dict get $rz x1] [expr {[dict get $rz bottom] - 0.6}] \
                                       z2 [dict get $rz x2] [expr {[dict get $rz bottom] + 0.6}]] {
@@ -485,17 +507,28 @@ proc haylet_draw_passives {} {
         haylet_via m1 m2 $x_unit $y_link
         haylet_hwire m2 $y_link $x [expr {$x_unit + 0.3}] 0.6
         haylet_via m2 m3 $x $y_link
-        haylet_vwire m3 $x $y_link [dict get $buses $net] 1.0
+        haylet_vwire m3 $x $y_link [dict get $buses $net] 0.8
         haylet_via m3 m4 $x [dict get $buses $net]
     }
 
-    # avss riser to the top edge and over to the dummy ring
-    set x [dict get $channel avss]
-    set y [expr {$top_edge - 0.6}]
-    haylet_vwire m3 $x $track_y(top,avss) $y 1.0
-    haylet_via m3 m4 $x $y
-    haylet_hwire m4 $y $x [expr {$cap_x0 + 13.0}] 1.2
-    haylet_paint m4 [expr {$cap_x0 + 9.0}] [expr {[dict get $cap ury] - 1.0}] [expr {$cap_x0 + 13.0}] [expr {$y + 0.6}]
+    # avss risers: the first runs the full height and meets the dummy
+    # ring on a dummy's strip in column 0 above the other risers, the
+    # inner ones part the nets, and the one between outp and outn stops
+    # under their buses
+    set row [expr {int(ceil(($riser_top + 2.0 - $cap_y0 - 11.3) / $::haylet_cap_pitch_y))}]
+    set link_y [expr {$cap_y0 + $row * $::haylet_cap_pitch_y + 11.3}]
+    foreach x $channel_avss {
+        set low [expr {$x == [lindex $channel_avss 0] ? 0.5 : 2.5}]
+        set high [expr {$x == [lindex $channel_avss end] ? [dict get $buses outn] + 0.6 : $riser_top}]
+        if {$x == [lindex $channel_avss 0]} {set high [expr {$link_y + 0.6}]}
+        haylet_vwire m3 $x $low $high 0.8
+        foreach {y_shield width} $shields {
+            if {$y_shield < $high} {haylet_via m3 m4 $x $y_shield}
+        }
+    }
+    set x [lindex $channel_avss 0]
+    haylet_via m3 m4 $x $link_y
+    haylet_hwire m4 $link_y $x [expr {$cap_x0 + 13.0}] 1.2
 
     # ports facing the amplifier
     set port_x [dict create g1 192.6 g2 195.0 outp 254.5 gn 279.9 cms 317.3 gp 354.7 outn 380.1]
@@ -514,32 +547,29 @@ proc haylet_draw_passives {} {
         haylet_via m3 m4 $x [dict get $buses $net]
         haylet_port $net m3 $x $port_y 1.4 2.0 [incr index]
     }
-    set x [dict get $port_x outn]
-    haylet_vwire m3 $x $port_y [dict get $buses outn] 1.0
-    haylet_port outn m3 $x $port_y 1.4 2.0 [incr index]
-    set x [dict get $port_x outp]
-    haylet_via m2 m3 $x [dict get $buses outp]
-    haylet_vwire m2 $x $port_y [dict get $buses outp] 0.6
-    haylet_via m2 m3 $x $port_y
-    haylet_port outp m3 $x $port_y 1.4 2.0 [incr index]
+
+    # The output stubs rise on metal2 under the other buses.
+    foreach net {outp outn} {
+        set x [dict get $port_x $net]
+        haylet_via m2 m3 $x [dict get $buses $net]
+        haylet_vwire m2 $x $port_y [dict get $buses $net] 0.6
+        haylet_via m2 m3 $x $port_y
+        haylet_port $net m3 $x $port_y 1.4 2.0 [incr index]
+    }
 
     # mode switches, each half beside its virtual ground's stub
     set halves [list \
         tp [haylet_draw_mode_switches p -1 [dict get $port_x gn] [dict get $port_x outp] m2 $switch_y] \
-        tn [haylet_draw_mode_switches n 1 [dict get $port_x gp] [dict get $port_x outn] m3 $switch_y]]
-    set stacks [dict create avdd {} avss {}]
+        tn [haylet_draw_mode_switches n 1 [dict get $port_x gp] [dict get $port_x outn] m2 $switch_y]]
     foreach {net half} $halves {
         set x [dict get $half riser]
         haylet_vwire m3 $x [expr {$switch_y - 0.1}] [dict get $buses $net] 0.8
         haylet_via m3 m4 $x [dict get $buses $net]
-        dict for {supply xs} [dict get $half stacks] {
-            dict lappend stacks $supply {*}$xs
-        }
     }
 
     # The gate lines span both halves symmetric about the axis and stop
-    # short of the output stubs. avss leaves at the left, and each half's
-    # avdd tap is fed by the caller from its own side.
+    # short of the output stubs. The ptaps sit under the last shield,
+    # and each half's avdd tap is fed by the caller from its own side.
     set axis [dict get $port_x cms]
     set gate_left [dict get [lindex $halves 1] gate_left]
     set gate_right [expr {2 * $axis - $gate_left}]
@@ -548,17 +578,12 @@ proc haylet_draw_passives {} {
         haylet_hwire m2 $y $gate_left $gate_right 0.5
         set ::haylet_passives_port($net) [list $gate_right $y m2]
     }
-    set y [expr {$switch_y + $haylet_switch_tap_y}]
-    set xs [dict get $stacks avss]
-    set left [tcl::mathfunc::min {*}$xs]
-    haylet_hwire m4 $y [expr {$left - 0.4}] [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] 0.8
-    set ::haylet_passives_port(switch_avss) [list $left $y m4]
     set y [expr {$switch_y - $haylet_switch_tap_y}]
     foreach {net half} $halves suffix {p n} {
         set ::haylet_passives_port(switch_avdd_$suffix) [list [dict get $half stacks avdd] $y m4]
     }
 
-    haylet_port avss m3 [dict get $channel avss] [expr {$top_edge - 0.6}] 1.2 1.2 [incr index]
+    haylet_port avss m3 [lindex $channel_avss 0] [expr {$top_edge - 0.6}] 1.2 1.2 [incr index]
 
     select top cell
     set ::haylet_passives_bbox [lmap value [box values] {expr {$value / 200.0}}]
