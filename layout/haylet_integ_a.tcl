@@ -25,10 +25,11 @@ set axis  317.3
 set ota_x [expr {$axis - 119.4}]
 set ota_y 0.0
 
-load haylet_integ_a -silent
-box 0um 0um 0um 0um
-getcell haylet_integ_a_passives
 # getcell puts the lower left corner of the cell's box at the box
+load haylet_integ_a -silent
+lassign $haylet_passives_bbox passives_llx passives_lly
+haylet_box $passives_llx $passives_lly $passives_llx $passives_lly
+getcell haylet_integ_a_passives
 lassign $haylet_ota_bbox ota_llx ota_lly
 haylet_box [expr {$ota_x + $ota_llx}] [expr {$ota_y + $ota_lly}] [expr {$ota_x + $ota_llx}] [expr {$ota_y + $ota_lly}]
 getcell haylet_ota_core

@@ -75,7 +75,8 @@ proc haylet_port {name layer x y width height index} {
 
 set haylet_res_length   362.6
 set haylet_rz_length    90
-set haylet_track_pitch  1.2
+set haylet_track_pitch(top)    1.2
+set haylet_track_pitch(bottom) 1.1
 
 # The generator's own drawing: unit pitch, first unit centre from the
 # boundary, and the terminal pads and height over the boundary's
@@ -101,9 +102,11 @@ set haylet_res_chains {
     csn  outn cms   bottom
 }
 
-# tracks, counted outwards from the row
+# Tracks, counted outwards from the row. The output tracks lie between
+# two avss shields, and the bottom pitch keeps them below the zero
+# resistors' links.
 set haylet_res_tracks(top)    {avss r1p r1n r3p r3n rqp rqn csp csn gn gp cms}
-set haylet_res_tracks(bottom) {avss r1p r1n r3p r3n rqp rqn csp csn outp outn}
+set haylet_res_tracks(bottom) {avss r1p r1n r3p r3n rqp rqn csp csn shield1 outp outn shield2}
 
 # unit index of each chain member, in ascending order
 proc haylet_res_order {} {
@@ -157,9 +160,9 @@ proc haylet_draw_res_array {llx lly channel} {
         set index 0
         foreach name $haylet_res_tracks($side) {
             if {$side eq "top"} {
-                set track_y($side,$name) [expr {$ury + 1.0 + $index * $haylet_track_pitch}]
+                set track_y($side,$name) [expr {$ury + 1.0 + $index * $haylet_track_pitch(top)}]
             } else {
-                set track_y($side,$name) [expr {$lly - 1.0 - $index * $haylet_track_pitch}]
+                set track_y($side,$name) [expr {$lly - 1.0 - $index * $haylet_track_pitch(bottom)}]
             }
             incr index
         }
@@ -234,8 +237,15 @@ proc haylet_draw_res_array {llx lly channel} {
         }
     }
 
+    # the shields run the length of the row
+    foreach name {shield1 shield2} {
+        set y $track_y(bottom,$name)
+        haylet_hwire m2 $y [expr {$riser_x - 0.3}] $urx 0.6
+        haylet_via m2 m3 $riser_x $y
+    }
+
     # guard ring taps and the avss riser joining both avss tracks
-    haylet_vwire m3 $riser_x $track_y(bottom,avss) $track_y(top,avss) 1.0
+    haylet_vwire m3 $riser_x $y $track_y(top,avss) 1.0
     foreach side {top bottom} {
         haylet_via m2 m3 $riser_x $track_y($side,avss)
         set y [expr {$side eq "top" ? $ury - 5.0 : $lly + 5.0}]
@@ -310,7 +320,9 @@ set haylet_cap_nets {
 # bottom plate runs on to 24.06 and carries an m4 strip from 23.56.
 # In the 10 kHz mode tp and tn follow the outputs, so an m5 wire of tp
 # beside gn along a column adds to the integrating capacitor. Alternate
-# columns swap tp and tn, and the two couplings cancel.
+# columns swap tp and tn, and the two couplings cancel. Both orders are
+# their own mirror image, so columns the same distance from the axis
+# take the same order.
 set haylet_cap_top_orders {
     {tp gn z1 cms z2 gp tn}
     {tn gn z1 cms z2 gp tp}
@@ -365,7 +377,8 @@ proc haylet_draw_cap_array {x0 y0 buses} {
         set slot [dict create]
         set count [llength [lsort -unique $present]]
         set index 0
-        foreach net [lindex $haylet_cap_top_orders [expr {$column % 2}]] {
+        set from_axis [expr {min($column, $columns - 1 - $column)}]
+        foreach net [lindex $haylet_cap_top_orders [expr {$from_axis % 2}]] {
             if {$net ni $present} continue
             dict set slot $net [expr {11.3 + ($index - ($count - 1) / 2.0) * $haylet_cap_m5_pitch}]
             incr index

@@ -157,7 +157,7 @@ proc haylet_draw_ota_core {} {
     set topports {inp inn outp outn g1 g2 cms}
     set botports {avdd avss pd vcm ibias}
     set fullheight {avss avdd}
-    set mates {g1 g2 outp outn inp inn}
+    set mates {g1 g2 g2 g1 outp outn outn outp inp inn inn inp}
     set trunkx [dict create]
     foreach {net x} $trunks {dict lappend trunkx $net $x}
 
@@ -403,21 +403,32 @@ proc haylet_draw_ota_core {} {
     # ------------------------------------------------------------------
     # Tracks, shields and trunks
     # ------------------------------------------------------------------
-    # A net without a mate gets a track symmetric about the axis.
+    # A net without a mate gets a track symmetric about the axis, and a
+    # net with one reaches at least as far as the mirror image of its
+    # mate's track.
+    array set reach {}
+    foreach key [array names trk] {
+        lassign [split $key ,] h net
+        set xs $trk($key)
+        if {[dict exists $trunkx $net]} {
+            lappend xs {*}[lmap x [dict get $trunkx $net] {apply $I $x}]
+        }
+        set reach($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
     array set span {}
     foreach key [array names trk] {
         lassign [split $key ,] h net
         set t $ty($h,$net)
-        set xs $trk($key)
+        lassign $reach($key) xa xb
+        set xs [list $xa $xb]
+        if {![dict exists $mates $net]} {
+            lappend xs [expr {2 * $xci - $xa}] [expr {2 * $xci - $xb}]
+        } elseif {[info exists reach($h,[dict get $mates $net])]} {
+            foreach x $reach($h,[dict get $mates $net]) {lappend xs [expr {2 * $xci - $x}]}
+        }
         set own {}
         if {[dict exists $trunkx $net]} {
             set own [lmap x [dict get $trunkx $net] {apply $I $x}]
-        }
-        lappend xs {*}$own
-        if {[lsearch $mates $net] < 0} {
-            set xa [tcl::mathfunc::min {*}$xs]
-            set xb [tcl::mathfunc::max {*}$xs]
-            lappend xs [expr {2 * $xci - $xa}] [expr {2 * $xci - $xb}]
         }
         foreach x $own {
             apply $rect via2 [expr {$x - 28}] [expr {$t - 28}] [expr {$x + 28}] [expr {$t + 28}]
