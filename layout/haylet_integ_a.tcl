@@ -23,10 +23,11 @@ haylet_draw_passives
 # Its bottom edge is the cell's, and its signal axis is the array's.
 set axis  317.3
 set ota_x [expr {$axis - 119.4}]
-set ota_y 0.0
+set ota_y [lindex $haylet_passives_bbox 1]
+
+load haylet_integ_a -silent
 
 # getcell puts the lower left corner of the cell's box at the box
-load haylet_integ_a -silent
 lassign $haylet_passives_bbox passives_llx passives_lly
 haylet_box $passives_llx $passives_lly $passives_llx $passives_lly
 getcell haylet_integ_a_passives

@@ -245,7 +245,7 @@ proc haylet_draw_res_array {llx lly channel} {
     }
 
     # guard ring taps and the avss riser joining both avss tracks
-    haylet_vwire m3 $riser_x $y $track_y(top,avss) 1.0
+    haylet_vwire m3 $riser_x $track_y(bottom,shield2) $track_y(top,avss) 1.0
     foreach side {top bottom} {
         haylet_via m2 m3 $riser_x $track_y($side,avss)
         set y [expr {$side eq "top" ? $ury - 5.0 : $lly + 5.0}]
@@ -463,9 +463,8 @@ proc haylet_draw_passives {} {
     set buses [dict create outp [expr {$cap_y0 - 1.8}] outn [expr {$cap_y0 - 3.6}]]
     set shields {}
     set y [expr {$cap_y0 - 4.2 - 0.8}]
-    foreach net {avss gn gp avss tp tn avss z1 z2 avss cms avss} {
-        set width [expr {$net eq "avss" ? 0.6 : 1.4}]
-        if {$net eq "avss" && $y < $cap_y0 - 25.0} {set width 0.8}
+    foreach {net width} {avss 0.6  gn 1.4  gp 1.4  avss 0.6  tp 1.4  tn 1.4
+                         avss 0.6  z1 1.4  z2 1.4  avss 0.6  cms 1.4  avss 0.8} {
         set centre [expr {$y - $width / 2.0}]
         if {$net eq "avss"} {
             lappend shields $centre $width

@@ -24,9 +24,10 @@
 #                 unlabelled pads on both avss and both avdd trunks
 #
 # Wiring is by hand, in three layers with fixed roles:
-#   metal1  device terminals, and gate jumpers straight up or down from
-#           a gate contact to its track
-#   metal2  horizontal tracks in the channels, one per net and half
+#   metal1  device terminals, gate jumpers straight up or down from a
+#           gate contact to its track, and the ntaps' jumpers
+#   metal2  horizontal tracks in the channels, one per net and half,
+#           and avss shields
 #   metal3  vertical: a stub from each source or drain column (stacked
 #           via1 and via2 on the column) to its track, and the trunks
 #           in the zones left and right of the devices
