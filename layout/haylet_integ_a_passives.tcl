@@ -75,7 +75,8 @@ proc haylet_port {name layer x y width height index} {
 
 set haylet_res_length   362.6
 set haylet_rz_length    90
-set haylet_track_pitch  1.2
+set haylet_track_pitch(top)    1.2
+set haylet_track_pitch(bottom) 1.1
 
 # The generator's own drawing: unit pitch, first unit centre from the
 # boundary, and the terminal pads and height over the boundary's
@@ -101,9 +102,11 @@ set haylet_res_chains {
     csn  outn cms   bottom
 }
 
-# tracks, counted outwards from the row
+# Tracks, counted outwards from the row. The output tracks lie between
+# two avss shields, and the bottom pitch keeps them below the zero
+# resistors' links.
 set haylet_res_tracks(top)    {avss r1p r1n r3p r3n rqp rqn csp csn gn gp cms}
-set haylet_res_tracks(bottom) {avss r1p r1n r3p r3n rqp rqn csp csn outp outn}
+set haylet_res_tracks(bottom) {avss r1p r1n r3p r3n rqp rqn csp csn shield1 outp outn shield2}
 
 # unit index of each chain member, in ascending order
 proc haylet_res_order {} {
@@ -157,9 +160,9 @@ proc haylet_draw_res_array {llx lly channel} {
         set index 0
         foreach name $haylet_res_tracks($side) {
             if {$side eq "top"} {
-                set track_y($side,$name) [expr {$ury + 1.0 + $index * $haylet_track_pitch}]
+                set track_y($side,$name) [expr {$ury + 1.0 + $index * $haylet_track_pitch(top)}]
             } else {
-                set track_y($side,$name) [expr {$lly - 1.0 - $index * $haylet_track_pitch}]
+                set track_y($side,$name) [expr {$lly - 1.0 - $index * $haylet_track_pitch(bottom)}]
             }
             incr index
         }
@@ -234,8 +237,15 @@ proc haylet_draw_res_array {llx lly channel} {
         }
     }
 
+    # the shields run the length of the row
+    foreach name {shield1 shield2} {
+        set y $track_y(bottom,$name)
+        haylet_hwire m2 $y [expr {$riser_x - 0.3}] $urx 0.6
+        haylet_via m2 m3 $riser_x $y
+    }
+
     # guard ring taps and the avss riser joining both avss tracks
-    haylet_vwire m3 $riser_x $track_y(bottom,avss) $track_y(top,avss) 1.0
+    haylet_vwire m3 $riser_x $track_y(bottom,shield2) $track_y(top,avss) 1.0
     foreach side {top bottom} {
         haylet_via m2 m3 $riser_x $track_y($side,avss)
         set y [expr {$side eq "top" ? $ury - 5.0 : $lly + 5.0}]
@@ -310,7 +320,9 @@ set haylet_cap_nets {
 # bottom plate runs on to 24.06 and carries an m4 strip from 23.56.
 # In the 10 kHz mode tp and tn follow the outputs, so an m5 wire of tp
 # beside gn along a column adds to the integrating capacitor. Alternate
-# columns swap tp and tn, and the two couplings cancel.
+# columns swap tp and tn, and the two couplings cancel. Both orders are
+# their own mirror image, so columns the same distance from the axis
+# take the same order.
 set haylet_cap_top_orders {
     {tp gn z1 cms z2 gp tn}
     {tn gn z1 cms z2 gp tp}
@@ -365,7 +377,8 @@ proc haylet_draw_cap_array {x0 y0 buses} {
         set slot [dict create]
         set count [llength [lsort -unique $present]]
         set index 0
-        foreach net [lindex $haylet_cap_top_orders [expr {$column % 2}]] {
+        set from_axis [expr {min($column, $columns - 1 - $column)}]
+        foreach net [lindex $haylet_cap_top_orders [expr {$from_axis % 2}]] {
             if {$net ni $present} continue
             dict set slot $net [expr {11.3 + ($index - ($count - 1) / 2.0) * $haylet_cap_m5_pitch}]
             incr index
@@ -432,21 +445,38 @@ proc haylet_draw_passives {} {
     set res_lly 13.35
     set rz_llx  184.0
     set cap_x0  191.0
-    set cap_y0  129.85
-    set channel [dict create avss 168.0 gn 170.0 gp 172.0 cms 174.0 \
-        outp 176.0 outn 178.0 z1 180.0 z2 182.0]
+    set cap_y0  135.65
 
-    # Buses under the capacitor array: m3 for bottom plates, m4 for top.
-    # tp and tn keep a bus away from the virtual grounds.
+    # Channel risers on metal3 beside the resistor array. gn, gp and cms
+    # rise from their buses to the top of the resistor array, the others
+    # come up from below to their buses, so z1 and z2 take the places of
+    # gn and gp below the buses. avss risers part the nets.
+    set channel [dict create avss 168.0 gn 169.6 gp 171.2 cms 174.4 \
+        outp 177.6 outn 180.8 z1 169.6 z2 171.2]
+    set channel_avss {168.0 172.8 176.0 179.2}
+
+    # Buses under the capacitor array, top down: m3 for the bottom
+    # plates, then m4 for the top plates with mates side by side and an
+    # avss shield between every group. The columns of a net cross every
+    # bus above its own, so mates cross the same buses and see the same
+    # neighbours. The last shield carries avss to the switches' ptaps.
     set buses [dict create outp [expr {$cap_y0 - 1.8}] outn [expr {$cap_y0 - 3.6}]]
-    set index 0
-    foreach net {gn z1 tp cms tn z2 gp} {
-        dict set buses $net [expr {$cap_y0 - 5.7 - 2.2 * $index}]
-        incr index
+    set shields {}
+    set y [expr {$cap_y0 - 4.2 - 0.8}]
+    foreach {net width} {avss 0.6  gn 1.4  gp 1.4  avss 0.6  tp 1.4  tn 1.4
+                         avss 0.6  z1 1.4  z2 1.4  avss 0.6  cms 1.4  avss 0.8} {
+        set centre [expr {$y - $width / 2.0}]
+        if {$net eq "avss"} {
+            lappend shields $centre $width
+        } else {
+            dict set buses $net $centre
+        }
+        set y [expr {$y - $width - 0.8}]
     }
+    set switch_avss_y [lindex $shields end-1]
 
     # mode switches in a row between the buses and the ports
-    set switch_y [expr {[dict get $buses gp] - 7.5}]
+    set switch_y [expr {$switch_avss_y - $haylet_switch_tap_y}]
     set port_y   [expr {$switch_y - 7.5}]
 
     set res [haylet_draw_res_array $res_llx $res_lly $channel]
@@ -459,25 +489,29 @@ proc haylet_draw_passives {} {
     set rz_lly [expr {round(($port_y - $haylet_rz_length - $haylet_res_pad_high) * 200.0) / 200.0}]
     set rz [haylet_draw_zero_resistors $rz_llx $rz_lly]
 
-    # buses
+    # buses and shields
     foreach net {outp outn} {
         haylet_hwire m3 [dict get $buses $net] [expr {[dict get $channel $net] - 0.5}] $cap_urx 1.2
     }
-    foreach net {gn z1 cms z2 gp} {
+    foreach net {gn gp z1 z2 cms} {
         haylet_hwire m4 [dict get $buses $net] [expr {[dict get $channel $net] - 0.7}] $cap_urx 1.4
     }
     foreach net {tp tn} {
         haylet_hwire m4 [dict get $buses $net] $cap_x0 $cap_urx 1.4
     }
+    foreach {y width} $shields {
+        haylet_hwire m4 $y [expr {[lindex $channel_avss 0] - 0.4}] $cap_urx $width
+    }
 
     # channel risers
+    set riser_top [tcl::mathfunc::max $track_y(top,gn) $track_y(top,gp) $track_y(top,cms)]
     foreach net {gn gp cms} {
         set x [dict get $channel $net]
-        haylet_vwire m3 $x [dict get $buses $net] $track_y(top,$net) 1.0
+        haylet_vwire m3 $x [dict get $buses $net] $track_y(top,$net) 0.8
         haylet_via m3 m4 $x [dict get $buses $net]
     }
     foreach net {outp outn} {
-        haylet_vwire m3 [dict get $channel $net] $track_y(bottom,$net) [expr {[dict get $buses $net] + 0.6}] 1.0
+        haylet_vwire m3 [dict get $channel $net] $track_y(bottom,$net) [expr {[dict get $buses $net] + 0.6}] 0.8
     }
     foreach {net x_unit y_link} [list z1 [dict get $rz x1] [expr {[dict get $rz bottom] - 0.6}] \
                                       z2 [dict get $rz x2] [expr {[dict get $rz bottom] + 0.6}]] {
@@ -485,20 +519,31 @@ proc haylet_draw_passives {} {
         haylet_via m1 m2 $x_unit $y_link
         haylet_hwire m2 $y_link $x [expr {$x_unit + 0.3}] 0.6
         haylet_via m2 m3 $x $y_link
-        haylet_vwire m3 $x $y_link [dict get $buses $net] 1.0
+        haylet_vwire m3 $x $y_link [dict get $buses $net] 0.8
         haylet_via m3 m4 $x [dict get $buses $net]
     }
 
-    # avss riser to the top edge and over to the dummy ring
-    set x [dict get $channel avss]
-    set y [expr {$top_edge - 0.6}]
-    haylet_vwire m3 $x $track_y(top,avss) $y 1.0
-    haylet_via m3 m4 $x $y
-    haylet_hwire m4 $y $x [expr {$cap_x0 + 13.0}] 1.2
-    haylet_paint m4 [expr {$cap_x0 + 9.0}] [expr {[dict get $cap ury] - 1.0}] [expr {$cap_x0 + 13.0}] [expr {$y + 0.6}]
+    # avss risers: the first runs the full height and meets the dummy
+    # ring on a dummy's strip in column 0 above the other risers, the
+    # inner ones part the nets, and the one between outp and outn stops
+    # under their buses
+    set row [expr {int(ceil(($riser_top + 2.0 - $cap_y0 - 11.3) / $::haylet_cap_pitch_y))}]
+    set link_y [expr {$cap_y0 + $row * $::haylet_cap_pitch_y + 11.3}]
+    foreach x $channel_avss {
+        set low [expr {$x == [lindex $channel_avss 0] ? 0.5 : 2.5}]
+        set high [expr {$x == [lindex $channel_avss end] ? [dict get $buses outn] + 0.6 : $riser_top}]
+        if {$x == [lindex $channel_avss 0]} {set high [expr {$link_y + 0.6}]}
+        haylet_vwire m3 $x $low $high 0.8
+        foreach {y_shield width} $shields {
+            if {$y_shield < $high} {haylet_via m3 m4 $x $y_shield}
+        }
+    }
+    set x [lindex $channel_avss 0]
+    haylet_via m3 m4 $x $link_y
+    haylet_hwire m4 $link_y $x [expr {$cap_x0 + 13.0}] 1.2
 
     # ports facing the amplifier
-    set port_x [dict create g1 195.0 g2 199.0 outp 254.5 gn 279.9 cms 317.3 gp 354.7 outn 380.1]
+    set port_x [dict create g1 192.6 g2 195.0 outp 254.5 gn 279.9 cms 317.3 gp 354.7 outn 380.1]
     set index 4
     foreach {net y_link x_unit} [list g1 [expr {$port_y - 0.6}] [dict get $rz x1] \
                                      g2 [expr {$port_y + 0.6}] [dict get $rz x2]] {
@@ -514,45 +559,43 @@ proc haylet_draw_passives {} {
         haylet_via m3 m4 $x [dict get $buses $net]
         haylet_port $net m3 $x $port_y 1.4 2.0 [incr index]
     }
-    set x [dict get $port_x outn]
-    haylet_vwire m3 $x $port_y [dict get $buses outn] 1.0
-    haylet_port outn m3 $x $port_y 1.4 2.0 [incr index]
-    set x [dict get $port_x outp]
-    haylet_via m2 m3 $x [dict get $buses outp]
-    haylet_vwire m2 $x $port_y [dict get $buses outp] 0.6
-    haylet_via m2 m3 $x $port_y
-    haylet_port outp m3 $x $port_y 1.4 2.0 [incr index]
+
+    # The output stubs rise on metal2 under the other buses.
+    foreach net {outp outn} {
+        set x [dict get $port_x $net]
+        haylet_via m2 m3 $x [dict get $buses $net]
+        haylet_vwire m2 $x $port_y [dict get $buses $net] 0.6
+        haylet_via m2 m3 $x $port_y
+        haylet_port $net m3 $x $port_y 1.4 2.0 [incr index]
+    }
 
     # mode switches, each half beside its virtual ground's stub
     set halves [list \
         tp [haylet_draw_mode_switches p -1 [dict get $port_x gn] [dict get $port_x outp] m2 $switch_y] \
-        tn [haylet_draw_mode_switches n 1 [dict get $port_x gp] [dict get $port_x outn] m3 $switch_y]]
-    set stacks [dict create avdd {} avss {}]
+        tn [haylet_draw_mode_switches n 1 [dict get $port_x gp] [dict get $port_x outn] m2 $switch_y]]
     foreach {net half} $halves {
         set x [dict get $half riser]
         haylet_vwire m3 $x [expr {$switch_y - 0.1}] [dict get $buses $net] 0.8
         haylet_via m3 m4 $x [dict get $buses $net]
-        dict for {supply xs} [dict get $half stacks] {
-            dict lappend stacks $supply {*}$xs
-        }
     }
 
-    # gate lines run to the right edge, supply lines leave at the left
+    # The gate lines span both halves symmetric about the axis and stop
+    # short of the output stubs. The ptaps sit under the last shield,
+    # and each half's avdd tap is fed by the caller from its own side.
+    set axis [dict get $port_x cms]
     set gate_left [dict get [lindex $halves 1] gate_left]
+    set gate_right [expr {2 * $axis - $gate_left}]
     foreach {net y} [list m5 [expr {$switch_y + $haylet_switch_gate_y}] \
                           m5_b [expr {$switch_y - $haylet_switch_gate_y}]] {
-        haylet_hwire m2 $y $gate_left $cap_urx 0.5
-        set ::haylet_passives_port($net) [list $cap_urx $y m2]
+        haylet_hwire m2 $y $gate_left $gate_right 0.5
+        set ::haylet_passives_port($net) [list $gate_right $y m2]
     }
-    foreach {net y} [list avss [expr {$switch_y + $haylet_switch_tap_y}] \
-                          avdd [expr {$switch_y - $haylet_switch_tap_y}]] {
-        set xs [dict get $stacks $net]
-        set left [tcl::mathfunc::min {*}$xs]
-        haylet_hwire m4 $y [expr {$left - 0.4}] [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] 0.8
-        set ::haylet_passives_port(switch_$net) [list $left $y m4]
+    set y [expr {$switch_y - $haylet_switch_tap_y}]
+    foreach {net half} $halves suffix {p n} {
+        set ::haylet_passives_port(switch_avdd_$suffix) [list [dict get $half stacks avdd] $y m4]
     }
 
-    haylet_port avss m3 [dict get $channel avss] [expr {$top_edge - 0.6}] 1.2 1.2 [incr index]
+    haylet_port avss m3 [lindex $channel_avss 0] [expr {$top_edge - 0.6}] 1.2 1.2 [incr index]
 
     select top cell
     set ::haylet_passives_bbox [lmap value [box values] {expr {$value / 200.0}}]
