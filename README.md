@@ -52,7 +52,7 @@ The sequencer synchronises sel_5k and loads it into mode_5k only while the clamp
 
 ### 1.2 Drawn core
 
-Integrator A is drawn by layout/haylet_integ_a.tcl in Magic from the kit's device generators, with explicit wires. The OTA's transistors (layout/haylet_ota_core.tcl) sit under the capacitor array and right of the resistor array (layout/haylet_integ_a_passives.tcl), joined by a channel of metal2 tracks and metal3 stubs. The core is 446 by 398 um. Its matching is listed below.
+Integrator A is drawn by layout/haylet_integ_a.tcl in Magic from the kit's device generators, with explicit wires. The OTA's transistors (layout/haylet_ota_core.tcl) sit under the capacitor array and right of the resistor array (layout/haylet_integ_a_passives.tcl), joined by a channel of metal2 tracks and metal3 stubs. The core is 444 by 447 um. Its matching is listed below.
 
 | Devices | Arrangement |
 |---|---|
@@ -60,9 +60,11 @@ Integrator A is drawn by layout/haylet_integ_a.tcl in Magic from the kit's devic
 | Loads and CMFB diodes | Interdigitated L1 L2 D1 D2 L2 L1, one orientation |
 | Second stage | Mirrored about the signal axis |
 | R1, R3, RQ and CMFB sense, both halves | One row of 84 units of 1.41 by 362.6 um, halves interleaved in pairs and mirrored about the centre, a dummy at each end |
-| Integrating, Miller and CMFB capacitors | 10 by 8 array of 22.2 um units, integrating halves in a checkerboard, Miller and CMFB halves each the 180 degree image of the other, a ring of dummies |
+| Integrating, Miller and CMFB capacitors | 13 by 10 array of 22.2 um units with its ring of dummies, integrating halves in a checkerboard with the added units of the 5 kHz mode sharing their centroid, Miller and CMFB units in one row through the middle |
+| Mode switches S1 and S2 | Beside the virtual-ground stubs, one set a half, each half fed from its own side |
+| Wiring between the halves | Mated tracks side by side between avss shields, every coupling between the halves matched within 0.7 fF in the extraction |
 
-The capacitor array can grow upward by five rows to the 80 integrating units that a 5 kHz mode would need. Every row of signoff/haylet.toml simulates the extracted integrator A (capacitance only) with the other blocks as schematic, and signoff/integ_a.toml judges its DRC, LVS and extraction and its characteristic frequency alone. Magic counts metal4 over metal3 inside each MIM plate as extra capacitance, which the plate shields in silicon, so the top plate contacts are narrow strips.
+The capacitor array holds the 80 integrating units of both modes, so the array grew by five rows for the 5 kHz mode, and the OTA moved into the room under it. Every row of signoff/haylet.toml simulates the extracted integrator A (capacitance only) with the other blocks as schematic, and signoff/integ_a.toml judges its DRC, LVS and extraction and its characteristic frequency alone. Magic counts metal4 over metal3 inside each MIM plate as extra capacitance, which the plate shields in silicon, so the top plate contacts are narrow strips.
 
 ![Integrator A, rendered from build/layout/haylet_integ_a.gds by scripts/render_layout.py](doc/layout_integ_a.png)
 

@@ -147,6 +147,11 @@ The first OTA core broke metal1 spacing where a gate strap ran diagonally past a
 
 Fix: straps start at the contact centre, every multi-finger gate is strapped on both ends, a tap row is added above the second NMOS row, and both pair gates leave downwards with a mirrored track order (10.3 and 9.6 fF).
 
+### 5.5 Supply rejection lost to unbalanced couplings
+The worst of eight mismatch samples read 71.0 dB with the schematic integrator A and 66.6 dB with the extracted one (psrr testbench, ss_cold, sample 1). Adding only the extraction's 2.0 fF from avdd to gp to the schematic took it to 69.3 dB, so that coupling alone cost 1.6 dB. The OTA's n-well and its taps reached under the trunk of gp and not under that of gn. The drawn core also loaded g2 with 41 fF to avss against 19 fF on g1, because g2 crossed the whole channel beside outp, and it coupled gp to the CMFB sense net with 49 fF against 32 fF on gn.
+
+Fix: the n-well stops short of both virtual-ground trunks, and each half of the mode switches takes avdd from its own side. The OTA sits on the array's axis, with g1 and g2 side by side on equal tracks between avss shields, and the top-plate buses run in mated pairs between shields. Every coupling between the halves now matches within 0.7 fF. Over 32 samples at ss_cold the worst reads 67.4 dB extracted against 67.6 dB on the schematic in the 10 kHz mode, and 64.8 against 62.7 dB in the 5 kHz mode. The extraction renumbers the devices, so the two netlists draw different mismatch and single samples do not line up.
+
 ## 6 Sequencer
 
 ### 6.1 A short fall of bias_ok in the settle count went unseen
