@@ -184,7 +184,7 @@ When avdd falls to 0 V over 100 us, ready falls and the clamp closes before eith
 
 ## 8 Sequencer timing
 
-The sequencer is synthesised and routed by OpenROAD-flow-scripts on the kit's sky130hd cells at 1 MHz (flow/haylet_seq, bench seq_flow). The routed design is timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, each in its own session, with a 5% derate on cell and wire delays. The fast Liberty stops at 1.95 V, short of the 1.98 V that dvdd may reach. pd, rst_n and bias_ok are asynchronous and reach reset pins and two-flop synchronisers, and the counts are static, so every path from these inputs is false. The figures of the clean-clone CI run of commit ed3bcc9 are listed below.
+The sequencer is synthesised and routed by OpenROAD-flow-scripts on the kit's sky130hd cells at 1 MHz (flow/haylet_seq, bench seq_flow). The routed design is timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, each in its own session, with a 5% derate on cell and wire delays. The fast Liberty stops at 1.95 V, short of the 1.98 V that dvdd may reach. pd, rst_n, bias_ok and sel_5k are asynchronous and reach reset pins and two-flop synchronisers, and the counts are static, so every path from these inputs is false. The figures of the clean-clone CI run of commit ed3bcc9 are listed below.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
@@ -230,7 +230,7 @@ The model's -3 dB frequency lies 0.7 to 0.8% under that of the transistors at ev
 
 ## 10 Layout
 
-Integrator A is drawn in Magic from the kit's device generators and its core is 446 by 398 um. The OTA's transistors sit under the capacitor array and right of the resistor array, and a channel of metal2 tracks and metal3 stubs joins them, with ground on metal4. The matching of its devices is listed below.
+Integrator A is drawn in Magic from the kit's device generators and its core is 444 by 447 um. The OTA's transistors sit under the capacitor array and right of the resistor array, and a channel of metal2 tracks and metal3 stubs joins them, with the mated tracks of the two halves side by side between avss shields. The matching of its devices is listed below.
 
 | Devices | Arrangement |
 |---|---|
@@ -238,7 +238,8 @@ Integrator A is drawn in Magic from the kit's device generators and its core is 
 | Loads and CMFB diodes | Interdigitated, one orientation |
 | Second stage | Mirrored about the signal axis |
 | R1, R3, RQ and CMFB sense | One row of 84 units of 1.41 by 362.6 um, halves interleaved in pairs and mirrored about the centre, a dummy at each end |
-| Integrating, Miller and CMFB capacitors | 10 by 8 array of 22.2 um units, integrating halves in a checkerboard, a ring of dummies |
+| Integrating, Miller and CMFB capacitors | 13 by 10 array of 22.2 um units with a ring of dummies, integrating halves in a checkerboard, the added units of the 5 kHz mode sharing the centroid of the first |
+| Mode switches S1 and S2 | Beside the virtual-ground stubs, one set a half |
 
 signoff/integ_a.toml judges the drawn integrator's DRC, LVS and extraction, and its characteristic frequency alone. Every row of signoff/haylet.toml simulates its extraction, capacitance only, with the other blocks as schematic. Integrator B, the bias, the power-down network and the sequencer are not drawn yet.
 
