@@ -280,7 +280,10 @@ cover.
        extracted integrator A (71.0 and 66.6 dB). The drawn core
        coupled 2 fF more of avdd into one virtual ground than into the
        other and loaded the two first-stage outputs unequally. The
-       layout was rebalanced (doc/failures.md, section 5.5).
+       layout was rebalanced, every coupling between the halves now
+       matches within 0.7 fF, and over 32 samples at ss_cold the worst
+       reads 67.4 dB extracted against 67.6 dB on the schematic
+       (doc/failures.md, section 5.5).
      - The psrr and psrr_5k rows at every corner on the extracted core
        in CI.
    * - DR-25
@@ -290,8 +293,11 @@ cover.
      - High
      - Six added level units sit above xlvl_r4 and one below it, each
        group with its own switch, so xlvl_hys shorts two units of the
-       doubled string and the hysteresis keeps its voltage. One more
-       unit than the plan's five holds the fall above 1.35 V at ff_cold.
+       doubled string and the hysteresis keeps its voltage. Two units
+       more than the plan's five hold the fall at 1.353 V at ff_cold
+       (doc/failures.md, section 8.1). In the CI run that the README
+       names, bias_ok falls at 1.339 to 1.426 V and rises at 1.404 to
+       1.485 V in the mode.
      - bias_ok_rise_level_5k and bias_ok_fall_level_5k on the 1 ms ramp
        at every corner in CI.
    * - DR-26
@@ -318,7 +324,8 @@ cover.
      - Medium
      - The loop bench was run at ff_hot in the 5 kHz mode first. It gave
        61.9 degrees on the schematic, above the target, so Rz keeps one
-       unit.
+       unit. The extracted core gives 61.9 degrees there too in the CI
+       run that the README names.
      - loop_dm_5k and loop_cm_5k at every corner on the extracted core
        in CI.
 
