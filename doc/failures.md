@@ -187,3 +187,8 @@ Fix: six added units above xlvl_r4 and one below it, each group with its own swi
 The counts take twice their cycles in the 5 kHz mode. The pdn testbench's 330 us run ended before ready, near 480 us, and lost its t_rdy measure, and the avdd loss testbench would have dropped avdd before ready had risen.
 
 Fix: the pdn, avdd_loss and late_avdd testbenches run 200 us longer and the loss comes 200 us later when sel_5k is 1. The wakeup testbench runs 700 us in the mode, long enough for the saturated counts.
+
+### 8.3 Clamped nodes off vcm on a slow loss of avdd in the 5 kHz mode
+With avdd falling to 0 V in 100 us, the clamped nodes settle 5.7 to 7.0 mV from vcm at tt, ss_cold and ss_hot in the 5 kHz mode against 2.3 to 4.0 mV in the 10 kHz mode (avdd_loss testbench). Every node carries the same common-mode offset. As avdd falls at 18 mV/us, g1 and g2 follow it and the Miller capacitors draw about 54 nA a side from the first stage, which the common-mode loop must absorb, and at half current it leaves twice the error. A 200 us fall halves the error, and neither stronger switches nor a higher level for bias_ok move it.
+
+Not fixed. A boost that returns both OTA references to their 10 kHz currents a few microseconds after bias_ok falls met the row at every corner, but it narrowed the margin by which bias_ok follows the current's settling on a slow avdd ramp to about 0.03 us, for a cause not found, and it stays out of the product (signoff/attempts/avdd_loss_slow_5k_1.md).
