@@ -147,6 +147,11 @@ The first OTA core broke metal1 spacing where a gate strap ran diagonally past a
 
 Fix: straps start at the contact centre, every multi-finger gate is strapped on both ends, a tap row is added above the second NMOS row, and both pair gates leave downwards with a mirrored track order (10.3 and 9.6 fF).
 
+### 5.5 Supply rejection lost to unbalanced couplings
+The worst of eight mismatch samples read 71.0 dB with the schematic integrator A and 66.6 dB with the extracted one (psrr testbench, ss_cold, sample 1). Adding only the extraction's 2.0 fF from avdd to gp to the schematic took it to 69.3 dB, so that coupling alone cost 1.6 dB. The OTA's n-well and its taps reached under the trunk of gp and not under that of gn. The drawn core also loaded g2 with 41 fF to avss against 19 fF on g1, because g2 crossed the whole channel beside outp, and it coupled gp to the CMFB sense net with 49 fF against 32 fF on gn.
+
+Fix: the n-well stops short of both virtual-ground trunks, and each half of the mode switches takes avdd from its own side. The OTA sits on the array's axis, with g1 and g2 side by side on equal tracks between avss shields, and the top-plate buses run in mated pairs between shields. Every coupling between the halves now matches within 0.7 fF. Over 32 samples at ss_cold the worst reads 67.4 dB extracted against 67.6 dB on the schematic in the 10 kHz mode, and 64.8 against 62.7 dB in the 5 kHz mode. The extraction renumbers the devices, so the two netlists draw different mismatch and single samples do not line up.
+
 ## 6 Sequencer
 
 ### 6.1 A short fall of bias_ok in the settle count went unseen
@@ -170,3 +175,20 @@ Fix: the fit holds the centre slope, taken from a cubic within +-20 mV, and fits
 Fitting the OTA's open-loop response up to ten times its unity-gain frequency reached the region above 10 MHz, where higher poles and feedthrough lie outside a two-stage model. The capacitances ran to their bounds and the relative residual was 0.21.
 
 Fix: the fit stops at twice the unity-gain frequency and has the second stage's gate-drain capacitance as a free parameter. The residual is 0.026 at tt, with agreement within 0.05 dB and a few degrees up to 3 MHz.
+
+## 8 5 kHz mode
+
+### 8.1 Level string short of its target
+With the five added level units that a doubled string has, bias_ok fell at 1.305 V at ff_cold in the 5 kHz mode (bias_level testbench, schematic). At half current the diodes of the level branch and the overdrive of its mirror lose about 120 mV, more than the 50 to 100 mV that was expected.
+
+Fix: six added units above xlvl_r4 and one below it, each group with its own switch. The fall is 1.353 V at ff_cold, and xlvl_hys shorts two units of the string in the 5 kHz mode, so the hysteresis keeps its voltage.
+
+### 8.2 Benches ended before ready in the 5 kHz mode
+The counts take twice their cycles in the 5 kHz mode. The pdn testbench's 330 us run ended before ready, near 480 us, and lost its t_rdy measure, and the avdd loss testbench would have dropped avdd before ready had risen.
+
+Fix: the pdn, avdd_loss and late_avdd testbenches run 200 us longer and the loss comes 200 us later when sel_5k is 1. The wakeup testbench runs 700 us in the mode, long enough for the saturated counts.
+
+### 8.3 Clamped nodes off vcm on a slow loss of avdd in the 5 kHz mode
+With avdd falling to 0 V in 100 us, the clamped nodes settle 5.7 to 7.0 mV from vcm at tt, ss_cold and ss_hot in the 5 kHz mode against 2.3 to 4.0 mV in the 10 kHz mode (avdd_loss testbench). Every node carries the same common-mode offset. As avdd falls at 18 mV/us, g1 and g2 follow it and the Miller capacitors draw about 54 nA a side from the first stage, which the common-mode loop must absorb, and at half current it leaves twice the error. A 200 us fall halves the error, and neither stronger switches nor a higher level for bias_ok move it.
+
+Not fixed. A boost that returns both OTA references to their 10 kHz currents a few microseconds after bias_ok falls met the row at every corner, but it narrowed the margin by which bias_ok follows the current's settling on a slow avdd ramp to about 0.03 us, for a cause not found, and it stays out of the product (signoff/attempts/avdd_loss_slow_5k_1.md).
