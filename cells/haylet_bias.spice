@@ -100,10 +100,10 @@ xboost_b   ibias_b  pbias    boost_b1 avdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=
 
 * boost = m5 and armed and not ok_late
 xbst_p0    bst_m0   m5_b     avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xbst_p1    bst_m1   armed_b  bst_m0   avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xbst_p1    bst_m1   held_b   bst_m0   avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xbst_p2    boost    ok_late  bst_m1   avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xbst_n0    boost    m5_b     avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xbst_n1    boost    armed_b  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xbst_n1    boost    held_b   avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xbst_n2    boost    ok_late  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xbst_invn  boost_b  boost    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xbst_invp  boost_b  boost    avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -136,6 +136,21 @@ xarmb_p2   armed_b  armed    armb_m1  avdd sky130_fd_pr__pfet_01v8     w=0.84 l=
 xarmb_n0   armed_b  bias_ok  armb_n   avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xarmb_n1   armb_n   ok_late  avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xarmb_n2   armed_b  armed    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* The boost sees the latch through held_b, which follows a set a few us
+* late through a starved pull-down and a clear at once. On a slow avdd
+* ramp the simulator can accept a time step across the first rise of
+* bias_ok in which the latch sets before ok_late has risen, because its
+* nodes hold less charge than the charge tolerance (it stayed clear
+* with that tolerance at 1e-17 C). The boost then ran for about 40 ns,
+* doubled ibias_a, and bias_ok rose only 0.03 us after the current
+* entered its 5% band (startup testbench, case 2, tt, 5 kHz mode,
+* schematic). A loss of avdd finds held_b long settled, so the boost
+* still starts with ok_late.
+xheld_n    held_b   armed    held_s   avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xheld_s    held_s   nbias    avss     avss sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29   as=0.29   pd=2.58  ps=2.58
+xheld_p    held_b   armed    avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xheld_cap  avss     held_b   avss     avss sky130_fd_pr__nfet_01v8     w=2    l=2   ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------
 * Start-up
