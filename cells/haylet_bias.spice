@@ -85,8 +85,10 @@ xoutb_3   ibias_b  pbias avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 
 * down with it, and the Miller capacitors then draw about 54 nA a side
 * from the first stage, which the half-current common-mode loop met
 * with 4.6 to 7.0 mV of error on the clamped nodes. With the boost the
-* worst node comes within 0.53 to 2.00 mV of vcm (avdd_loss testbench,
-* 100 us fall, five corners, schematic). The copies are short because
+* worst node comes within 0.06 to 3.43 mV of vcm on the schematic and
+* 0.03 to 4.75 mV with integrator A extracted, the most at ss_cold, and
+* ready still falls first (avdd_loss testbench, 100 us fall, five
+* corners). The copies are short because
 * their accuracy does not matter here. Each copy is switched at its
 * source by one gated enable, so its drain never leaves ibias_a and no
 * edge reaches it in the 10 kHz mode. Switched at the drain through a
@@ -145,8 +147,9 @@ xarmb_n2   armed_b  armed    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=
 * with that tolerance at 1e-17 C). The boost then ran for about 40 ns,
 * doubled ibias_a, and bias_ok rose only 0.03 us after the current
 * entered its 5% band (startup testbench, case 2, tt, 5 kHz mode,
-* schematic). A loss of avdd finds held_b long settled, so the boost
-* still starts with ok_late.
+* schematic). With held_b it rose at least 8.6 us after the band
+* there in 8 mismatch samples at every corner. A loss of avdd finds
+* held_b long settled, so the boost still starts with ok_late.
 xheld_n    held_b   armed    held_s   avss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xheld_s    held_s   nbias    avss     avss sky130_fd_pr__nfet_01v8     w=1    l=1   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xheld_p    held_b   armed    avdd     avdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
