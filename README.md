@@ -24,7 +24,7 @@ The blocks are listed below.
 
 | Block | File | Work |
 |---|---|---|
-| haylet_bias | cells/haylet_bias.spice | Constant-gm beta multiplier with start-up, two 1 uA outputs (0.5 uA in the 5 kHz mode) and bias_ok with an avdd level check |
+| haylet_bias | cells/haylet_bias.spice | Constant-gm beta multiplier with start-up, two 1 uA outputs (0.5 uA in the 5 kHz mode, boosted back after a loss) and bias_ok with an avdd level check |
 | haylet_ota | cells/haylet_ota.spice | Two-stage Miller OTA, NMOS input pair, continuous-time CMFB, power-down |
 | haylet_pdn | cells/haylet_pdn.spice | Level shifters between dvdd and avdd, the mode's shifter and drivers m5 and m5_b, reset switches across the integrating capacitors |
 | haylet_integ_a | cells/haylet_integ_a.spice, layout/haylet_integ_a.tcl | Lossy integrator, drawn in Magic, generated netlist by scripts/gen_integrators.py |
@@ -48,7 +48,7 @@ Each integrator holds a second set of 20 capacitor units a side. Its bottom plat
 | S2, a side of each integrator | Transmission gate, 1 um NMOS and PMOS, LVT | 10 kHz mode | Holds the added set's plates together |
 | Bias string switches | Three 10 um NMOS, one per string, and one more for the level string's lower unit | 10 kHz mode | Short the added units, 159 to 277 ohm over the five corners |
 
-The sequencer synchronises sel_5k and loads it into mode_5k only while the clamp is closed, in its off and bias-wait states. A change seen while the clamp is open or ready is high closes the clamp and drops ready on the same clock edge and returns the sequencer to its bias wait, where mode_5k follows one clock later. The settle and ready counts then run again, and in the 5 kHz mode both advance every second clock, so the programmed counts mean twice the time and every saturation limit holds. In the power-down network mode_5k passes a gate with bias_en on dvdd before its level shifter, so power-down is one state in both modes and the shifter draws nothing while pd is high. Without dvdd the shifter rests in the 10 kHz mode.
+The sequencer synchronises sel_5k and loads it into mode_5k only while the clamp is closed, in its off and bias-wait states. A change seen while the clamp is open or ready is high closes the clamp and drops ready on the same clock edge and returns the sequencer to its bias wait, where mode_5k follows one clock later. The settle and ready counts then run again, and in the 5 kHz mode both advance every second clock, so the programmed counts mean twice the time and every saturation limit holds. After a loss of bias_ok in the 5 kHz mode the bias returns both OTAs to their 10 kHz currents while the clamp holds, so the clamped nodes settle on vcm as they do in the 10 kHz mode. In the power-down network mode_5k passes a gate with bias_en on dvdd before its level shifter, so power-down is one state in both modes and the shifter draws nothing while pd is high. Without dvdd the shifter rests in the 10 kHz mode.
 
 ### 1.2 Drawn core
 

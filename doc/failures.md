@@ -189,6 +189,11 @@ The counts take twice their cycles in the 5 kHz mode. The pdn testbench's 330 us
 Fix: the pdn, avdd_loss and late_avdd testbenches run 200 us longer and the loss comes 200 us later when sel_5k is 1. The wakeup testbench runs 700 us in the mode, long enough for the saturated counts.
 
 ### 8.3 Clamped nodes off vcm on a slow loss of avdd in the 5 kHz mode
-With avdd falling to 0 V in 100 us, the clamped nodes settle 5.7 to 7.0 mV from vcm at tt, ss_cold and ss_hot in the 5 kHz mode against 2.3 to 4.0 mV in the 10 kHz mode (avdd_loss testbench). Every node carries the same common-mode offset. As avdd falls at 18 mV/us, g1 and g2 follow it and the Miller capacitors draw about 54 nA a side from the first stage, which the common-mode loop must absorb, and at half current it leaves twice the error. A 200 us fall halves the error, and neither stronger switches nor a higher level for bias_ok move it.
+With avdd falling to 0 V in 100 us, the clamped nodes settled 5.7 to 7.0 mV from vcm at tt, ss_cold and ss_hot in the 5 kHz mode against 2.3 to 4.5 mV in the 10 kHz mode (avdd_loss testbench). Every node carried the same common-mode offset. As avdd falls at 18 mV/us, g1 and g2 follow it and the Miller capacitors draw about 54 nA a side from the first stage, which the common-mode loop must absorb, and at half current it left twice the error. A 200 us fall halved the error, and neither stronger switches nor a higher level for bias_ok moved it.
 
-Not fixed. A boost that returns both OTA references to their 10 kHz currents a few microseconds after bias_ok falls met the row at every corner, but it narrowed the margin by which bias_ok follows the current's settling on a slow avdd ramp to about 0.03 us, for a cause not found, and it stays out of the product (signoff/attempts/avdd_loss_slow_5k_1.md).
+Fix: a loss boost in haylet_bias. Once bias_ok has been low for about 3 us (ok_late, a starved delay), each output mirror gains a copy of itself, so both OTAs return to their 10 kHz currents while the clamp holds. The delay lets ready fall first, because a boost at once moved an output 21 ns before ready fell. A latch armed once bias_ok and ok_late have both been high keeps the boost off before the first bias_ok.
+
+### 8.4 A time step flipped the boost's latch at start-up
+On the slow avdd ramp of the startup testbench in the 5 kHz mode, bias_ok rose only 0.03 us after the current entered its 5% band, against 14.7 us without the boost. ngspice accepted a step across the fast first rise of bias_ok in which the small latch flipped to armed while ok_late was still low, because its nodes hold less charge than the simulator's charge tolerance. The boost then fired for 40 ns and pushed ibias_a from 0.49 to 1.2 uA. With a 2 ns step limit the latch stayed clear. A starved delay on the boost's own gate fixed start-up but delayed the boost by 2.6 us at ss_cold, past the 5 us clamp window, and was dropped.
+
+Fix: the boost sees the latch through held_b, an inverter with a starved pull-down and a gate load, so a set reaches it only microseconds later while a clear reaches it at once. The row startup_after_band_5k holds the margin over 8 mismatch samples at every corner.
