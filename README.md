@@ -71,25 +71,25 @@ The capacitor array holds the 80 integrating units of both modes, so the array g
 ## 2 Results
 
 <!-- results table: begin -->
-The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 2b820d4 on 2026-12-24 (`signoff run` on both configurations, 18 min 23 s of CI time). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
+The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 6742128 on 2026-12-24 (`signoff run` on both configurations, 24 min 6 s of CI time). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
 | haylet | Passband gain at 1 kHz, whole circuit with sequencer, typical corner | at least -0.5, at most 0.5 | -0.012531 | dB | tt | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.015227 | dB | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.015216 | dB | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | -3 dB frequency | at least 7, at most 13 | 7.2881 | kHz | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -124.02 | dB | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | Differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 42.563 | uVrms | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 71.439 | dB | ss_cold sample 8 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Active analog supply current | at most 130 | 82.052 | uA | tt | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Power-down analog supply current | at most 200 | 1.9567 | nA | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 67.56 | dB | ss_cold sample 5 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Active analog supply current | at most 130 | 82.064 | uA | tt | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Power-down analog supply current | at most 200 | 4.7099 | nA | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | Wake-up from power-down release to ready with outputs within 10 mV | at most 300 | 187.5 | us | ss_cold | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Passband peaking | at most 0.3 | 0.0004761 | dB | ff_cold | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 60 | 71.439 | dB | ss_cold sample 8 | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 3.1735 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | Differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 73.02 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 80.46 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Bias start-up to within 5% of final current | at most 50 | 4.7148 | us | ss_cold | met on the schematic | schematic |
+| haylet | Passband peaking | at most 0.3 | 0.00047565 | dB | ff_cold | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 60 | 67.56 | dB | ss_cold sample 5 | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 5.1422 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | Differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 73.11 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 80.6 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Bias start-up to within 5% of final current | at most 50 | 4.7351 | us | ss_cold | met on the schematic | schematic |
 | haylet | Verilog-A model against transistors, -3 dB frequency error | at most 3 | 0.78449 | % | ss_cold | met on the schematic | model against extracted integrator A, other blocks schematic |
 | haylet | Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | met | sequencer RTL in Icarus |
 | haylet | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | met | sequencer RTL in Icarus |
@@ -102,27 +102,27 @@ The table below is copied by scripts/results_table.py from the tables of the cle
 | haylet | bias_ok_d with avdd at 0 V and dvdd up | at least -0.1, at most 0.1 | -6.8241e-06 | V | tt | met on the schematic | schematic |
 | haylet | pd_a below avdd with dvdd at 0 V | at least -0.1, at most 0.1 | 3e-06 | V | ff_cold | met on the schematic | schematic |
 | haylet | Clamp gate drive below avdd with dvdd at 0 V | at least -0.1, at most 0.1 | 1e-06 | V | tt | met on the schematic | schematic |
-| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 3.1735 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | OTA DC gain in its block bench (target 66 dB) | no limit | 73.699 | dB | tt | measured on the schematic (stretch) | schematic |
-| haylet | OTA unity-gain frequency in the filter over f0 (target 250) | no limit | 301.8 |  | tt | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | CMFB loop unity-gain frequency (target 300 kHz) | no limit | 591.9 | kHz | tt | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 5.1422 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | OTA DC gain in its block bench (target 66 dB) | no limit | 73.7 | dB | tt | measured on the schematic (stretch) | schematic |
+| haylet | OTA unity-gain frequency in the filter over f0 (target 250) | no limit | 301.9 |  | tt | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | CMFB loop unity-gain frequency (target 300 kHz) | no limit | 592 | kHz | tt | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
 | haylet | Clamp switch on-resistance at 0.9 V | no limit | 0.076757 | kohm | tt | measured on the schematic (stretch) | schematic |
-| haylet | THD change at tenfold tighter reltol and half the step | at most 1 | 0.0054619 | dB | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | THD change at tenfold tighter reltol and half the step | at most 1 | 0.017132 | dB | ff_cold | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | Poly resistor noise in .noise over 4kTR | at least 0.95, at most 1.05 | 1 |  | tt | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | One unit of high-sheet poly, 1.41 um by the unit length | no limit | 83.787 | kohm | tt | measured (stretch) | schematic |
 | haylet | One MIM unit, 22.2 um square | no limit | 0.99904 | pF | tt | measured (stretch) | schematic |
-| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.045793 | us | ff_cold fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.45898 | us | ff_hot fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.5238 | mV | ss_hot fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 1 us | at most 5 | 780.6 | mV | ff_hot fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.3805 | mV | ss_cold | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.3805 | mV | ss_cold ready_count=0 settle_count=0 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Current drawn from vcm at 0.9 V with avdd at 0 V, held and released | at most 200 | 1.2541 | nA | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | avdd at which bias_ok rises, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.5383 | V | ss_cold ramp_ms=1 | met on the schematic | schematic |
-| haylet | avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5823 | V | ss_cold ramp_ms=1 sample 8 | met on the schematic | schematic |
-| haylet | avdd at which bias_ok falls, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.4202 | V | ff_cold ramp_ms=1 | met on the schematic | schematic |
-| haylet | Bias start-up to within 5% of final current, 8 mismatch samples | at most 50 | 4.8138 | us | ss_cold sample 2 | met on the schematic | schematic |
-| haylet | bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.46531 | us | ss_cold sample 8 | met on the schematic | schematic |
+| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.045766 | us | ff_cold fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.46095 | us | ff_hot fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.5221 | mV | ss_hot fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 1 us | at most 5 | 770.34 | mV | ff_hot fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.3881 | mV | ss_cold | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.3881 | mV | ss_cold ready_count=0 settle_count=0 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Current drawn from vcm at 0.9 V with avdd at 0 V, held and released | at most 200 | 1.254 | nA | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | avdd at which bias_ok rises, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.5398 | V | ss_cold ramp_ms=1 | met on the schematic | schematic |
+| haylet | avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5965 | V | ss_cold ramp_ms=1 sample 6 | met on the schematic | schematic |
+| haylet | avdd at which bias_ok falls, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.4197 | V | ff_hot ramp_ms=1 | met on the schematic | schematic |
+| haylet | Bias start-up to within 5% of final current, 8 mismatch samples | at most 50 | 4.8086 | us | ss_cold sample 2 | met on the schematic | schematic |
+| haylet | bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.86315 | us | ss_cold sample 7 | met on the schematic | schematic |
 | haylet | ready falls before an output leaves 10 mV, change into the 5 kHz mode | at least 0 | 0.042906 | us | ff_cold to_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | Change into the 5 kHz mode to ready with outputs within 10 mV | at most 600 | 355.5 | us | tt to_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | ready after both outputs are within 10 mV, change into the 5 kHz mode | at least 0 | 58.005 | us | ss_hot to_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
@@ -131,30 +131,31 @@ The table below is copied by scripts/results_table.py from the tables of the cle
 | haylet | ready after both outputs are within 10 mV, change into the 10 kHz mode | at least 0 | 28.949 | us | ss_hot to_5k=0 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | THD at 1 kHz and 1.0 Vpp differential on the Verilog-A model | no limit | -129.48 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
 | haylet | THD at 1 kHz and 1.0 Vpp differential on transistors, in the model bench | no limit | -133.08 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
-| haylet | THD of the Verilog-A model less that of the transistors | no limit | 3.5985 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.035686 | dB | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | THD of the Verilog-A model less that of the transistors | no limit | 3.5948 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.035687 | dB | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | 5 kHz mode: -3 dB frequency | at least 3.5, at most 6.5 | 3.6285 | kHz | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -122.4 | dB | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 36.759 | uVrms | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 66.509 | dB | ss_cold sel_5k=1 sample 6 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: active analog supply current | at most 65 | 42.18 | uA | tt sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: power-down analog supply current with the mode held high | at most 200 | 1.958 | nA | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -122.7 | dB | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 36.691 | uVrms | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 65.697 | dB | ss_cold sel_5k=1 sample 8 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: active analog supply current | at most 65 | 42.191 | uA | tt sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: power-down analog supply current with the mode held high | at most 200 | 4.7113 | nA | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | 5 kHz mode: wake-up from power-down release to ready with outputs within 10 mV | at most 600 | 367.5 | us | ss_cold sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | 5 kHz mode: ready after both outputs are within 10 mV, default counts | at least 0 | 58.005 | us | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | 5 kHz mode: ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 36.795 | us | ss_hot ready_count=0 sel_5k=1 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | 5 kHz mode: wake-up with counts at 0 and 255 | at most 600 | 515.5 | us | ss_cold ready_count=0 sel_5k=1 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.3922 | mV | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.3922 | mV | ss_hot ready_count=0 sel_5k=1 settle_count=0 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 61.86 | deg | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 72.2 | deg | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: bias start-up to within 5% of final current | at most 50 | 7.1106 | us | ss_cold sel_5k=1 | met on the schematic | schematic |
-| haylet | 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp | at least 1.3, at most 1.62 | 1.4039 | V | ff_hot ramp_ms=1 sel_5k=1 | met on the schematic | schematic |
-| haylet | 5 kHz mode: avdd at which bias_ok falls, 1 ms ramp | at least 1.3, at most 1.62 | 1.3391 | V | ff_hot ramp_ms=1 sel_5k=1 | met on the schematic | schematic |
-| haylet | 5 kHz mode: ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.046828 | us | ff_cold fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 6.9769 | mV | ss_hot fall_us=100 sel_5k=1 | missed on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.392 | mV | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.392 | mV | ss_hot ready_count=0 sel_5k=1 settle_count=0 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 62.14 | deg | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 72.43 | deg | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: bias start-up to within 5% of final current | at most 50 | 7.1442 | us | ss_cold sel_5k=1 | met on the schematic | schematic |
+| haylet | 5 kHz mode: bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 1.7088 | us | ss_cold sel_5k=1 sample 7 | met on the schematic | schematic |
+| haylet | 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp | at least 1.3, at most 1.62 | 1.4055 | V | ff_hot ramp_ms=1 sel_5k=1 | met on the schematic | schematic |
+| haylet | 5 kHz mode: avdd at which bias_ok falls, 1 ms ramp | at least 1.3, at most 1.62 | 1.3386 | V | ff_hot ramp_ms=1 sel_5k=1 | met on the schematic | schematic |
+| haylet | 5 kHz mode: ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.046824 | us | ff_cold fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.7522 | mV | ss_cold fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | m5 with dvdd at 0 V, from both states of the mode latch | at least -0.1, at most 0.1 | 3.0526e-06 | V | ff_cold | met on the schematic | schematic |
-| haylet | 5 kHz mode: passband peaking | at most 0.3 | 0.00010273 | dB | ff_cold sel_5k=1 | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: untrimmed differential output offset, sigma over mismatch | no limit | 3.6267 | mV | tt sel_5k=1, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: passband peaking | at most 0.3 | 0.00010236 | dB | ff_cold sel_5k=1 | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: untrimmed differential output offset, sigma over mismatch | no limit | 5.8724 | mV | tt sel_5k=1, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
 | integ_a | Integrator A characteristic frequency, DC gain times pole frequency | at least 7, at most 13 | 7.1428 | kHz | ss_hot | met | extracted integrator A |
 <!-- results table: end -->
 
@@ -162,23 +163,26 @@ The THD run has no mismatch, and the kit's poly and MIM models carry no voltage 
 
 Two rows are out of reach and stay unmet: ready falling before the outputs move, and the clamped nodes, when avdd falls to 0 V in 1 us. In the third recorded attempt an output left 10 mV of its value 22 to 28 ns after such a fall started, while avdd was still 1.57 to 1.92 V, and no level check that must hold at 1.62 V can see that. The three attempts are recorded in signoff/attempts/, each with the runs that made its figures.
 
-The rows of the 5 kHz mode run the benches of their 10 kHz rows with sel_5k = 1, on the extracted integrator A, at the five corners. In the run named above every one of them is met but one. With avdd falling to 0 V in 100 us, the clamped nodes settle 4.57 to 6.98 mV from vcm against 5 mV, because the common-mode loops of the half-current OTAs must absorb the current that the Miller capacitors draw as avdd falls (met at ff_cold and ff_hot, missed at tt, ss_cold and ss_hot). signoff/pending lists that row with its first recorded attempt. The figures of the mode against their plan in the same run are listed below.
+The rows of the 5 kHz mode run the benches of their 10 kHz rows with sel_5k = 1, on the extracted integrator A, at the five corners, and every one of them is met in the run named above. The figures of both modes in that run are listed below against the rows of the mode.
 
 | Figure | 10 kHz mode, worst | 5 kHz mode, worst | 5 kHz row |
 |---|---|---|---|
-| -3 dB frequency | 7.288 to 12.66 kHz | 3.629 to 6.306 kHz | 3.5 to 6.5 kHz |
-| THD, 1 kHz, 1.0 Vpp | -124.0 dB | -122.4 dB | -70 dB or less |
-| Noise, 20 Hz to 10 kHz | 42.6 uVrms | 36.8 uVrms | 100 uVrms or less |
-| avdd rejection at 10 kHz, worst of 8 samples | 71.4 dB | 66.5 dB | 46 dB or more |
-| Active current at tt | 82.05 uA | 42.18 uA | 65 uA or less |
-| Power-down current | 1.96 nA | 1.96 nA, sel_5k high | 200 nA or less |
+| -3 dB frequency | 7.288 to 12.66 kHz | 3.628 to 6.306 kHz | 3.5 to 6.5 kHz |
+| THD, 1 kHz, 1.0 Vpp | -124.0 dB | -122.7 dB | -70 dB or less |
+| Noise, 20 Hz to 10 kHz | 42.6 uVrms | 36.7 uVrms | 100 uVrms or less |
+| avdd rejection at 10 kHz, worst of 8 samples | 67.6 dB | 65.7 dB | 46 dB or more |
+| Active current at tt | 82.06 uA | 42.19 uA | 65 uA or less |
+| Power-down current | 4.71 nA | 4.71 nA, sel_5k high | 200 nA or less |
 | Wake-up, default counts | 187.5 us | 367.5 us | 600 us or less |
 | Wake-up, counts at 0 and 255 | 261.5 us | 515.5 us | 600 us or less |
-| Differential and common-mode phase margin | 73.0 and 80.5 deg | 61.9 and 72.2 deg | 45 deg or more |
+| Differential and common-mode phase margin | 73.1 and 80.6 deg | 62.1 and 72.4 deg | 45 deg or more |
+| Bias start-up | 4.74 us | 7.14 us | 50 us or less |
+| bias_ok on a slow ramp, rise and fall | 1.469 to 1.540 V and 1.420 to 1.488 V, 1 and 10 ms | 1.406 to 1.486 V and 1.339 to 1.426 V, 1 ms | 1.30 to 1.62 V |
+| Clamped nodes after avdd falls in 100 us | 4.52 mV | 4.75 mV | 5 mV or less |
 | Mode change to ready with settled outputs | no such change | 355.5 us into the 5 kHz mode, 179.5 us into the 10 kHz mode | 600 and 300 us or less |
 | ready ahead of the outputs at a mode change | no such change | 0.043 us at least, both directions | 0 or more |
 
-CI took 18 min 23 s on 8 cores, against an aim of 15 minutes. The function bench takes most of it: each of its runs simulates 2.4 ms of the whole macro with its sequencer, about 3.7 minutes, and the mode doubled its ten runs. The wakeup and mode_change benches come next.
+CI took 24 min 6 s on 8 cores, against an aim of 15 minutes. The function bench takes the most: each of its runs simulates 2.4 ms of the whole macro with its sequencer, about 4.7 minutes, and the mode doubled its runs to ten. The wakeup, mode_change and thd benches come next. The loss boost of the bias added about 17% to each transient run (thd at tt, 112 s against 96 s before it).
 
 The crossings of the corner ranges ran outside CI with `make crossings`, and crossings/results.md holds their figures, as printed, with the run that made them. They predate the 5 kHz mode, which they don't cover yet.
 

@@ -77,25 +77,25 @@ The figures of section 4 hold under the conditions below. The five corners that 
 Every figure comes from `signoff run` on signoff/haylet.toml (the whole filter) or signoff/integ_a.toml (integrator A alone). The source column says whether a figure comes from the schematic, from the extracted core (integrator A extracted from its layout, capacitance only, with the other blocks as schematic), from the Verilog-A model, or from the sequencer's RTL and routed netlist. Rows marked stretch are printed and gate nothing.
 
 <!-- characteristics: begin -->
-The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 2b820d4 on 2026-12-24 (`signoff run` on both configurations, 18 min 23 s of CI time). Each row gives the limit, the worst value over every corner and sample that the row runs, where that value falls, and the source of the figure.
+The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 6742128 on 2026-12-24 (`signoff run` on both configurations, 24 min 6 s of CI time). Each row gives the limit, the worst value over every corner and sample that the row runs, where that value falls, and the source of the figure.
 
 | Row | Limit | Worst | Unit | Corner or sample | Source | Status |
 |---|---|---|---|---|---|---|
 | Passband gain at 1 kHz, whole circuit with sequencer, typical corner | at least -0.5, at most 0.5 | -0.012531 | dB | tt | extracted core | met on the schematic |
-| Passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.015227 | dB | ff_hot | extracted core | met on the schematic |
+| Passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.015216 | dB | ff_hot | extracted core | met on the schematic |
 | -3 dB frequency | at least 7, at most 13 | 7.2881 | kHz | ss_hot | extracted core | met on the schematic |
 | THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -124.02 | dB | ss_hot | extracted core | met on the schematic |
 | Differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 42.563 | uVrms | ss_hot | extracted core | met on the schematic |
-| Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 71.439 | dB | ss_cold sample 8 | extracted core | met on the schematic |
-| Active analog supply current | at most 130 | 82.052 | uA | tt | extracted core | met on the schematic |
-| Power-down analog supply current | at most 200 | 1.9567 | nA | ff_hot | extracted core | met on the schematic |
+| Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 67.56 | dB | ss_cold sample 5 | extracted core | met on the schematic |
+| Active analog supply current | at most 130 | 82.064 | uA | tt | extracted core | met on the schematic |
+| Power-down analog supply current | at most 200 | 4.7099 | nA | ff_hot | extracted core | met on the schematic |
 | Wake-up from power-down release to ready with outputs within 10 mV | at most 300 | 187.5 | us | ss_cold | extracted core | met on the schematic |
-| Passband peaking | at most 0.3 | 0.0004761 | dB | ff_cold | extracted core | met on the schematic (stretch) |
-| Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 60 | 71.439 | dB | ss_cold sample 8 | extracted core | met on the schematic (stretch) |
-| Untrimmed differential output offset, sigma over mismatch | no limit | 3.1735 | mV | tt, sigma of 8 samples | extracted core | measured on the schematic (stretch) |
-| Differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 73.02 | deg | ff_hot | extracted core | met on the schematic |
-| Common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 80.46 | deg | ff_hot | extracted core | met on the schematic |
-| Bias start-up to within 5% of final current | at most 50 | 4.7148 | us | ss_cold | schematic | met on the schematic |
+| Passband peaking | at most 0.3 | 0.00047565 | dB | ff_cold | extracted core | met on the schematic (stretch) |
+| Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 60 | 67.56 | dB | ss_cold sample 5 | extracted core | met on the schematic (stretch) |
+| Untrimmed differential output offset, sigma over mismatch | no limit | 5.1422 | mV | tt, sigma of 8 samples | extracted core | measured on the schematic (stretch) |
+| Differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 73.11 | deg | ff_hot | extracted core | met on the schematic |
+| Common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 80.6 | deg | ff_hot | extracted core | met on the schematic |
+| Bias start-up to within 5% of final current | at most 50 | 4.7351 | us | ss_cold | schematic | met on the schematic |
 | Verilog-A model against transistors, -3 dB frequency error | at most 3 | 0.78449 | % | ss_cold | model and extracted core | met on the schematic |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | sequencer RTL in Icarus | met |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | sequencer RTL in Icarus | met |
@@ -108,27 +108,27 @@ The table below is copied by scripts/results_table.py from the tables of the cle
 | bias_ok_d with avdd at 0 V and dvdd up | at least -0.1, at most 0.1 | -6.8241e-06 | V | tt | schematic | met on the schematic |
 | pd_a below avdd with dvdd at 0 V | at least -0.1, at most 0.1 | 3e-06 | V | ff_cold | schematic | met on the schematic |
 | Clamp gate drive below avdd with dvdd at 0 V | at least -0.1, at most 0.1 | 1e-06 | V | tt | schematic | met on the schematic |
-| Untrimmed differential output offset, sigma over mismatch | no limit | 3.1735 | mV | tt, sigma of 8 samples | extracted core | measured on the schematic (stretch) |
-| OTA DC gain in its block bench (target 66 dB) | no limit | 73.699 | dB | tt | schematic | measured on the schematic (stretch) |
-| OTA unity-gain frequency in the filter over f0 (target 250) | no limit | 301.8 |  | tt | extracted core | measured on the schematic (stretch) |
-| CMFB loop unity-gain frequency (target 300 kHz) | no limit | 591.9 | kHz | tt | extracted core | measured on the schematic (stretch) |
+| Untrimmed differential output offset, sigma over mismatch | no limit | 5.1422 | mV | tt, sigma of 8 samples | extracted core | measured on the schematic (stretch) |
+| OTA DC gain in its block bench (target 66 dB) | no limit | 73.7 | dB | tt | schematic | measured on the schematic (stretch) |
+| OTA unity-gain frequency in the filter over f0 (target 250) | no limit | 301.9 |  | tt | extracted core | measured on the schematic (stretch) |
+| CMFB loop unity-gain frequency (target 300 kHz) | no limit | 592 | kHz | tt | extracted core | measured on the schematic (stretch) |
 | Clamp switch on-resistance at 0.9 V | no limit | 0.076757 | kohm | tt | schematic | measured on the schematic (stretch) |
-| THD change at tenfold tighter reltol and half the step | at most 1 | 0.0054619 | dB | ff_hot | extracted core | met on the schematic |
+| THD change at tenfold tighter reltol and half the step | at most 1 | 0.017132 | dB | ff_cold | extracted core | met on the schematic |
 | Poly resistor noise in .noise over 4kTR | at least 0.95, at most 1.05 | 1 |  | tt | extracted core | met on the schematic |
 | One unit of high-sheet poly, 1.41 um by the unit length | no limit | 83.787 | kohm | tt | schematic | measured (stretch) |
 | One MIM unit, 22.2 um square | no limit | 0.99904 | pF | tt | schematic | measured (stretch) |
-| ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.045793 | us | ff_cold fall_us=100 | extracted core | met on the schematic |
-| ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.45898 | us | ff_hot fall_us=1 | extracted core | missed on the schematic |
-| Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.5238 | mV | ss_hot fall_us=100 | extracted core | met on the schematic |
-| Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 1 us | at most 5 | 780.6 | mV | ff_hot fall_us=1 | extracted core | missed on the schematic |
-| Worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.3805 | mV | ss_cold | extracted core | met on the schematic |
-| Worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.3805 | mV | ss_cold ready_count=0 settle_count=0 | extracted core | met on the schematic |
-| Current drawn from vcm at 0.9 V with avdd at 0 V, held and released | at most 200 | 1.2541 | nA | ff_hot | extracted core | met on the schematic |
-| avdd at which bias_ok rises, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.5383 | V | ss_cold ramp_ms=1 | schematic | met on the schematic |
-| avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5823 | V | ss_cold ramp_ms=1 sample 8 | schematic | met on the schematic |
-| avdd at which bias_ok falls, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.4202 | V | ff_cold ramp_ms=1 | schematic | met on the schematic |
-| Bias start-up to within 5% of final current, 8 mismatch samples | at most 50 | 4.8138 | us | ss_cold sample 2 | schematic | met on the schematic |
-| bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.46531 | us | ss_cold sample 8 | schematic | met on the schematic |
+| ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.045766 | us | ff_cold fall_us=100 | extracted core | met on the schematic |
+| ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.46095 | us | ff_hot fall_us=1 | extracted core | missed on the schematic |
+| Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.5221 | mV | ss_hot fall_us=100 | extracted core | met on the schematic |
+| Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 1 us | at most 5 | 770.34 | mV | ff_hot fall_us=1 | extracted core | missed on the schematic |
+| Worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.3881 | mV | ss_cold | extracted core | met on the schematic |
+| Worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.3881 | mV | ss_cold ready_count=0 settle_count=0 | extracted core | met on the schematic |
+| Current drawn from vcm at 0.9 V with avdd at 0 V, held and released | at most 200 | 1.254 | nA | ff_hot | extracted core | met on the schematic |
+| avdd at which bias_ok rises, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.5398 | V | ss_cold ramp_ms=1 | schematic | met on the schematic |
+| avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5965 | V | ss_cold ramp_ms=1 sample 6 | schematic | met on the schematic |
+| avdd at which bias_ok falls, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.4197 | V | ff_hot ramp_ms=1 | schematic | met on the schematic |
+| Bias start-up to within 5% of final current, 8 mismatch samples | at most 50 | 4.8086 | us | ss_cold sample 2 | schematic | met on the schematic |
+| bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.86315 | us | ss_cold sample 7 | schematic | met on the schematic |
 | ready falls before an output leaves 10 mV, change into the 5 kHz mode | at least 0 | 0.042906 | us | ff_cold to_5k=1 | extracted core | met on the schematic |
 | Change into the 5 kHz mode to ready with outputs within 10 mV | at most 600 | 355.5 | us | tt to_5k=1 | extracted core | met on the schematic |
 | ready after both outputs are within 10 mV, change into the 5 kHz mode | at least 0 | 58.005 | us | ss_hot to_5k=1 | extracted core | met on the schematic |
@@ -137,30 +137,31 @@ The table below is copied by scripts/results_table.py from the tables of the cle
 | ready after both outputs are within 10 mV, change into the 10 kHz mode | at least 0 | 28.949 | us | ss_hot to_5k=0 | extracted core | met on the schematic |
 | THD at 1 kHz and 1.0 Vpp differential on the Verilog-A model | no limit | -129.48 | dB | tt | model and extracted core | measured on the schematic (stretch) |
 | THD at 1 kHz and 1.0 Vpp differential on transistors, in the model bench | no limit | -133.08 | dB | tt | model and extracted core | measured on the schematic (stretch) |
-| THD of the Verilog-A model less that of the transistors | no limit | 3.5985 | dB | tt | model and extracted core | measured on the schematic (stretch) |
-| 5 kHz mode: passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.035686 | dB | ss_hot sel_5k=1 | extracted core | met on the schematic |
+| THD of the Verilog-A model less that of the transistors | no limit | 3.5948 | dB | tt | model and extracted core | measured on the schematic (stretch) |
+| 5 kHz mode: passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.035687 | dB | ss_hot sel_5k=1 | extracted core | met on the schematic |
 | 5 kHz mode: -3 dB frequency | at least 3.5, at most 6.5 | 3.6285 | kHz | ss_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -122.4 | dB | ff_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 36.759 | uVrms | ff_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 66.509 | dB | ss_cold sel_5k=1 sample 6 | extracted core | met on the schematic |
-| 5 kHz mode: active analog supply current | at most 65 | 42.18 | uA | tt sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: power-down analog supply current with the mode held high | at most 200 | 1.958 | nA | ff_hot sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -122.7 | dB | ff_hot sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 36.691 | uVrms | ff_hot sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 65.697 | dB | ss_cold sel_5k=1 sample 8 | extracted core | met on the schematic |
+| 5 kHz mode: active analog supply current | at most 65 | 42.191 | uA | tt sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: power-down analog supply current with the mode held high | at most 200 | 4.7113 | nA | ff_hot sel_5k=1 | extracted core | met on the schematic |
 | 5 kHz mode: wake-up from power-down release to ready with outputs within 10 mV | at most 600 | 367.5 | us | ss_cold sel_5k=1 | extracted core | met on the schematic |
 | 5 kHz mode: ready after both outputs are within 10 mV, default counts | at least 0 | 58.005 | us | ss_hot sel_5k=1 | extracted core | met on the schematic |
 | 5 kHz mode: ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 36.795 | us | ss_hot ready_count=0 sel_5k=1 settle_count=255 | extracted core | met on the schematic |
 | 5 kHz mode: wake-up with counts at 0 and 255 | at most 600 | 515.5 | us | ss_cold ready_count=0 sel_5k=1 settle_count=255 | extracted core | met on the schematic |
-| 5 kHz mode: worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.3922 | mV | ss_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.3922 | mV | ss_hot ready_count=0 sel_5k=1 settle_count=0 | extracted core | met on the schematic |
-| 5 kHz mode: differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 61.86 | deg | ff_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 72.2 | deg | ff_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: bias start-up to within 5% of final current | at most 50 | 7.1106 | us | ss_cold sel_5k=1 | schematic | met on the schematic |
-| 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp | at least 1.3, at most 1.62 | 1.4039 | V | ff_hot ramp_ms=1 sel_5k=1 | schematic | met on the schematic |
-| 5 kHz mode: avdd at which bias_ok falls, 1 ms ramp | at least 1.3, at most 1.62 | 1.3391 | V | ff_hot ramp_ms=1 sel_5k=1 | schematic | met on the schematic |
-| 5 kHz mode: ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.046828 | us | ff_cold fall_us=100 sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 6.9769 | mV | ss_hot fall_us=100 sel_5k=1 | extracted core | missed on the schematic |
+| 5 kHz mode: worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.392 | mV | ss_hot sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.392 | mV | ss_hot ready_count=0 sel_5k=1 settle_count=0 | extracted core | met on the schematic |
+| 5 kHz mode: differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 62.14 | deg | ff_hot sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 72.43 | deg | ff_hot sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: bias start-up to within 5% of final current | at most 50 | 7.1442 | us | ss_cold sel_5k=1 | schematic | met on the schematic |
+| 5 kHz mode: bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 1.7088 | us | ss_cold sel_5k=1 sample 7 | schematic | met on the schematic |
+| 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp | at least 1.3, at most 1.62 | 1.4055 | V | ff_hot ramp_ms=1 sel_5k=1 | schematic | met on the schematic |
+| 5 kHz mode: avdd at which bias_ok falls, 1 ms ramp | at least 1.3, at most 1.62 | 1.3386 | V | ff_hot ramp_ms=1 sel_5k=1 | schematic | met on the schematic |
+| 5 kHz mode: ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.046824 | us | ff_cold fall_us=100 sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.7522 | mV | ss_cold fall_us=100 sel_5k=1 | extracted core | met on the schematic |
 | m5 with dvdd at 0 V, from both states of the mode latch | at least -0.1, at most 0.1 | 3.0526e-06 | V | ff_cold | schematic | met on the schematic |
-| 5 kHz mode: passband peaking | at most 0.3 | 0.00010273 | dB | ff_cold sel_5k=1 | extracted core | met on the schematic (stretch) |
-| 5 kHz mode: untrimmed differential output offset, sigma over mismatch | no limit | 3.6267 | mV | tt sel_5k=1, sigma of 8 samples | extracted core | measured on the schematic (stretch) |
+| 5 kHz mode: passband peaking | at most 0.3 | 0.00010236 | dB | ff_cold sel_5k=1 | extracted core | met on the schematic (stretch) |
+| 5 kHz mode: untrimmed differential output offset, sigma over mismatch | no limit | 5.8724 | mV | tt sel_5k=1, sigma of 8 samples | extracted core | measured on the schematic (stretch) |
 | Integrator A characteristic frequency, DC gain times pole frequency | at least 7, at most 13 | 7.1428 | kHz | ss_hot | extracted core | met |
 <!-- characteristics: end -->
 
@@ -214,7 +215,7 @@ When avdd falls to 0 V over 100 us, ready falls and the clamp closes before eith
 
 ## 8 Sequencer timing
 
-The sequencer is synthesised and routed by OpenROAD-flow-scripts on the kit's sky130hd cells at 1 MHz (flow/haylet_seq, bench seq_flow). The routed design is timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, each in its own session, with a 5% derate on cell and wire delays. The fast Liberty stops at 1.95 V, short of the 1.98 V that dvdd may reach. pd, rst_n, bias_ok and sel_5k are asynchronous and reach reset pins and two-flop synchronisers, and the counts are static, so every path from these inputs is false. The figures of the clean-clone CI run of commit 2b820d4 are listed below.
+The sequencer is synthesised and routed by OpenROAD-flow-scripts on the kit's sky130hd cells at 1 MHz (flow/haylet_seq, bench seq_flow). The routed design is timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, each in its own session, with a 5% derate on cell and wire delays. The fast Liberty stops at 1.95 V, short of the 1.98 V that dvdd may reach. pd, rst_n, bias_ok and sel_5k are asynchronous and reach reset pins and two-flop synchronisers, and the counts are static, so every path from these inputs is false. The figures of the clean-clone CI run of commit 6742128 are listed below.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
@@ -229,15 +230,15 @@ The self-checking testbench (benches/seq/haylet_seq_tb.sv) runs the RTL in Icaru
 
 The Verilog-A model (model/haylet_filter.va) is the biquad of section 1 with each OTA as its two stages. The input pair gives Itail tanh(vid / (2 n Ut)) into the first-stage conductance and capacitance, the Miller capacitor with its zero resistor closes the loop around the second stage, and the second stage is a polynomial in its gate and output voltages fitted to its own DC transfer. The distortion of both stages therefore sits inside the Miller loop as it does on transistors. The model adds input-referred white and flicker noise, a common-mode loop that holds the outputs at vcm, an avdd coupling of each half fitted from an OTA ripple ac on one fixed-seed mismatch sample, and resistors and capacitors as unit values times their counts with 4kT/R noise.
 
-The model bench fits the parameters at each corner from simulations of the OTA (open-loop ac, stage transfers and noise, fed from haylet_bias), one resistor unit and one capacitor unit, and compares the model with the transistor filter, extracted integrator A included. Its figures in the clean-clone CI run of commit 2b820d4, all in the 10 kHz mode, are listed below.
+The model bench fits the parameters at each corner from simulations of the OTA (open-loop ac, stage transfers and noise, fed from haylet_bias), one resistor unit and one capacitor unit, and compares the model with the transistor filter, extracted integrator A included. Its figures in the clean-clone CI run of commit 6742128, all in the 10 kHz mode, are listed below.
 
 | Corner | f3db, transistors | f3db, model | Error | THD, transistors | THD, model | Noise, transistors | Noise, model |
 |---|---|---|---|---|---|---|---|
 | tt | 9.478 kHz | 9.407 kHz | 0.75% | -133.0 dB | -129.5 dB | 39.4 uVrms | 39.1 uVrms |
 | ss_cold | 7.560 kHz | 7.501 kHz | 0.78% | -126.1 dB | -125.6 dB | 37.9 uVrms | 39.2 uVrms |
 | ss_hot | 7.288 kHz | 7.231 kHz | 0.77% | -124.0 dB | -125.4 dB | 42.6 uVrms | 39.9 uVrms |
-| ff_cold | 12.660 kHz | 12.571 kHz | 0.71% | -136.6 dB | -130.9 dB | 35.8 uVrms | 37.2 uVrms |
-| ff_hot | 12.200 kHz | 12.114 kHz | 0.70% | -129.7 dB | -128.4 dB | 40.6 uVrms | 38.2 uVrms |
+| ff_cold | 12.660 kHz | 12.571 kHz | 0.71% | -136.6 dB | -130.9 dB | 35.9 uVrms | 37.2 uVrms |
+| ff_hot | 12.199 kHz | 12.114 kHz | 0.70% | -129.8 dB | -128.5 dB | 40.5 uVrms | 38.1 uVrms |
 
 The model's -3 dB frequency lies 0.7 to 0.8% under that of the transistors at every corner, against the 3% of the specification. Its THD at 1.0 Vpp and 1 kHz lies within 1.5 dB of the transistors' at ss_cold, ss_hot and ff_hot and reads 3.5 dB (tt) and 5.7 dB (ff_cold) higher where the transistors' figure is lowest. The fitted parameters at tt are listed below.
 
@@ -277,11 +278,11 @@ signoff/integ_a.toml judges the drawn integrator's DRC, LVS and extraction, and 
 
 ## 11 Not met
 
-Two rows are not met and are out of reach after three recorded attempts (signoff/attempts/). When avdd falls to 0 V in 1 us, an output leaves 10 mV of its value 22 to 28 ns after the fall starts, while avdd is still 1.57 to 1.92 V. No level check that must hold at 1.62 V can see that in time. The figures of the clean-clone CI run of commit 2b820d4 are listed below.
+Two rows are not met and are out of reach after three recorded attempts (signoff/attempts/). When avdd falls to 0 V in 1 us, an output leaves 10 mV of its value 22 to 28 ns after the fall starts, while avdd is still 1.57 to 1.92 V. No level check that must hold at 1.62 V can see that in time. The figures of the clean-clone CI run of commit 6742128 are listed below.
 
 | Row | Limit | Best corner | Worst corner |
 |---|---|---|---|
-| ready falls before an output leaves 10 mV, avdd falling in 1 us | 0 us or more | -0.30 us | -0.46 us (ff_hot) |
-| Worst clamped node within 5 us of the clamp closing, avdd falling in 1 us | 5 mV or less | 586 mV | 781 mV (ff_hot) |
+| ready falls before an output leaves 10 mV, avdd falling in 1 us | 0 us or more | -0.31 us | -0.46 us (ff_hot) |
+| Worst clamped node within 5 us of the clamp closing, avdd falling in 1 us | 5 mV or less | 592 mV | 770 mV (ff_hot) |
 
 The rows of the 5 kHz mode are in the table of section 4, and this datasheet has no section of its own for the mode yet. Integrator B, the bias, the power-down network and the sequencer are not drawn, so their figures come from their schematics and, for integrator B, estimated wire loads. Noise is taken from .noise only, since ngspice's devices are silent in transient.
