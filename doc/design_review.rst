@@ -296,8 +296,8 @@ cover.
        doubled string and the hysteresis keeps its voltage. Two units
        more than the plan's five hold the fall at 1.353 V at ff_cold
        (doc/failures.md, section 8.1). In the CI run that the README
-       names, bias_ok falls at 1.339 to 1.426 V and rises at 1.404 to
-       1.485 V in the mode.
+       names, bias_ok falls at 1.339 to 1.426 V and rises at 1.406 to
+       1.486 V in the mode.
      - bias_ok_rise_level_5k and bias_ok_fall_level_5k on the 1 ms ramp
        at every corner in CI.
    * - DR-26
@@ -324,8 +324,8 @@ cover.
      - Medium
      - The loop bench was run at ff_hot in the 5 kHz mode first. It gave
        61.9 degrees on the schematic, above the target, so Rz keeps one
-       unit. The extracted core gives 61.9 degrees there too in the CI
-       run that the README names.
+       unit. The extracted core gives 62.1 degrees there in the CI run
+       that the README names.
      - loop_dm_5k and loop_cm_5k at every corner on the extracted core
        in CI.
 
