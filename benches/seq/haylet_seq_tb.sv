@@ -438,6 +438,20 @@ module haylet_seq_tb;
         expect_level("mode_5k", mode_5k, value, "edge after the change was seen");
     endtask
 
+    // A change that the sequence must follow back to ready in the new mode
+    task automatic change_and_recover(input logic value);
+        change_mode(value);
+        wait_ready(1'b1);
+        expect_level("mode_5k", mode_5k, value, "ready");
+    endtask
+
+    // Wake with a settle count of 30 and stop once bias_ok is seen
+    task automatic enter_settle();
+        hold_with_counts(8'd30, 8'd160, 30, 160);
+        release_hold();
+        wait_bias_ok();
+    endtask
+
     // Pulse of sel_5k between two edges, which no edge samples
     task automatic short_change();
         int moves;
@@ -602,17 +616,13 @@ module haylet_seq_tb;
             wait_ready(1'b0);
 
             scenario = {prefix, "bias_ok lost in SETTLE"};
-            hold_with_counts(8'd30, 8'd160, 30, 160);
-            release_hold();
-            wait_bias_ok();
+            enter_settle();
             edges(SYNC_EDGES + cycles(10));
             lose_avdd(4.3 * PERIOD_NS);
             wait_ready(1'b0);
 
             scenario = {prefix, "bias_ok lost at the end of SETTLE"};
-            hold_with_counts(8'd30, 8'd160, 30, 160);
-            release_hold();
-            wait_bias_ok();
+            enter_settle();
             edges(SYNC_EDGES + cycles(30) - 2);
             lose_avdd(1.5 * PERIOD_NS);
             wait_ready(1'b0);
@@ -655,17 +665,13 @@ module haylet_seq_tb;
             wait_ready(1'b0);
 
             scenario = {prefix, "bias_ok glitch in SETTLE"};
-            hold_with_counts(8'd30, 8'd160, 30, 160);
-            release_hold();
-            wait_bias_ok();
+            enter_settle();
             edges(SYNC_EDGES + cycles(5));
             glitch();
             wait_ready(1'b0);
 
             scenario = {prefix, "bias_ok glitch at the end of SETTLE"};
-            hold_with_counts(8'd30, 8'd160, 30, 160);
-            release_hold();
-            wait_bias_ok();
+            enter_settle();
             edges(SYNC_EDGES + cycles(30) - 2);
             glitch();
             wait_ready(1'b0);
@@ -874,40 +880,26 @@ module haylet_seq_tb;
             hold_with_counts(8'd16, 8'd160, 16, 160);
             release_hold();
             @(posedge bias_ok);
-            change_mode(value);
-            wait_ready(1'b1);
-            expect_level("mode_5k", mode_5k, value, "ready");
+            change_and_recover(value);
 
             // SETTLE, early and at its last edges
             five_k = !value;
             scenario = {"change in SETTLE", direction};
-            hold_with_counts(8'd30, 8'd160, 30, 160);
-            release_hold();
-            wait_bias_ok();
+            enter_settle();
             edges(SYNC_EDGES + cycles(10));
-            change_mode(value);
-            wait_ready(1'b1);
-            expect_level("mode_5k", mode_5k, value, "ready");
+            change_and_recover(value);
 
             five_k = !value;
             scenario = {"change seen on the last edge of SETTLE", direction};
-            hold_with_counts(8'd30, 8'd160, 30, 160);
-            release_hold();
-            wait_bias_ok();
+            enter_settle();
             edges(cycles(30) - 1);
-            change_mode(value);
-            wait_ready(1'b1);
-            expect_level("mode_5k", mode_5k, value, "ready");
+            change_and_recover(value);
 
             five_k = !value;
             scenario = {"change seen on the first edge of ACTIVE", direction};
-            hold_with_counts(8'd30, 8'd160, 30, 160);
-            release_hold();
-            wait_bias_ok();
+            enter_settle();
             edges(cycles(30));
-            change_mode(value);
-            wait_ready(1'b1);
-            expect_level("mode_5k", mode_5k, value, "ready");
+            change_and_recover(value);
 
             // ACTIVE, before ready, on the edge of ready and after it
             five_k = !value;
@@ -916,9 +908,7 @@ module haylet_seq_tb;
             release_hold();
             wait_clamp_open();
             edges(cycles(80));
-            change_mode(value);
-            wait_ready(1'b1);
-            expect_level("mode_5k", mode_5k, value, "ready");
+            change_and_recover(value);
 
             five_k = !value;
             scenario = {"change seen on the edge that raises ready", direction};
@@ -926,25 +916,19 @@ module haylet_seq_tb;
             release_hold();
             wait_clamp_open();
             edges(cycles(160) - SYNC_EDGES);
-            change_mode(value);
-            wait_ready(1'b1);
-            expect_level("mode_5k", mode_5k, value, "ready");
+            change_and_recover(value);
 
             five_k = !value;
             scenario = {"change in ACTIVE after ready", direction};
             wake(8'd16, 8'd160, 16, 160);
             edges(20);
-            change_mode(value);
-            wait_ready(1'b1);
-            expect_level("mode_5k", mode_5k, value, "ready");
+            change_and_recover(value);
 
             scenario = {"change in ACTIVE after ready, saturated counts", direction};
             five_k = !value;
             wake(8'd255, 8'd255, 16, 234);
             edges(20);
-            change_mode(value);
-            wait_ready(1'b1);
-            expect_level("mode_5k", mode_5k, value, "ready");
+            change_and_recover(value);
 
             // Back again before the mode moved
             scenario = {"change and back on the edge that saw it", direction};
@@ -965,9 +949,7 @@ module haylet_seq_tb;
             short_change();
 
             scenario = {"unsampled pulse of sel_5k in SETTLE", direction};
-            hold_with_counts(8'd30, 8'd160, 30, 160);
-            release_hold();
-            wait_bias_ok();
+            enter_settle();
             edges(SYNC_EDGES + cycles(5));
             short_change();
             wait_ready(1'b1);
@@ -979,9 +961,7 @@ module haylet_seq_tb;
             expect_level("mode_5k", mode_5k, !value, "ready");
 
             scenario = {"sampled pulse of sel_5k in SETTLE", direction};
-            hold_with_counts(8'd30, 8'd160, 30, 160);
-            release_hold();
-            wait_bias_ok();
+            enter_settle();
             edges(SYNC_EDGES + cycles(5));
             sampled_change();
             wait_ready(1'b1);
