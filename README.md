@@ -44,9 +44,9 @@ Each integrator holds a second set of 20 capacitor units a side. Its bottom plat
 
 | Switch | Devices | On in | Duty |
 |---|---|---|---|
-| S1, a side of each integrator | Transmission gate, 24 um NMOS and PMOS, LVT | 5 kHz mode | Joins the added set to the virtual ground. About 650 ohm at ss_cold, so its pole with 20 pF lies near 12 MHz |
+| S1, a side of each integrator | Transmission gate, 24 um NMOS and PMOS, LVT | 5 kHz mode | Joins the added set to the virtual ground. 648 ohm at ss_cold and 0.9 V, so its pole with 20 pF lies near 12 MHz (operating point of the gate alone, a sizing run outside the benches, schematic devices) |
 | S2, a side of each integrator | Transmission gate, 1 um NMOS and PMOS, LVT | 10 kHz mode | Holds the added set's plates together |
-| Bias string switches | Three 10 um NMOS, one per string, and one more for the level string's lower unit | 10 kHz mode | Short the added units, 159 to 277 ohm over the five corners |
+| Bias string switches | Three 10 um NMOS, one per string, and one more for the level string's lower unit | 10 kHz mode | Short the added units, 159 to 277 ohm over the five corners (operating points of the switches in sizing runs outside the benches, schematic) |
 
 The sequencer synchronises sel_5k and loads it into mode_5k only while the clamp is closed, in its off and bias-wait states. A change seen while the clamp is open or ready is high closes the clamp and drops ready on the same clock edge and returns the sequencer to its bias wait, where mode_5k follows one clock later. The settle and ready counts then run again, and in the 5 kHz mode both advance every second clock, so the programmed counts mean twice the time and every saturation limit holds. After a loss of bias_ok in the 5 kHz mode the bias returns both OTAs to their 10 kHz currents while the clamp holds, so the clamped nodes settle on vcm as they do in the 10 kHz mode. In the power-down network mode_5k passes a gate with bias_en on dvdd before its level shifter, so power-down is one state in both modes and the shifter draws nothing while pd is high. Without dvdd the shifter rests in the 10 kHz mode.
 
