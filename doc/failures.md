@@ -152,6 +152,11 @@ The worst of eight mismatch samples read 71.0 dB with the schematic integrator A
 
 Fix: the n-well stops short of both virtual-ground trunks, and each half of the mode switches takes avdd from its own side. The OTA sits on the array's axis, with g1 and g2 side by side on equal tracks between avss shields, and the top-plate buses run in mated pairs between shields. Every coupling between the halves now matches within 0.7 fF. Over 32 samples at ss_cold the worst reads 67.4 dB extracted against 67.6 dB on the schematic in the 10 kHz mode, and 64.8 against 62.7 dB in the 5 kHz mode. The extraction renumbers the devices, so the two netlists draw different mismatch and single samples do not line up.
 
+### 5.6 Added top-plate wires beside the virtual grounds
+In the first drawing of the grown array, the metal5 wire of tp ran beside that of gn along every column, and tn beside gp. In the 10 kHz mode tp sits on the output, so the coupling added about 160 fF a side across the integrating capacitor (extraction of integrator A).
+
+Fix: tp and tn swap places in alternate columns, the wire pitch widens to 4.0 um, and the tp/tn buses move away from the gn/gp buses. The extra integrating capacitance in the 10 kHz mode is 134.5 fF against 121.4 fF before the array grew.
+
 ## 6 Sequencer
 
 ### 6.1 A short fall of bias_ok in the settle count went unseen
