@@ -71,7 +71,7 @@ The capacitor array holds the 80 integrating units of both modes, so the array g
 ## 2 Results
 
 <!-- results table: begin -->
-The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 6742128 on 2026-12-24 (`signoff run` on both configurations, 24 min 6 s of CI time). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
+The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 7d8cc23 on 2026-12-24 (`signoff run` on both configurations, 21 min 0 s of CI time). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
@@ -182,7 +182,7 @@ The rows of the 5 kHz mode run the benches of their 10 kHz rows with sel_5k = 1,
 | Mode change to ready with settled outputs | no such change | 355.5 us into the 5 kHz mode, 179.5 us into the 10 kHz mode | 600 and 300 us or less |
 | ready ahead of the outputs at a mode change | no such change | 0.043 us at least, both directions | 0 or more |
 
-CI took 24 min 6 s on 8 cores, against an aim of 15 minutes. The function bench takes the most: each of its runs simulates 2.4 ms of the whole macro with its sequencer, about 4.7 minutes, and the mode doubled its runs to ten. The wakeup, mode_change and thd benches come next. The loss boost of the bias added about 17% to each transient run (thd at tt, 112 s against 96 s before it).
+CI took 21 min 0 s on 8 cores, against an aim of 15 minutes. The function bench takes the most: each of its runs simulates 2.4 ms of the whole macro with its sequencer, about 4 minutes, and the mode doubled its runs to ten. The wakeup, mode_change and thd benches come next. The loss boost of the bias added about 17% to each transient run (thd at tt, 112 s against 96 s before it).
 
 The crossings of the corner ranges ran outside CI with `make crossings`, and crossings/results.md holds their figures, as printed, with the run that made them. They predate the 5 kHz mode, which they don't cover yet.
 

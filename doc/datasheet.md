@@ -77,7 +77,7 @@ The figures of section 4 hold under the conditions below. The five corners that 
 Every figure comes from `signoff run` on signoff/haylet.toml (the whole filter) or signoff/integ_a.toml (integrator A alone). The source column says whether a figure comes from the schematic, from the extracted core (integrator A extracted from its layout, capacitance only, with the other blocks as schematic), from the Verilog-A model, or from the sequencer's RTL and routed netlist. Rows marked stretch are printed and gate nothing.
 
 <!-- characteristics: begin -->
-The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 6742128 on 2026-12-24 (`signoff run` on both configurations, 24 min 6 s of CI time). Each row gives the limit, the worst value over every corner and sample that the row runs, where that value falls, and the source of the figure.
+The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 7d8cc23 on 2026-12-24 (`signoff run` on both configurations, 21 min 0 s of CI time). Each row gives the limit, the worst value over every corner and sample that the row runs, where that value falls, and the source of the figure.
 
 | Row | Limit | Worst | Unit | Corner or sample | Source | Status |
 |---|---|---|---|---|---|---|
@@ -215,7 +215,7 @@ When avdd falls to 0 V over 100 us, ready falls and the clamp closes before eith
 
 ## 8 Sequencer timing
 
-The sequencer is synthesised and routed by OpenROAD-flow-scripts on the kit's sky130hd cells at 1 MHz (flow/haylet_seq, bench seq_flow). The routed design is timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, each in its own session, with a 5% derate on cell and wire delays. The fast Liberty stops at 1.95 V, short of the 1.98 V that dvdd may reach. pd, rst_n, bias_ok and sel_5k are asynchronous and reach reset pins and two-flop synchronisers, and the counts are static, so every path from these inputs is false. The figures of the clean-clone CI run of commit 6742128 are listed below.
+The sequencer is synthesised and routed by OpenROAD-flow-scripts on the kit's sky130hd cells at 1 MHz (flow/haylet_seq, bench seq_flow). The routed design is timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, each in its own session, with a 5% derate on cell and wire delays. The fast Liberty stops at 1.95 V, short of the 1.98 V that dvdd may reach. pd, rst_n, bias_ok and sel_5k are asynchronous and reach reset pins and two-flop synchronisers, and the counts are static, so every path from these inputs is false. The figures of the clean-clone CI run of commit 7d8cc23 are listed below.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
@@ -230,7 +230,7 @@ The self-checking testbench (benches/seq/haylet_seq_tb.sv) runs the RTL in Icaru
 
 The Verilog-A model (model/haylet_filter.va) is the biquad of section 1 with each OTA as its two stages. The input pair gives Itail tanh(vid / (2 n Ut)) into the first-stage conductance and capacitance, the Miller capacitor with its zero resistor closes the loop around the second stage, and the second stage is a polynomial in its gate and output voltages fitted to its own DC transfer. The distortion of both stages therefore sits inside the Miller loop as it does on transistors. The model adds input-referred white and flicker noise, a common-mode loop that holds the outputs at vcm, an avdd coupling of each half fitted from an OTA ripple ac on one fixed-seed mismatch sample, and resistors and capacitors as unit values times their counts with 4kT/R noise.
 
-The model bench fits the parameters at each corner from simulations of the OTA (open-loop ac, stage transfers and noise, fed from haylet_bias), one resistor unit and one capacitor unit, and compares the model with the transistor filter, extracted integrator A included. Its figures in the clean-clone CI run of commit 6742128, all in the 10 kHz mode, are listed below.
+The model bench fits the parameters at each corner from simulations of the OTA (open-loop ac, stage transfers and noise, fed from haylet_bias), one resistor unit and one capacitor unit, and compares the model with the transistor filter, extracted integrator A included. Its figures in the clean-clone CI run of commit 7d8cc23, all in the 10 kHz mode, are listed below.
 
 | Corner | f3db, transistors | f3db, model | Error | THD, transistors | THD, model | Noise, transistors | Noise, model |
 |---|---|---|---|---|---|---|---|
@@ -278,7 +278,7 @@ signoff/integ_a.toml judges the drawn integrator's DRC, LVS and extraction, and 
 
 ## 11 Not met
 
-Two rows are not met and are out of reach after three recorded attempts (signoff/attempts/). When avdd falls to 0 V in 1 us, an output leaves 10 mV of its value 22 to 28 ns after the fall starts, while avdd is still 1.57 to 1.92 V. No level check that must hold at 1.62 V can see that in time. The figures of the clean-clone CI run of commit 6742128 are listed below.
+Two rows are not met and are out of reach after three recorded attempts (signoff/attempts/). When avdd falls to 0 V in 1 us, an output leaves 10 mV of its value 22 to 28 ns after the fall starts, while avdd is still 1.57 to 1.92 V. No level check that must hold at 1.62 V can see that in time. The figures of the clean-clone CI run of commit 7d8cc23 are listed below.
 
 | Row | Limit | Best corner | Worst corner |
 |---|---|---|---|
