@@ -63,12 +63,17 @@ module haylet_seq (
     logic hold;
     assign hold = pd | ~rst_n;
 
+    // drop follows a fall of bias_ok without the clock
+    logic drop;
+    assign drop = hold | ~bias_ok;
+
     logic [1:0] hold_sync;
     logic [1:0] bias_sync;
     logic [1:0] sel_sync;
     logic       run;
     logic       bias_seen;
     logic       sel_seen;
+    logic       lost;
 
     always_ff @(posedge clk or posedge hold) begin
         if (hold) begin
@@ -77,7 +82,7 @@ module haylet_seq (
             sel_sync  <= 2'b00;
         end else begin
             hold_sync <= {hold_sync[0], 1'b0};
-            bias_sync <= {bias_sync[0], bias_ok};
+            bias_sync <= {bias_sync[0], bias_ok & ~lost};
             sel_sync  <= {sel_sync[0], sel_5k};
         end
     end
@@ -90,22 +95,29 @@ module haylet_seq (
     // Sequence
     // ------------------------------------------------------------------
 
-    typedef enum logic [1:0] {
-        OFF    = 2'd0,
-        WAIT   = 2'd1,
-        SETTLE = 2'd2,
-        ACTIVE = 2'd3
+    typedef enum logic [2:0] {
+        OFF    = 3'd0,
+        WAIT   = 3'd1,
+        SETTLE = 3'd2,
+        ACTIVE = 3'd3,
+        LEAVE  = 3'd4
     } state_t;
 
     state_t     state;
     logic [7:0] count;
-    logic       lost;
+    logic       loss;
     logic       change;
+    logic       leave;
     logic       phase;
     logic       step;
 
     // A new mode is taken only while the clamp is closed
     assign change = sel_seen != mode_5k;
+
+    // Every way out of SETTLE and ACTIVE passes LEAVE, one clock with
+    // ready low and the clamp as it was, so ready always falls at least
+    // a clock cycle before the clamp closes.
+    assign leave = !bias_seen || change;
 
     // In the 5 kHz mode both counts advance every second clock
     assign step = ~mode_5k | phase;
@@ -124,16 +136,19 @@ module haylet_seq (
                     end
                 end
 
+                // After a loss WAIT first sees bias_ok with the OTAs at
+                // their 10 kHz currents, then gives mode_5k a clock to
+                // follow sel_5k before the settle count starts.
                 WAIT: begin
-                    if (bias_seen) begin
+                    if (bias_seen && !loss) begin
                         state <= SETTLE;
                         count <= 8'd1;
                     end
                 end
 
                 SETTLE: begin
-                    if (!bias_seen || lost || change) begin
-                        state <= WAIT;
+                    if (leave) begin
+                        state <= LEAVE;
                         count <= 8'd0;
                     end else if (step && count >= settle_limit) begin
                         state <= ACTIVE;
@@ -144,14 +159,17 @@ module haylet_seq (
                 end
 
                 ACTIVE: begin
-                    // Losing the bias, even for less than the synchroniser
-                    // can see, restarts the wait with bias_en left high.
-                    if (!bias_seen || clamp || change) begin
-                        state <= WAIT;
+                    if (leave) begin
+                        state <= LEAVE;
                         count <= 8'd0;
                     end else if (step && !ready && count < ready_limit) begin
                         count <= count + 8'd1;
                     end
+                end
+
+                default: begin
+                    state <= WAIT;
+                    count <= 8'd0;
                 end
             endcase
         end
@@ -161,47 +179,31 @@ module haylet_seq (
     // Clamp and ready
     // ------------------------------------------------------------------
 
-    // A fall of bias_ok clamps the filter and drops ready at once, not
-    // two clock cycles later, because the outputs are lost within a few
-    // microseconds of a slow avdd loss. Both flip-flops are held at
-    // their reset values in every state where bias_ok may rise again, so
-    // its release needs no timing.
-    logic drop;
-    assign drop = hold | ~bias_ok;
-
-    always_ff @(posedge clk or posedge drop) begin
-        if (drop) begin
+    // The clamp closes at once on hold alone. Every other cause closes
+    // it on the clock after LEAVE is entered.
+    always_ff @(posedge clk or posedge hold) begin
+        if (hold)
             clamp <= 1'b1;
-            ready <= 1'b0;
-        end else begin
-            case (state)
-                SETTLE: begin
-                    if (bias_seen && !lost && !change && step && count >= settle_limit)
-                        clamp <= 1'b0;
-                end
-
-                ACTIVE: begin
-                    if (!bias_seen || clamp || change) begin
-                        clamp <= 1'b1;
-                        ready <= 1'b0;
-                    end else if (step && !ready && count >= ready_limit) begin
-                        ready <= 1'b1;
-                    end
-                end
-
-                default: begin
-                    clamp <= 1'b1;
-                    ready <= 1'b0;
-                end
-            endcase
-        end
+        else if (state == SETTLE && !leave && step && count >= settle_limit)
+            clamp <= 1'b0;
+        else if (state != ACTIVE && state != SETTLE)
+            clamp <= 1'b1;
     end
 
-    // A fall of bias_ok between two clock edges never reaches
-    // bias_seen, and in SETTLE the clamp is already high, so lost keeps
-    // it for the sequence, which then restarts the wait. lost holds its
-    // reset value outside WAIT, and in WAIT it has a clock cycle to
-    // settle before SETTLE reads it.
+    // A fall of bias_ok drops ready at once, because the supply is
+    // leaving. lost is set by the same fall, so ready can't rise again
+    // on the clock after a fall shorter than a cycle.
+    always_ff @(posedge clk or posedge drop) begin
+        if (drop)
+            ready <= 1'b0;
+        else if (state == ACTIVE && !leave && !lost && step && count >= ready_limit)
+            ready <= 1'b1;
+        else if (state != ACTIVE || leave)
+            ready <= 1'b0;
+    end
+
+    // lost keeps a fall of bias_ok for the synchroniser, even one
+    // shorter than a clock cycle, until the sequence is back in WAIT
     always_ff @(posedge clk or posedge drop) begin
         if (drop)
             lost <= 1'b1;
@@ -213,11 +215,25 @@ module haylet_seq (
     // Mode
     // ------------------------------------------------------------------
 
-    // mode_5k follows the synchronised pin in OFF and WAIT alone, where
-    // the clamp is closed. A change in SETTLE or ACTIVE first returns the
-    // sequence to WAIT, so mode_5k moves one clock after the clamp closes.
+    // loss is set as LEAVE closes the clamp on a fall of bias_ok and
+    // holds mode_5k low until bias_ok is seen again, so both OTAs run at
+    // their 10 kHz currents while the clamp holds the nodes of a falling
+    // supply.
     always_ff @(posedge clk or posedge hold) begin
         if (hold)
+            loss <= 1'b0;
+        else if (state == LEAVE && !bias_seen)
+            loss <= 1'b1;
+        else if (state == WAIT && bias_seen)
+            loss <= 1'b0;
+    end
+
+    // mode_5k follows the synchronised pin in OFF and WAIT alone, where
+    // the clamp is closed, so it moves the clock after LEAVE.
+    always_ff @(posedge clk or posedge hold) begin
+        if (hold)
+            mode_5k <= 1'b0;
+        else if (state == WAIT && loss)
             mode_5k <= 1'b0;
         else if (state == OFF || state == WAIT)
             mode_5k <= sel_seen;
@@ -228,7 +244,7 @@ module haylet_seq (
     always_ff @(posedge clk or posedge hold) begin
         if (hold)
             phase <= 1'b0;
-        else if (state == OFF || state == WAIT)
+        else if (state != SETTLE && state != ACTIVE)
             phase <= 1'b0;
         else
             phase <= ~phase;
