@@ -10,17 +10,25 @@ Haylet loss of avdd during operation
 * ------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------
-* avdd falls linearly from its corner value to 0 V over fall_us,
-* starting at 240 us, once ready is high and the outputs have settled.
-* The 5 kHz mode (sel_5k = 1) takes twice the counts, so the loss
-* comes 200 us later there. vcm stays up, as it does when the ADC's
-* reference buffer outlives avdd.
+* avdd falls linearly from its corner value over fall_us, starting at
+* 240 us, once ready is high and the outputs have settled. The 5 kHz
+* mode (sel_5k = 1) takes twice the counts, so the loss comes 200 us
+* later there. vcm stays up, as it does when the ADC's reference buffer
+* outlives avdd.
+*
+* With brown = 1 avdd stops at 1.0 V, stays there 50 us and returns to
+* its corner value over another fall_us, and the run goes on until the
+* sequencer has brought the filter back.
 .param sel_5k  = 0
 .param fall_us = 1
+.param brown   = 0
+.param v_floor = {brown*1.0}
 .param t_loss  = {240u + 200u*sel_5k}
-.csparam t_stop = {360u + 200u*sel_5k}
+.param t_hold  = 50u
+.csparam t_stop = {(1 - brown)*(360u + 200u*sel_5k) + brown*(t_loss + t_hold + 250u + 200u*sel_5k + 2u*fall_us)}
 
-vavdd avdd 0 pwl(0 {vdd} {t_loss} {vdd} {t_loss + fall_us*1u} 0)
+vavdd avdd 0 pwl(0 {vdd} {t_loss} {vdd} {t_loss + fall_us*1u} {v_floor}
++ {t_loss + fall_us*1u + t_hold} {v_floor} {t_loss + 2*fall_us*1u + t_hold} {brown*vdd})
 vdvdd dvdd 0 {dvdd}
 vvcm  vcm_src 0 0.9
 rvcm  vcm_src vcm 1k
@@ -52,12 +60,14 @@ xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd sel_5k ready haylet_macro
 
 .control
 save v(avdd) v(dvdd) v(outp) v(outn) v(ready) v(vcm) v(xdut.clamp_b) v(xdut.xfilter.bias_ok)
++ v(xdut.mode_5k)
 + v(xdut.xfilter.va_p) v(xdut.xfilter.va_n) v(xdut.xfilter.ga_p) v(xdut.xfilter.ga_n)
 + v(xdut.xfilter.gb_p) v(xdut.xfilter.gb_n)
 tran 0.2u $&t_stop 0 0.2u
 
 * post.py finds the loss, the first departure of either output by
-* 10 mV, the falls of ready and bias_ok, and the worst clamped node.
+* 10 mV, the falls of ready and bias_ok, and the worst clamped node,
+* and after a brown-out the return of ready and the outputs' settling.
 let node_outp = v(outp)
 let node_outn = v(outn)
 let node_va_p = v(xdut.xfilter.va_p)
@@ -74,8 +84,11 @@ let outp = v(outp)
 let outn = v(outn)
 let ready = v(ready)
 let bias_ok = v(xdut.xfilter.bias_ok)
+let mode_5k = v(xdut.mode_5k)
+let vod = v(outp) - v(outn)
+let voc = (v(outp) + v(outn)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata avdd_loss.dat avdd dvdd outp outn ready clamp_b bias_ok vcm node_outp node_outn node_va_p node_va_n node_ga_p node_ga_n node_gb_p node_gb_n
+wrdata avdd_loss.dat avdd dvdd outp outn vod voc ready clamp_b bias_ok mode_5k vcm node_outp node_outn node_va_p node_va_n node_ga_p node_ga_n node_gb_p node_gb_n
 .endc
 .end

@@ -54,11 +54,12 @@ xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd sel_5k ready haylet_macro
 .tran 0.2u {t_stop} 0 0.2u
 
 .control
-save v(outp) v(outn) v(ready) v(sel_5k) v(dvdd)
+save v(outp) v(outn) v(ready) v(sel_5k) v(dvdd) v(xdut.xfilter.bias_ok) v(xdut.mode_5k)
 run
 
-* post.py finds the step, the fall and the return of ready, and the
-* departure and the settling of the outputs.
+* post.py finds the step, the fall and the return of ready, the
+* departure and the settling of the outputs, and after a change into
+* the 5 kHz mode the lowest level of bias_ok.
 let outp = v(outp)
 let outn = v(outn)
 let vod = v(outp) - v(outn)
@@ -66,8 +67,10 @@ let voc = (v(outp) + v(outn)) / 2
 let ready = v(ready)
 let sel_5k = v(sel_5k)
 let dvdd = v(dvdd)
+let bias_ok = v(xdut.xfilter.bias_ok)
+let mode_5k = v(xdut.mode_5k)
 set wr_singlescale
 set wr_vecnames
-wrdata mode_change.dat outp outn vod voc ready sel_5k dvdd
+wrdata mode_change.dat outp outn vod voc ready sel_5k bias_ok mode_5k dvdd
 .endc
 .end

@@ -98,10 +98,47 @@ def clamp_hold(folder):
     emit("clamp_err_mv", clamped_error(record, start, stop, settle.farthest) * 1e3)
 
 
+RETURN_V = 1.62
+
+
+def brown_out(record, loss, unready, half):
+    """Figures of the return after a brown-out, once avdd is back up.
+
+    The wake-up runs from avdd's return to the bottom of its range, or
+    to its corner value where that is lower.
+    """
+    time, avdd = record["time"], record["avdd"]
+    lowest = time[int(np.argmin(avdd))]
+    back = settle.crossing(time, avdd, min(RETURN_V, float(avdd[-1])) - 1e-6,
+                           rising=True, after=lowest)
+    ready = settle.crossing(time, record["ready"], half, rising=True, after=unready)
+    differential = settle.settled_at(time, record["vod"], WINDOW_V)
+    common = settle.settled_at(time, record["voc"], WINDOW_V)
+    valid = max(differential, common, back)
+
+    emit("brown_wake_us", (max(ready, valid) - back) * 1e6)
+    emit("brown_ready_us", (ready - back) * 1e6)
+    emit("brown_lag_us", (ready - valid) * 1e6)
+
+    if np.interp(loss, time, record["mode_5k"]) > half:
+        ok_low(record, half, after=loss)
+
+
+def ok_low(record, half, after):
+    """bias_ok's lowest level once mode_5k has last risen after a time."""
+    time = record["time"]
+    returned = settle.last_crossing(time, record["mode_5k"], half, rising=True)
+    if returned < after:
+        raise settle.SettleError("mode_5k does not return to the 5 kHz mode")
+    emit("t_mode_back_us", (returned - after) * 1e6)
+    emit("ok_low_v", float(np.min(record["bias_ok"][time >= returned])))
+
+
 def avdd_loss(folder):
     record = waveform.read_wrdata(folder / "avdd_loss.dat",
-                                  ["avdd", "dvdd", "outp", "outn", "ready", "clamp_b", "bias_ok",
-                                   "vcm"] + [f"node_{name}" for name in CLAMPED])
+                                  ["avdd", "dvdd", "outp", "outn", "vod", "voc", "ready", "clamp_b",
+                                   "bias_ok", "mode_5k", "vcm"]
+                                  + [f"node_{name}" for name in CLAMPED])
     time, avdd = record["time"], record["avdd"]
     half = float(record["dvdd"][0]) / 2.0
 
@@ -121,14 +158,20 @@ def avdd_loss(folder):
     emit("ready_margin_us", (left - unready) * 1e6)
     emit("t_unready_us", (unready - loss) * 1e6)
     emit("t_left_us", (left - loss) * 1e6)
+    emit("t_clamp_us", (clamped - loss) * 1e6)
     emit("ok_fall_v", float(np.interp(flag, time, avdd)))
     emit("clamp_err_mv",
          clamped_error(record, clamped, clamped + CLAMP_SETTLE_S, settle.closest) * 1e3)
 
+    # A brown-out ends with avdd back at its start value
+    if abs(avdd[-1] - avdd[0]) < 1e-3:
+        brown_out(record, loss, unready, half)
+
 
 def mode_change(folder):
     record = waveform.read_wrdata(folder / "mode_change.dat",
-                                  ["outp", "outn", "vod", "voc", "ready", "sel_5k", "dvdd"])
+                                  ["outp", "outn", "vod", "voc", "ready", "sel_5k", "bias_ok",
+                                   "mode_5k", "dvdd"])
     time = record["time"]
     half = float(record["dvdd"][0]) / 2.0
     selected = record["sel_5k"]
@@ -151,6 +194,9 @@ def mode_change(folder):
     emit("t_change_us", (max(ready, valid) - step) * 1e6)
     emit("t_ready_us", (ready - step) * 1e6)
     emit("ready_after_settle_us", (ready - valid) * 1e6)
+
+    if selected[-1] > half:
+        ok_low(record, half, after=step)
 
 
 BENCHES = {"thd": thd, "function": function, "wakeup": wakeup, "integ_a": integ_a,

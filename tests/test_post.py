@@ -189,7 +189,7 @@ def test_clamp_hold_without_a_node_fails(tmp_path):
 def loss_record(tmp_path, first, ready_fall, clamped_error):
     """avdd falls from 1.8 V at 240 us over 100 us. The output named
     first leaves its value at 10 mV/us from 250 us, the other at half
-    that rate; ready falls at ready_fall and the clamp closes with it."""
+    that rate; ready falls at ready_fall and the clamp closes 2 us later."""
     time = np.concatenate([np.linspace(0, 240e-6, 1201)[:-1], np.linspace(240e-6, 360e-6, 12001)])
     avdd = np.where(time < 240e-6, 1.8, np.maximum(0.0, 1.8 - 0.018e6 * (time - 240e-6)))
     fast = np.where(time < 250e-6, 0.0, -0.01e6 * (time - 250e-6))
@@ -197,13 +197,15 @@ def loss_record(tmp_path, first, ready_fall, clamped_error):
     outp = 1.15 + (fast if first == "outp" else slow)
     outn = 0.65 - (fast if first == "outn" else slow)
     ready = np.where(time < ready_fall, 1.8, 0.0)
-    clamp_b = np.where(time < ready_fall, 0.0, 1.8)
+    clamp_b = np.where(time < ready_fall + 2e-6, 0.0, 1.8)
     bias_ok = np.where(time < ready_fall - 0.1e-6, avdd, 0.0)
     errors = {name: np.full_like(time, 0.05) for name in NODES}
-    errors["ga_n"] = np.where(time < ready_fall + 1e-6, 0.05, clamped_error)
+    errors["ga_n"] = np.where(time < ready_fall + 3e-6, 0.05, clamped_error)
     write(tmp_path / "avdd_loss.dat", {"time": time, "avdd": avdd, "dvdd": np.full_like(time, 1.8),
-                                       "outp": outp, "outn": outn, "ready": ready,
+                                       "outp": outp, "outn": outn, "vod": outp - outn,
+                                       "voc": (outp + outn) / 2, "ready": ready,
                                        "clamp_b": clamp_b, "bias_ok": bias_ok,
+                                       "mode_5k": np.zeros_like(time),
                                        "vcm": np.full_like(time, 0.9),
                                        **node_columns(time, errors)})
 
@@ -216,8 +218,10 @@ def test_avdd_loss_margin_from_first_output_to_move(tmp_path, capsys, first):
     assert found["t_left_us"] == pytest.approx(11.0, abs=0.02)
     assert found["t_unready_us"] == pytest.approx(10.5, abs=0.02)
     assert found["ready_margin_us"] == pytest.approx(0.5, abs=0.02)
+    assert found["t_clamp_us"] == pytest.approx(12.5, abs=0.02)
     assert found["ok_fall_v"] == pytest.approx(1.8 - 0.018 * 10.4, abs=0.01)
     assert found["clamp_err_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert "brown_wake_us" not in found
 
 
 def test_avdd_loss_late_ready_is_negative(tmp_path, capsys):
@@ -232,13 +236,98 @@ def test_avdd_loss_without_ready_falling_fails(tmp_path):
         post.avdd_loss(tmp_path)
 
 
+def brown_record(tmp_path, vdd, ready_back, settle_tau, mode_back=None, ok_dip=0.0):
+    """avdd falls from vdd at 240 us to 1.0 V over 100 us, stays 50 us
+    and returns over 100 us. ready falls at 250 us and rises again at
+    ready_back. The outputs leave at 255 us and return from 520 us with
+    settle_tau. With mode_back, mode_5k is high up to 254 us and again
+    from mode_back, and bias_ok dips by ok_dip 5 us after it."""
+    time = np.linspace(0, 1100e-6, 22001)
+    down = np.clip((time - 240e-6) / 100e-6, 0, 1)
+    up = np.clip((time - 390e-6) / 100e-6, 0, 1)
+    avdd = vdd - (vdd - 1.0) * down + (vdd - 1.0) * up
+    excursion = np.where(time < 255e-6, 0.0, 0.3)
+    excursion = np.where(time < 520e-6, excursion,
+                         0.3 * np.exp(-np.clip(time - 520e-6, 0, None) / settle_tau))
+    outp = 1.15 - excursion
+    outn = 0.65 + excursion
+    ready = np.where((time < 250e-6) | (time >= ready_back), 1.8, 0.0)
+    clamp_b = np.where((time >= 252e-6) & (time < 500e-6), 1.8, 0.0)
+    bias_ok = np.where((time < 249e-6) | (time >= 470e-6), avdd, 0.0)
+    mode_5k = np.zeros_like(time)
+    if mode_back is not None:
+        mode_5k = np.where((time < 254e-6) | (time >= mode_back), 1.8, 0.0)
+        bias_ok = np.where((time >= mode_back + 5e-6) & (time < mode_back + 6e-6),
+                           bias_ok - ok_dip, bias_ok)
+    errors = {name: np.full_like(time, 1e-3) for name in NODES}
+    write(tmp_path / "avdd_loss.dat", {"time": time, "avdd": avdd, "dvdd": np.full_like(time, 1.8),
+                                       "outp": outp, "outn": outn, "vod": outp - outn,
+                                       "voc": (outp + outn) / 2, "ready": ready,
+                                       "clamp_b": clamp_b, "bias_ok": bias_ok, "mode_5k": mode_5k,
+                                       "vcm": np.full_like(time, 0.9),
+                                       **node_columns(time, errors)})
+
+
+def test_brown_out_return_from_the_supply_range(tmp_path, capsys):
+    # From 1.98 V avdd passes 1.62 V at 390 + 100*0.62/0.98 us
+    brown_record(tmp_path, vdd=1.98, ready_back=700e-6, settle_tau=20e-6)
+    post.avdd_loss(tmp_path)
+    found = figures(capsys)
+    back = 390.0 + 100.0 * 0.62 / 0.98
+    settled = 520.0 + 20.0 * np.log(0.6 / 10e-3)
+    assert found["brown_ready_us"] == pytest.approx(700.0 - back, abs=0.1)
+    assert found["brown_wake_us"] == pytest.approx(700.0 - back, abs=0.1)
+    assert found["brown_lag_us"] == pytest.approx(700.0 - settled, abs=0.1)
+    assert "ok_low_v" not in found
+
+
+def test_brown_out_ready_before_the_outputs(tmp_path, capsys):
+    # At 1.62 V the return is the end of the ramp, and the outputs
+    # settle after ready
+    brown_record(tmp_path, vdd=1.62, ready_back=560e-6, settle_tau=40e-6)
+    post.avdd_loss(tmp_path)
+    found = figures(capsys)
+    settled = 520.0 + 40.0 * np.log(0.6 / 10e-3)
+    assert found["brown_ready_us"] == pytest.approx(70.0, abs=0.1)
+    assert found["brown_wake_us"] == pytest.approx(settled - 490.0, abs=0.1)
+    assert found["brown_lag_us"] == pytest.approx(560.0 - settled, abs=0.1)
+    assert found["brown_lag_us"] < 0
+
+
+@pytest.mark.parametrize("dip", [0.2, 0.9])
+def test_brown_out_lowest_bias_ok_after_the_mode_returns(tmp_path, capsys, dip):
+    brown_record(tmp_path, vdd=1.8, ready_back=900e-6, settle_tau=20e-6,
+                 mode_back=600e-6, ok_dip=dip)
+    post.avdd_loss(tmp_path)
+    found = figures(capsys)
+    assert found["t_mode_back_us"] == pytest.approx(360.0, abs=0.05)
+    assert found["ok_low_v"] == pytest.approx(1.8 - dip, abs=1e-6)
+
+
+def test_brown_out_without_the_mode_returning_fails(tmp_path):
+    brown_record(tmp_path, vdd=1.8, ready_back=900e-6, settle_tau=20e-6, mode_back=2.0)
+    with pytest.raises(settle.SettleError):
+        post.avdd_loss(tmp_path)
+
+
+def test_brown_out_without_ready_returning_fails(tmp_path):
+    brown_record(tmp_path, vdd=1.8, ready_back=2.0, settle_tau=20e-6)
+    with pytest.raises(settle.SettleError):
+        post.avdd_loss(tmp_path)
+
+
 # ------------------------------------------------------------------
 # Mode change
 # ------------------------------------------------------------------
-def mode_change_record(tmp_path, unready_at, ready_at, leave_at, settle_tau, ready_at_step=True):
+def mode_change_record(tmp_path, unready_at, ready_at, leave_at, settle_tau, ready_at_step=True,
+                       to_5k=True, ok_dip=0.0):
     time = np.linspace(0, 960e-6, 96001)
     step = 260e-6
     selected = np.where(time < step, 0.0, 1.8)
+    mode_5k = np.where(time < step + 3e-6, 0.0, 1.8)
+    if not to_5k:
+        selected, mode_5k = 1.8 - selected, 1.8 - mode_5k
+    bias_ok = np.where((time >= step + 10e-6) & (time < step + 11e-6), 1.8 - ok_dip, 1.8)
     ready = np.where((time < unready_at) | (time >= ready_at), 1.8, 0.0)
     if not ready_at_step:
         ready = np.where(time < ready_at, 0.0, 1.8)
@@ -249,7 +338,8 @@ def mode_change_record(tmp_path, unready_at, ready_at, leave_at, settle_tau, rea
     outn = 0.9 - vod / 2
     write(tmp_path / "mode_change.dat", {"time": time, "outp": outp, "outn": outn, "vod": vod,
                                          "voc": np.full_like(time, 0.9), "ready": ready,
-                                         "sel_5k": selected, "dvdd": np.full_like(time, 1.8)})
+                                         "sel_5k": selected, "bias_ok": bias_ok, "mode_5k": mode_5k,
+                                         "dvdd": np.full_like(time, 1.8)})
 
 
 def test_mode_change_ready_falls_first(tmp_path, capsys):
@@ -279,3 +369,20 @@ def test_mode_change_needs_ready_at_the_step(tmp_path):
                        settle_tau=40e-6, ready_at_step=False)
     with pytest.raises(settle.SettleError):
         post.mode_change(tmp_path)
+
+
+@pytest.mark.parametrize("dip", [0.3, 1.1])
+def test_mode_change_lowest_bias_ok_into_the_5k_mode(tmp_path, capsys, dip):
+    mode_change_record(tmp_path, unready_at=260.5e-6, ready_at=620e-6, leave_at=260.6e-6,
+                       settle_tau=40e-6, ok_dip=dip)
+    post.mode_change(tmp_path)
+    found = figures(capsys)
+    assert found["t_mode_back_us"] == pytest.approx(3.0, abs=0.02)
+    assert found["ok_low_v"] == pytest.approx(1.8 - dip, abs=1e-6)
+
+
+def test_mode_change_into_the_10k_mode_has_no_bias_ok_figure(tmp_path, capsys):
+    mode_change_record(tmp_path, unready_at=260.5e-6, ready_at=620e-6, leave_at=260.6e-6,
+                       settle_tau=40e-6, to_5k=False, ok_dip=0.5)
+    post.mode_change(tmp_path)
+    assert "ok_low_v" not in figures(capsys)
