@@ -153,7 +153,9 @@ xlvl_hi1   lvl_hi1  lvl_hi2  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xlvl_hi2   lvl_hi2  lvl_hi3  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xlvl_hi3   lvl_hi3  lvl_hi4  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xlvl_hi4   lvl_hi4  lvl_hi5  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
-xlvl_hi5   lvl_hi5  lvl_r4   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_hi5   lvl_hi5  lvl_hi6  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_hi6   lvl_hi6  lvl_hi7  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
+xlvl_hi7   lvl_hi7  lvl_r4   avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xlvl_lo0   lvl_lo0  avss     avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xlvl_mode_hi lvl_hi0 m5_b    lvl_r4   avss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9    as=2.9    pd=20.58 ps=20.58
 xlvl_mode_lo lvl_lo0 m5_b    avss     avss sky130_fd_pr__nfet_01v8     w=10   l=0.5 ad=2.9    as=2.9    pd=20.58 ps=20.58
