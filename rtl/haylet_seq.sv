@@ -108,6 +108,7 @@ module haylet_seq (
     logic       loss;
     logic       change;
     logic       leave;
+    logic       opening;
     logic       phase;
     logic       step;
 
@@ -118,6 +119,11 @@ module haylet_seq (
     // ready low and the clamp as it was, so ready always falls at least
     // a clock cycle before the clamp closes.
     assign leave = !bias_seen || change;
+
+    // The settle count ends with the clamp opening, unless the sequence
+    // leaves on that edge or bias_ok has fallen, even by too little for
+    // the synchroniser to have passed the fall yet
+    assign opening = state == SETTLE && !leave && !lost && step && count >= settle_limit;
 
     // In the 5 kHz mode both counts advance every second clock
     assign step = ~mode_5k | phase;
@@ -150,7 +156,7 @@ module haylet_seq (
                     if (leave) begin
                         state <= LEAVE;
                         count <= 8'd0;
-                    end else if (step && count >= settle_limit) begin
+                    end else if (opening) begin
                         state <= ACTIVE;
                         count <= 8'd1;
                     end else if (step) begin
@@ -184,7 +190,7 @@ module haylet_seq (
     always_ff @(posedge clk or posedge hold) begin
         if (hold)
             clamp <= 1'b1;
-        else if (state == SETTLE && !leave && step && count >= settle_limit)
+        else if (opening)
             clamp <= 1'b0;
         else if (state != ACTIVE && state != SETTLE)
             clamp <= 1'b1;
