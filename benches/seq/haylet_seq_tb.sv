@@ -20,9 +20,24 @@ module haylet_seq_tb;
     localparam real WAKE_MAX_NS     = 300000.0;
     localparam real WAKE_MAX_5K_NS  = 600000.0;
     localparam real GLITCH_NS       = 300.0;
-    localparam int  SYNC_EDGES      = 3;
     localparam int  READY_BOUND     = 2000;
     localparam int  MESSAGES_MAX    = 40;
+
+    // Edges from an input to the sequence. bias_en rises on the third
+    // edge after hold is released. bias_ok starts the settle count on the
+    // fourth edge after it rises, because lost clears on the first. The
+    // third edge after a change of sel_5k sees it.
+    localparam int  HOLD_EDGES      = 3;
+    localparam int  BIAS_EDGES      = 4;
+    localparam int  SEL_EDGES       = 3;
+
+    // Edges after a fall of bias_ok with the sequence on. The clamp
+    // closes on the fourth. mode_5k follows sel_5k again on the first edge
+    // that is both the ninth or later after the fall and the fifth or
+    // later after bias_ok last rose.
+    localparam int  CLOSE_EDGE      = 4;
+    localparam int  RETURN_EDGE     = 9;
+    localparam int  RISE_EDGES      = 5;
 
     // ------------------------------------------------------------------
     // Sequencer
@@ -100,42 +115,126 @@ module haylet_seq_tb;
     assign settled = mode_5k === 1'b1 ? settled_5k : settled_10k;
 
     // ------------------------------------------------------------------
-    // Expected behaviour
+    // Expected sequence
     // ------------------------------------------------------------------
 
-    // Hold is pd or not rst_n and acts without the clock. Otherwise
-    // bias_en rises on the third edge after hold is released (two
-    // synchroniser flip-flops and the sequence). bias_ok takes the
-    // same three edges to start the settle count, so the clamp opens
-    // on the edge where bias_ok has been sampled high settle + 3 times
-    // in a row, and ready rises ready cycles after that. In the 5 kHz
-    // mode both counts take twice their cycles. A fall of bias_ok
-    // clamps and drops ready at once.
+    // Cycle model of the sequencer, stepped on every clock edge from the
+    // values ahead of the edge. hold (pd or not rst_n) resets it at once.
+    // A fall of bias_ok, however short, drops ready at once and sets
+    // lost, which holds the input of the bias synchroniser low until an
+    // edge in WAIT finds bias_ok high. Every way out of SETTLE and ACTIVE
+    // spends one edge in LEAVE, with ready low and the clamp as it was.
+    // A fall of bias_ok still seen in LEAVE holds mode_5k low in WAIT
+    // until bias_ok is seen again, which costs one more edge in WAIT. In
+    // the 5 kHz mode both counts take twice their cycles.
+    typedef enum int {OFF, WAIT, SETTLE, ACTIVE, LEAVE} stage_t;
+
     logic hold_pin;
     assign hold_pin = pd | ~rst_n;
 
-    int  settle_cycles = 16;
-    int  ready_cycles  = 160;
-    int  released;
-    int  bias_run;
-    int  open_run;
-    bit  fell;
-    bit  glitched;
+    int settle_cycles = 16;
+    int ready_cycles  = 160;
 
-    // sel_5k passes its own two flip-flops, reset by hold. The mode
-    // follows the synchronised pin while the sequence waits (OFF and
-    // WAIT). In SETTLE and ACTIVE a new value closes the clamp and drops
-    // ready on the edge that sees it and returns to the wait, so the
-    // mode moves one edge later and the settle count starts again on
-    // that edge. running is true in SETTLE and ACTIVE.
-    logic [1:0] sel_model;
-    logic       mode_model;
-    bit         running;
-    int         mode_moves;
+    stage_t     stage;
+    int         released;
+    int         stage_edges;
+    logic [1:0] sel_samples;
+    logic [1:0] bias_samples;
+    bit         lost_model;
+    bit         loss_model;
+    bit         mode_model;
+    bit         clamp_model;
+    bit         ready_model;
+    bit         bias_en_model;
 
-    bit  reset_seen;
-    int  checks;
-    int  failures;
+    function automatic void reset_model();
+        stage         = OFF;
+        released      = 0;
+        stage_edges   = 0;
+        sel_samples   = 2'b00;
+        bias_samples  = 2'b00;
+        lost_model    = 1'b1;
+        loss_model    = 1'b0;
+        mode_model    = 1'b0;
+        clamp_model   = 1'b1;
+        ready_model   = 1'b0;
+        bias_en_model = 1'b0;
+    endfunction
+
+    function automatic void step_model();
+        bit sel_seen;
+        bit bias_seen;
+        bit leave;
+        int scale;
+
+        sel_seen  = sel_samples[1];
+        bias_seen = bias_samples[1];
+        leave     = !bias_seen || sel_seen != mode_model;
+        scale     = mode_model ? 2 : 1;
+
+        sel_samples  = {sel_samples[0], sel_5k === 1'b1};
+        bias_samples = {bias_samples[0], bias_ok === 1'b1 && !lost_model};
+        if (released < 1000000)
+            released++;
+
+        case (stage)
+            OFF: begin
+                mode_model = sel_seen;
+                if (released >= HOLD_EDGES) begin
+                    stage         = WAIT;
+                    bias_en_model = 1'b1;
+                end
+            end
+
+            WAIT: begin
+                mode_model = sel_seen && !loss_model;
+                lost_model = bias_ok !== 1'b1;
+                if (bias_seen && loss_model) begin
+                    loss_model = 1'b0;
+                end else if (bias_seen) begin
+                    stage       = SETTLE;
+                    stage_edges = 0;
+                end
+            end
+
+            // The clamp never opens after a fall of bias_ok, even with
+            // the fall not yet through the synchroniser
+            SETTLE: begin
+                stage_edges++;
+                if (leave) begin
+                    stage = LEAVE;
+                end else if (stage_edges >= settle_cycles * scale && !lost_model) begin
+                    stage       = ACTIVE;
+                    stage_edges = 0;
+                    clamp_model = 1'b0;
+                end
+            end
+
+            ACTIVE: begin
+                stage_edges++;
+                if (leave) begin
+                    stage       = LEAVE;
+                    ready_model = 1'b0;
+                end else if (stage_edges >= ready_cycles * scale && !lost_model) begin
+                    ready_model = 1'b1;
+                end
+            end
+
+            LEAVE: begin
+                stage       = WAIT;
+                clamp_model = 1'b1;
+                if (!bias_seen)
+                    loss_model = 1'b1;
+            end
+        endcase
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------
+    bit    reset_seen;
+    int    checks;
+    int    failures;
     string scenario = "power-up";
 
     function automatic void expect_level(string signal, logic actual, logic wanted, string when);
@@ -157,128 +256,87 @@ module haylet_seq_tb;
         end
     endfunction
 
-    function automatic int scale();
-        return mode_model === 1'b1 ? 2 : 1;
-    endfunction
-
-    // A fall of bias_ok that no edge samples (a glitch) leaves the
-    // restart some freedom. The clamp must stay shut for settle full
-    // cycles after bias_ok returns and open by settle + 3 edges, and
-    // ready follows the clamp by exactly ready cycles. The mode is not
-    // compared after a glitch, since the wait may end before bias_run
-    // says, and no mode change is made there.
     function automatic void check_outputs(string when);
-        int settle_edges;
-        int ready_edges;
-
         if (!reset_seen)
             return;
 
-        settle_edges = settle_cycles * scale();
-        ready_edges  = ready_cycles * scale();
-
-        expect_level("bias_en", bias_en, !hold_pin && released >= SYNC_EDGES, when);
-
-        if (hold_pin || !bias_ok) begin
-            expect_level("clamp", clamp, 1'b1, when);
-            expect_level("ready", ready, 1'b0, when);
-        end else if (!glitched) begin
-            expect_level("clamp", clamp, bias_run < settle_edges + SYNC_EDGES, when);
-            expect_level("ready", ready, bias_run >= settle_edges + SYNC_EDGES + ready_edges, when);
-        end else begin
-            if (bias_run <= settle_edges)
-                expect_level("clamp", clamp, 1'b1, when);
-            else if (bias_run >= settle_edges + SYNC_EDGES)
-                expect_level("clamp", clamp, 1'b0, when);
-            expect_level("ready", ready, open_run > ready_edges, when);
-        end
-
-        if (hold_pin)
-            expect_level("mode_5k", mode_5k, 1'b0, when);
-        else if (!glitched)
-            expect_level("mode_5k", mode_5k, mode_model, when);
+        expect_level("bias_en", bias_en, bias_en_model, when);
+        expect_level("clamp",   clamp,   clamp_model,   when);
+        expect_level("ready",   ready,   ready_model,   when);
+        expect_level("mode_5k", mode_5k, mode_model,    when);
 
         if (ready === 1'b1)
             expect_true(settled === 1'b1, {when, ": ready before the outputs settled"});
     endfunction
 
+    // Times of the last events
+    realtime edge_time;
+    realtime hold_time;
+    realtime bias_rise_time;
+    realtime bias_fall_time;
+    realtime open_time;
+    realtime close_time;
+    realtime ready_rise_time;
+    realtime ready_fall_time;
+    realtime mode_time;
+    int      rise_edges;
+
+    always @(posedge bias_ok) begin
+        bias_rise_time = $realtime;
+        rise_edges     = 0;
+    end
+
+    always @(negedge clamp) open_time       = $realtime;
+    always @(posedge clamp) close_time      = $realtime;
+    always @(posedge ready) ready_rise_time = $realtime;
+    always @(negedge ready) ready_fall_time = $realtime;
+
+    // Model steps
     always @(posedge hold_pin) begin
+        hold_time  = $realtime;
         reset_seen = 1'b1;
-        released = 0;
-        bias_run = 0;
-        open_run = 0;
-        glitched = 1'b0;
-        sel_model  = 2'b00;
-        mode_model = 1'b0;
-        running    = 1'b0;
+        reset_model();
         #1 check_outputs("hold");
     end
 
     always @(negedge bias_ok) begin
-        bias_run = 0;
-        open_run = 0;
-        fell     = 1'b1;
+        bias_fall_time = $realtime;
+        if (!hold_pin) begin
+            ready_model = 1'b0;
+            lost_model  = 1'b1;
+        end
         #1 check_outputs("bias_ok fall");
     end
 
-    // Clamp and edge time ahead of the sequencer's own update
-    logic    clamp_before;
-    realtime edge_time;
+    // The clamp level ahead of the sequencer's own update
+    logic clamp_before;
 
     always @(posedge clk) begin
-        bit   was_running;
-        bit   change_seen;
-        logic seen;
-
         clamp_before = clamp;
         edge_time    = $realtime;
-        change_seen  = 1'b0;
+        if (rise_edges < 1000000)
+            rise_edges++;
 
-        if (!hold_pin) begin
-            if (released < 1000000)
-                released++;
-
-            seen        = sel_model[1];
-            sel_model   = {sel_model[0], sel_5k};
-            was_running = running;
-            if (was_running)
-                change_seen = seen !== mode_model;
-            else
-                mode_model = seen;
-
-            if (bias_ok) begin
-                if (fell)
-                    glitched = 1'b1;
-                bias_run++;
-            end else begin
-                glitched = 1'b0;
-                bias_run = 0;
-            end
-
-            if (was_running) begin
-                if (fell || !bias_ok || change_seen)
-                    running = 1'b0;
-                if (change_seen && bias_run >= SYNC_EDGES)
-                    bias_run = SYNC_EDGES - 1;
-            end else if (bias_run >= SYNC_EDGES) begin
-                running = 1'b1;
-            end
-        end
-        fell = 1'b0;
-
-        #1;
-        if (clamp === 1'b0)
-            open_run++;
+        if (hold_pin)
+            reset_model();
         else
-            open_run = 0;
-        check_outputs("edge");
+            step_model();
+
+        #1 check_outputs("edge");
     end
+
+    // ------------------------------------------------------------------
+    // Order of the outputs
+    // ------------------------------------------------------------------
 
     // The mode moves on a clock edge, one edge or more after the clamp
     // closed, and never with ready high. hold resets it at any time.
+    int mode_moves;
+
     always @(mode_5k) begin
         if (reset_seen && !hold_pin) begin
             mode_moves++;
+            mode_time = $realtime;
             expect_true($realtime == edge_time, "mode_5k moved between clock edges");
             expect_true(clamp_before === 1'b1, "mode_5k moved with the clamp open");
             #1;
@@ -287,18 +345,114 @@ module haylet_seq_tb;
         end
     end
 
-    // Times of the last events
-    realtime bias_rise_time;
-    realtime open_time;
-    realtime close_time;
-    realtime ready_rise_time;
-    realtime ready_fall_time;
+    // Apart from hold, the clamp moves on a clock edge and closes with
+    // ready low. Where ready was high with the clamp open, it must have
+    // fallen at least a cycle before, so never on the same edge.
+    always @(clamp) begin
+        realtime moved;
+        moved = $realtime;
+        if (reset_seen && !hold_pin) begin
+            expect_true(moved == edge_time, "clamp moved between clock edges");
+            if (clamp === 1'b1) begin
+                #1;
+                expect_level("ready", ready, 1'b0, "clamp closed");
+                if (ready_rise_time >= open_time)
+                    expect_true(moved - ready_fall_time >= PERIOD_NS,
+                                $sformatf("ready fell %0.3f us before the clamp closed",
+                                          (moved - ready_fall_time) / 1000.0));
+            end
+        end
+    end
 
-    always @(posedge bias_ok) bias_rise_time  = $realtime;
-    always @(negedge clamp)   open_time       = $realtime;
-    always @(posedge clamp)   close_time      = $realtime;
-    always @(posedge ready)   ready_rise_time = $realtime;
-    always @(negedge ready)   ready_fall_time = $realtime;
+    // A fall of bias_ok with the sequence on, followed until ready. ready
+    // falls at once, the clamp keeps its level over three edges and closes
+    // on the fourth, and mode_5k is low from the fifth until the edge that
+    // starts the settle count afresh, where it follows sel_5k.
+    bit following;
+
+    always @(negedge bias_ok) begin
+        if (reset_seen && !hold_pin && !following && (stage == SETTLE || stage == ACTIVE)
+            && sel_samples == {2{mode_model}} && (sel_5k === 1'b1) == mode_model)
+            follow_fall();
+    end
+
+    task automatic follow_fall();
+        bit         was_open;
+        logic       old_mode;
+        logic       new_mode;
+        logic [1:0] pin;
+        bit         restarted;
+        realtime    start_time;
+        realtime    restart_time;
+        int         count;
+        int         scale;
+        string      when;
+
+        following  = 1'b1;
+        start_time = $realtime;
+        was_open   = clamp === 1'b0;
+        old_mode   = mode_5k;
+        pin        = {sel_5k, sel_5k};
+        restarted  = 1'b0;
+
+        #1 expect_level("ready", ready, 1'b0, "at the fall of bias_ok");
+
+        // Close, hold the mode low, restart
+        for (count = 1; count <= READY_BOUND && !restarted; count++) begin
+            @(posedge clk);
+            new_mode = pin[1];
+            pin      = {pin[0], sel_5k};
+            #1;
+            if (hold_pin || hold_time > start_time) begin
+                following = 1'b0;
+                return;
+            end
+
+            when = $sformatf("edge %0d after the fall of bias_ok", count);
+            expect_level("ready", ready, 1'b0, when);
+            if (count < CLOSE_EDGE) begin
+                expect_level("clamp", clamp, !was_open, when);
+                expect_level("mode_5k", mode_5k, old_mode, when);
+            end else if (count == CLOSE_EDGE) begin
+                expect_level("clamp", clamp, 1'b1, when);
+                expect_level("mode_5k", mode_5k, old_mode, when);
+                if (was_open)
+                    expect_true(close_time == edge_time, {when, ": clamp not closed on that edge"});
+            end else if (count >= RETURN_EDGE && bias_ok === 1'b1 && rise_edges >= RISE_EDGES) begin
+                expect_level("clamp", clamp, 1'b1, when);
+                expect_level("mode_5k", mode_5k, new_mode, {when, ", bias_ok seen again"});
+                restarted    = 1'b1;
+                restart_time = edge_time;
+            end else begin
+                expect_level("clamp", clamp, 1'b1, when);
+                expect_level("mode_5k", mode_5k, 1'b0, {when, ", bias_ok not yet seen again"});
+            end
+        end
+        expect_true(restarted, "no restart after the fall of bias_ok");
+
+        // Both counts afresh in the mode taken
+        scale = new_mode ? 2 : 1;
+        count = 0;
+        while (restarted && ready !== 1'b1 && count < READY_BOUND) begin
+            @(posedge clk);
+            #1;
+            count++;
+            if (hold_pin || hold_time > start_time || bias_fall_time > restart_time
+                || sel_5k !== new_mode) begin
+                following = 1'b0;
+                return;
+            end
+        end
+        if (restarted) begin
+            expect_true(open_time - restart_time == scale * settle_cycles * PERIOD_NS,
+                        $sformatf("clamp opened %0.0f edges after the restart, expected %0d",
+                                  (open_time - restart_time) / PERIOD_NS, scale * settle_cycles));
+            expect_true(ready_rise_time - open_time == scale * ready_cycles * PERIOD_NS,
+                        $sformatf("ready rose %0.0f edges after the clamp opened, expected %0d",
+                                  (ready_rise_time - open_time) / PERIOD_NS, scale * ready_cycles));
+        end
+        following = 1'b0;
+    endtask
 
     // ------------------------------------------------------------------
     // Stimulus helpers
@@ -405,42 +559,84 @@ module haylet_seq_tb;
         release_time = $realtime;
     endtask
 
-    // Mode change a quarter cycle after an edge. The pin reaches the
-    // sequence on the third edge, as bias_ok does, and the mode moves on
-    // the fourth, or on the third where the sequence already waits.
+    // Settle count restarted on an edge, checked to ready
+    realtime restart_time;
+    bit      restart_known;
+
+    task automatic expect_restart(input logic mode);
+        int scale;
+
+        if (!restart_known)
+            return;
+        scale = mode === 1'b1 ? 2 : 1;
+        wait_clamp_open();
+        expect_true(open_time - restart_time == scale * settle_cycles * PERIOD_NS,
+                    $sformatf("clamp opened %0.0f edges after the settle count restarted, expected %0d",
+                              (open_time - restart_time) / PERIOD_NS, scale * settle_cycles));
+        wait_ready(1'b0);
+        expect_true(ready_rise_time - open_time == scale * ready_cycles * PERIOD_NS,
+                    $sformatf("ready rose %0.0f edges after the clamp opened, expected %0d",
+                              (ready_rise_time - open_time) / PERIOD_NS, scale * ready_cycles));
+    endtask
+
+    // Lasting change of sel_5k a quarter cycle after an edge, seen on the
+    // third edge. In SETTLE and ACTIVE ready falls on that edge, the clamp
+    // closes on the next, and mode_5k moves on the one after, where the
+    // settle count restarts. In OFF and WAIT the mode moves on the third.
     task automatic change_mode(input logic value);
         logic old_mode;
         bit   was_open;
         bit   was_ready;
+        bit   was_on;
 
-        old_mode     = mode_5k;
-        was_open     = clamp === 1'b0;
-        was_ready    = ready === 1'b1;
-        sel_5k       = value;
-        release_time = $realtime;
+        old_mode      = mode_5k;
+        restart_known = 1'b0;
+        sel_5k        = value;
+        release_time  = $realtime;
 
-        edges(SYNC_EDGES - 1);
+        edges(SEL_EDGES - 1);
         expect_level("mode_5k", mode_5k, old_mode, "change not yet seen");
-        if (was_open)
-            expect_level("clamp", clamp, 1'b0, "change not yet seen");
-        if (was_ready)
-            expect_level("ready", ready, 1'b1, "change not yet seen");
+        was_open  = clamp === 1'b0;
+        was_ready = ready === 1'b1;
+        was_on    = stage == SETTLE || stage == ACTIVE;
 
+        // Sequence waiting
         edges(1);
-        if (was_open) begin
-            expect_true(close_time == edge_time, "clamp not closed on the edge that saw the change");
-            expect_level("mode_5k", mode_5k, old_mode, "edge that saw the change");
+        if (!was_on) begin
+            expect_level("mode_5k", mode_5k, value, "edge that saw the change");
+            if (value !== old_mode)
+                expect_true(mode_time == edge_time, "mode_5k not moved on the edge that saw the change");
+            restart_known = stage == SETTLE;
+            restart_time  = edge_time;
+            return;
         end
+
+        // Sequence on
+        expect_level("ready", ready, 1'b0, "edge that saw the change");
         if (was_ready)
             expect_true(ready_fall_time == edge_time, "ready not dropped on the edge that saw the change");
+        expect_level("clamp", clamp, !was_open, "edge that saw the change");
+        expect_level("mode_5k", mode_5k, old_mode, "edge that saw the change");
 
         edges(1);
-        expect_level("mode_5k", mode_5k, value, "edge after the change was seen");
+        expect_level("clamp", clamp, 1'b1, "edge after the change was seen");
+        if (was_open)
+            expect_true(close_time == edge_time, "clamp not closed on the edge after the change was seen");
+        expect_level("mode_5k", mode_5k, old_mode, "edge after the change was seen");
+
+        edges(1);
+        expect_level("mode_5k", mode_5k, value, "second edge after the change was seen");
+        if (value !== old_mode)
+            expect_true(mode_time == edge_time,
+                        "mode_5k not moved on the second edge after the change was seen");
+        restart_known = 1'b1;
+        restart_time  = edge_time;
     endtask
 
     // A change that the sequence must follow back to ready in the new mode
     task automatic change_and_recover(input logic value);
         change_mode(value);
+        expect_restart(value);
         wait_ready(1'b1);
         expect_level("mode_5k", mode_5k, value, "ready");
     endtask
@@ -454,38 +650,71 @@ module haylet_seq_tb;
 
     // Pulse of sel_5k between two edges, which no edge samples
     task automatic short_change();
-        int moves;
-        bit was_ready;
+        int      moves;
+        bit      was_open;
+        bit      was_ready;
+        realtime closed;
 
         moves     = mode_moves;
+        was_open  = clamp === 1'b0;
         was_ready = ready === 1'b1;
+        closed    = close_time;
         sel_5k    = ~sel_5k;
         #(GLITCH_NS);
         sel_5k    = ~sel_5k;
-        edges(SYNC_EDGES + 3);
+        edges(SEL_EDGES + 3);
         expect_true(mode_moves == moves, "mode_5k moved on an unsampled pulse");
+        if (was_open)
+            expect_true(close_time == closed, "clamp closed on an unsampled pulse of sel_5k");
         if (was_ready)
             expect_level("ready", ready, 1'b1, "unsampled pulse of sel_5k");
     endtask
 
-    // Pulse of sel_5k over one edge, seen for one cycle. With the clamp
-    // open it costs a new settling in the same mode.
+    // Pulse of sel_5k over one edge, seen for one cycle. With the sequence
+    // on it costs a new settling in the same mode, in the order of a
+    // lasting change, with mode_5k unmoved.
     task automatic sampled_change();
-        int moves;
-        bit was_open;
+        int   moves;
+        logic old_mode;
+        bit   was_open;
+        bit   was_ready;
+        bit   was_on;
 
         #(PERIOD_NS / 2);
-        moves    = mode_moves;
-        was_open = clamp === 1'b0;
-        sel_5k   = ~sel_5k;
+        moves         = mode_moves;
+        old_mode      = mode_5k;
+        restart_known = 1'b0;
+        sel_5k        = ~sel_5k;
         #(0.6 * PERIOD_NS);
-        sel_5k   = ~sel_5k;
-        release_time = $realtime;
-        edges(SYNC_EDGES);
-        if (was_open) begin
-            expect_true(mode_moves == moves, "mode_5k moved on a pulse seen with the clamp open");
-            expect_level("clamp", clamp, 1'b1, "pulse of sel_5k seen");
+        sel_5k        = ~sel_5k;
+        release_time  = $realtime;
+
+        edges(SEL_EDGES - 2);
+        was_open  = clamp === 1'b0;
+        was_ready = ready === 1'b1;
+        was_on    = stage == SETTLE || stage == ACTIVE;
+
+        edges(1);
+        if (!was_on) begin
+            edges(2);
+            return;
         end
+
+        expect_level("ready", ready, 1'b0, "edge that saw the pulse of sel_5k");
+        if (was_ready)
+            expect_true(ready_fall_time == edge_time, "ready not dropped on the edge that saw the pulse");
+        expect_level("clamp", clamp, !was_open, "edge that saw the pulse of sel_5k");
+
+        edges(1);
+        expect_level("clamp", clamp, 1'b1, "edge after the pulse of sel_5k was seen");
+        if (was_open)
+            expect_true(close_time == edge_time, "clamp not closed on the edge after the pulse was seen");
+
+        edges(1);
+        expect_true(mode_moves == moves, "mode_5k moved on a pulse seen with the sequence on");
+        restart_known = 1'b1;
+        restart_time  = edge_time;
+        expect_restart(old_mode);
     endtask
 
     // Edges from bias_ok to the clamp opening, less the synchroniser,
@@ -496,7 +725,7 @@ module haylet_seq_tb;
     task automatic timed_wake(input logic [7:0] settle_value, input logic [7:0] ready_value,
                               input int settle_wanted, input int ready_wanted);
         wake(settle_value, ready_value, settle_wanted, ready_wanted);
-        settle_measured = $rtoi((open_time - bias_rise_time) / PERIOD_NS) + 1 - SYNC_EDGES;
+        settle_measured = $rtoi((open_time - bias_rise_time) / PERIOD_NS) + 1 - BIAS_EDGES;
         ready_measured  = $rtoi((ready_rise_time - open_time) / PERIOD_NS + 0.5);
         expect_true(settle_measured == cycles(settle_wanted),
                     $sformatf("settle count took %0d edges, expected %0d",
@@ -574,7 +803,7 @@ module haylet_seq_tb;
             hold_with_counts(8'd40, 8'd160, 40, 160);
             release_hold();
             wait_bias_ok();
-            edges(SYNC_EDGES + cycles(20));
+            edges(BIAS_EDGES + cycles(20));
             pulse_pd(2.5 * PERIOD_NS);
             wait_ready(1'b1);
 
@@ -582,7 +811,7 @@ module haylet_seq_tb;
             hold_with_counts(8'd40, 8'd160, 40, 160);
             release_hold();
             wait_bias_ok();
-            edges(SYNC_EDGES + cycles(30));
+            edges(BIAS_EDGES + cycles(30));
             pulse_pd(0.3 * PERIOD_NS);
             wait_ready(1'b1);
 
@@ -617,14 +846,26 @@ module haylet_seq_tb;
 
             scenario = {prefix, "bias_ok lost in SETTLE"};
             enter_settle();
-            edges(SYNC_EDGES + cycles(10));
+            edges(BIAS_EDGES + cycles(10));
             lose_avdd(4.3 * PERIOD_NS);
             wait_ready(1'b0);
 
-            scenario = {prefix, "bias_ok lost at the end of SETTLE"};
+            scenario = {prefix, "bias_ok lost two edges before the clamp opens"};
             enter_settle();
-            edges(SYNC_EDGES + cycles(30) - 2);
+            edges(BIAS_EDGES + cycles(30) - 3);
             lose_avdd(1.5 * PERIOD_NS);
+            wait_ready(1'b0);
+
+            scenario = {prefix, "bias_ok lost an edge before the clamp opens"};
+            enter_settle();
+            edges(BIAS_EDGES + cycles(30) - 2);
+            lose_avdd(1.5 * PERIOD_NS);
+            wait_ready(1'b0);
+
+            scenario = {prefix, "bias_ok lost as the clamp opens"};
+            enter_settle();
+            edges(BIAS_EDGES + cycles(30) - 1);
+            lose_avdd(2.5 * PERIOD_NS);
             wait_ready(1'b0);
 
             scenario = {prefix, "bias_ok lost in ACTIVE before ready"};
@@ -655,6 +896,40 @@ module haylet_seq_tb;
             lose_avdd(2.6 * PERIOD_NS);
             wait_ready(1'b0);
 
+            scenario = {prefix, "bias_ok lost for 40 cycles in ACTIVE after ready"};
+            edges(20);
+            lose_avdd(40.3 * PERIOD_NS);
+            wait_ready(1'b0);
+
+            // hold clears the loss, so the wake that follows is a fresh one
+            scenario = {prefix, "pd during a loss"};
+            edges(20);
+            avdd_good = 1'b0;
+            edges(12);
+            pulse_pd(2.5 * PERIOD_NS);
+            edges(HOLD_EDGES + 5);
+            expect_true(bias_ok === 1'b0, "bias_ok low after pd during a loss");
+            expect_level("mode_5k", mode_5k, five_k, "pd during a loss");
+            avdd_good = 1'b1;
+            wait_ready(1'b0);
+
+            scenario = {prefix, "rst_n during a loss, clock stopped"};
+            edges(20);
+            avdd_good = 1'b0;
+            edges(12);
+            clock_on = 1'b0;
+            #(2 * PERIOD_NS);
+            rst_n = 1'b0;
+            #(2 * PERIOD_NS);
+            rst_n = 1'b1;
+            #(2 * PERIOD_NS);
+            clock_on = 1'b1;
+            edges(HOLD_EDGES + 5);
+            expect_level("mode_5k", mode_5k, five_k, "rst_n during a loss");
+            avdd_good = 1'b1;
+            release_time = $realtime;
+            wait_ready(1'b1);
+
             // bias_ok glitches that no clock edge samples
             scenario = {prefix, "bias_ok glitch in WAIT"};
             hold_with_counts(8'd16, 8'd160, 16, 160);
@@ -666,13 +941,25 @@ module haylet_seq_tb;
 
             scenario = {prefix, "bias_ok glitch in SETTLE"};
             enter_settle();
-            edges(SYNC_EDGES + cycles(5));
+            edges(BIAS_EDGES + cycles(5));
             glitch();
             wait_ready(1'b0);
 
-            scenario = {prefix, "bias_ok glitch at the end of SETTLE"};
+            scenario = {prefix, "bias_ok glitch two edges before the clamp opens"};
             enter_settle();
-            edges(SYNC_EDGES + cycles(30) - 2);
+            edges(BIAS_EDGES + cycles(30) - 3);
+            glitch();
+            wait_ready(1'b0);
+
+            scenario = {prefix, "bias_ok glitch an edge before the clamp opens"};
+            enter_settle();
+            edges(BIAS_EDGES + cycles(30) - 2);
+            glitch();
+            wait_ready(1'b0);
+
+            scenario = {prefix, "bias_ok glitch as the clamp opens"};
+            enter_settle();
+            edges(BIAS_EDGES + cycles(30) - 1);
             glitch();
             wait_ready(1'b0);
 
@@ -882,11 +1169,19 @@ module haylet_seq_tb;
             @(posedge bias_ok);
             change_and_recover(value);
 
+            scenario = {"change seen on the edge that starts the settle count", direction};
+            five_k = !value;
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            release_hold();
+            @(posedge bias_ok);
+            edges(1);
+            change_and_recover(value);
+
             // SETTLE, early and at its last edges
             five_k = !value;
             scenario = {"change in SETTLE", direction};
             enter_settle();
-            edges(SYNC_EDGES + cycles(10));
+            edges(BIAS_EDGES + cycles(10));
             change_and_recover(value);
 
             five_k = !value;
@@ -915,7 +1210,7 @@ module haylet_seq_tb;
             hold_with_counts(8'd16, 8'd160, 16, 160);
             release_hold();
             wait_clamp_open();
-            edges(cycles(160) - SYNC_EDGES);
+            edges(cycles(160) - SEL_EDGES);
             change_and_recover(value);
 
             five_k = !value;
@@ -936,7 +1231,7 @@ module haylet_seq_tb;
             wake(8'd16, 8'd160, 16, 160);
             edges(20);
             sel_5k = value;
-            edges(SYNC_EDGES);
+            edges(SEL_EDGES);
             sel_5k = !value;
             wait_ready(1'b0);
             expect_level("mode_5k", mode_5k, !value, "ready");
@@ -950,9 +1245,26 @@ module haylet_seq_tb;
 
             scenario = {"unsampled pulse of sel_5k in SETTLE", direction};
             enter_settle();
-            edges(SYNC_EDGES + cycles(5));
+            edges(BIAS_EDGES + cycles(5));
             short_change();
             wait_ready(1'b1);
+
+            scenario = {"unsampled pulse of sel_5k in ACTIVE before ready", direction};
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            release_hold();
+            wait_clamp_open();
+            edges(cycles(40));
+            short_change();
+            wait_ready(1'b1);
+
+            scenario = {"sampled pulse of sel_5k in ACTIVE before ready", direction};
+            hold_with_counts(8'd16, 8'd160, 16, 160);
+            release_hold();
+            wait_clamp_open();
+            edges(cycles(40));
+            sampled_change();
+            wait_ready(1'b1);
+            expect_level("mode_5k", mode_5k, !value, "ready");
 
             scenario = {"sampled pulse of sel_5k in ACTIVE", direction};
             edges(20);
@@ -962,7 +1274,7 @@ module haylet_seq_tb;
 
             scenario = {"sampled pulse of sel_5k in SETTLE", direction};
             enter_settle();
-            edges(SYNC_EDGES + cycles(5));
+            edges(BIAS_EDGES + cycles(5));
             sampled_change();
             wait_ready(1'b1);
             expect_level("mode_5k", mode_5k, !value, "ready");
@@ -1039,6 +1351,29 @@ module haylet_seq_tb;
             change_mode(value);
             edges(2);
             lose_avdd(1.7 * PERIOD_NS);
+            wait_ready(1'b0);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            scenario = {"change during a loss", direction};
+            five_k = !value;
+            wake(8'd16, 8'd160, 16, 160);
+            edges(20);
+            avdd_good = 1'b0;
+            edges(10);
+            sel_5k = value;
+            edges(10);
+            avdd_good = 1'b1;
+            wait_ready(1'b0);
+            expect_level("mode_5k", mode_5k, value, "ready");
+
+            scenario = {"change as bias_ok returns after a loss", direction};
+            five_k = !value;
+            wake(8'd16, 8'd160, 16, 160);
+            edges(20);
+            lose_avdd(3.3 * PERIOD_NS);
+            wait_bias_ok();
+            edges(2);
+            sel_5k = value;
             wait_ready(1'b0);
             expect_level("mode_5k", mode_5k, value, "ready");
 

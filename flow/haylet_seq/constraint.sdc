@@ -21,11 +21,15 @@ set_output_delay 0.0 -clock clk [all_outputs]
 set_load 0.01 [all_outputs]
 
 # Asynchronous inputs
-# pd, rst_n and bias_ok have no relation to clk. They reach reset pins
-# and the first flip-flop of each two-flop synchroniser. A flip-flop
-# that they release either keeps its reset value at the next edge or is
-# read a cycle later, as the RTL explains, so recovery and removal are
-# not timed and every path from them is false.
+# pd, rst_n and bias_ok have no relation to clk. They reach set and
+# reset pins and the first flip-flop of each two-flop synchroniser. A
+# flip-flop that they release keeps its reset value at the next edge,
+# with one exception. lost, set by a fall of bias_ok, may clear on the
+# edge right after bias_ok rises in WAIT. There its level matters only
+# to the first flip-flop of the bias synchroniser, because ready, the
+# clamp and the sequence read it in SETTLE and ACTIVE alone. Recovery
+# and removal are therefore not timed, and every path from these pins
+# is false.
 set_false_path -from [get_ports {pd rst_n bias_ok}]
 
 # sel_5k may change at any time and reaches only the D pin of the first
