@@ -5,8 +5,8 @@
 * high-sheet poly, 362.6 um long), so I = n Ut ln(K) / R and the OTA
 * bandwidth follow the filter's 1/(R C). In the 5 kHz mode (m5 high,
 * m5_b low) every string gains its added units and every current
-* halves. m5 is not used inside the block and is kept for the port
-* list of the power-down network.
+* halves. m5 has no load here and keeps the mode pair of the other
+* blocks.
 *
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 
@@ -144,10 +144,11 @@ xlvl_tri   low      pbias    level    level sky130_fd_pr__pfet_01v8_lvt w=1   l=
 xlvl_pdn   low      nbias    avss     avss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * 5 kHz mode. One added unit below xlvl_r4 keeps the hysteresis in
-* volts at half the current. Six above it, one more than the other
+* volts at half the current. Eight above it, three more than the other
 * strings' ratio, make up the diodes' and the mirror's loss of about
-* 120 mV at half current. The switches short each group in the 10 kHz
-* mode.
+* 120 mV at half current, so bias_ok falls at the 10 kHz mode's levels
+* and the clamp closes while the OTAs still have headroom. The switches
+* short each group in the 10 kHz mode.
 xlvl_hi0   lvl_hi0  lvl_hi1  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xlvl_hi1   lvl_hi1  lvl_hi2  avss     sky130_fd_pr__res_high_po_1p41 l=362.6
 xlvl_hi2   lvl_hi2  lvl_hi3  avss     sky130_fd_pr__res_high_po_1p41 l=362.6

@@ -12,8 +12,8 @@ Haylet design review
 The plan of the filter was read against the Haylet specification before
 any circuit was drawn, again in a second reading of the plan, then on
 the first transistor cut, on the plan for the drawn core, on the third
-landing, and last on the plan of the 5 kHz mode. Each
-row below is a case in which the plan or the circuit, as first written,
+landing, on the plan of the 5 kHz mode, and last on the landing of that
+mode. Each row below is a case in which the plan or the circuit, as first written,
 failed. The plan and the circuit carry every fix, and no limit of the
 specification was eased. Figures in the failing cases are those of the
 readings. The last column names the bench, row or test that covers the
@@ -328,6 +328,68 @@ cover.
        that the README names.
      - loop_dm_5k and loop_cm_5k at every corner on the extracted core
        in CI.
+
+   * - DR-29
+     - CI took 21 min 8 s and 149 CPU-minutes with no budget, and every
+       later drawn block adds extracted devices to every whole-filter
+       run. Five transient benches carried four fifths of the time, and
+       the CI script printed its wall time alone.
+     - Medium
+     - CI is held to 200 CPU-minutes and 30 minutes on 8 cores, with no
+       single simulation over 10 minutes, and is first brought to about
+       130 CPU-minutes. The function bench runs one period of its 1 kHz
+       tone after the wake-up, transient decks take the KLU solver
+       where every figure they print at tt agrees with the default
+       solver's, the loss boost left the bias, and the configurations
+       run side by side.
+     - The CPU time that the CI script prints beside its wall time, in
+       every CI run. The KLU comparisons are listed in the README.
+   * - DR-30
+     - ready and the clamp changed together, on one edge for a mode
+       change and at once for a fall of bias_ok, through paths of about
+       equal delay. ready led an output by only 43 ns at ff_cold on a
+       change into the 5 kHz mode, 44 ns back out of it, and 46 and
+       47 ns on a 100 us fall of avdd in the two modes.
+     - High
+     - Every way out of operation passes a LEAVE state. ready falls on
+       the edge that sees a mode change and at once on a fall of
+       bias_ok. The clamp closes on the next edge for a mode change and
+       on the second edge after the synchronised fall of bias_ok, and
+       mode_5k moves one edge after the clamp. hold still acts at once
+       (doc/failures.md, section 6.2).
+     - mode_change_ready_5k, mode_change_ready_10k,
+       avdd_loss_ready_slow, avdd_loss_ready_slow_5k, brownout_ready and
+       brownout_ready_5k at every corner with at least 0.5 us, and the
+       sequencer bench, which checks each order edge by edge in both
+       modes from the settle count and the active state, in CI.
+   * - DR-31
+     - The bias netlist explained several device groups by what had
+       failed before, which a reader of the netlist does not need.
+     - Low
+     - Each group keeps a sentence or two of reason beside it, and the
+       history is in doc/failures.md (sections 2 and 8).
+     - Not covered by a test.
+   * - DR-32
+     - The loss boost was asynchronous logic inside the bias (a starved
+       delay, a latch and four switched mirror copies). Its order rested
+       on the delay, it had to be drawn with the bias, and it raised the
+       worst power-down current from 1.96 to 4.71 nA.
+     - Medium
+     - The sequencer holds mode_5k low from the edge after the clamp
+       closes on a fall of bias_ok until bias_ok is seen again, so both
+       OTAs run at their 10 kHz currents while the clamp holds, and the
+       boost left haylet_bias. With that alone the worst clamped node
+       sat 5.91 mV from vcm at ss_cold in the mode, so the mode's level
+       string gained two units and bias_ok now falls at the 10 kHz
+       mode's levels (doc/failures.md, section 8.6). A brown-out case
+       returns avdd after 50 us at 1.0 V, and the mode-change and
+       avdd-loss benches print bias_ok's lowest level after the mode
+       returns to 5 kHz.
+     - avdd_loss_clamp_slow_5k, avdd_loss_ready_slow_5k, the brownout
+       rows of both modes, startup_after_band_5k,
+       bias_ok_rise_mismatch_5k, idd_pd and idd_pd_5k at every corner,
+       the stretch rows brownout_ok_low_5k and mode_change_ok_low_5k,
+       and the sequencer bench, in CI.
 
 3 Checked and found sound
 =========================

@@ -164,6 +164,16 @@ A fall of bias_ok between two clock edges closed the clamp at once, but never re
 
 Fix: a flip-flop set by the same asynchronous drop as the clamp and cleared in the bias wait. The settle count returns to the wait when it is set, as the active state already did on a closed clamp.
 
+### 6.2 ready and the clamp raced when the filter left operation
+On a change of sel_5k while ready was high, the sequencer dropped ready and closed the clamp on one clock edge, and on a fall of bias_ok it did both at once. The clamp reaches the integrators through the power-down network's level shifter and ready reaches its pin through a buffer, two paths of about equal delay. ready fell only 43 ns before an output left 10 mV of its value at ff_cold on a change into the 5 kHz mode, 44 ns on the change back, and 46 and 47 ns with avdd falling over 100 us in the two modes (mode_change and avdd_loss testbenches, extracted integrator A).
+
+Fix: every way out of the settle count or the active state passes a state LEAVE for one clock, so ready falls at least a clock cycle before the clamp closes. On a mode change ready falls on the edge that sees the synchronised pin, the clamp closes on the next edge and mode_5k moves on the edge after. On a fall of bias_ok ready falls at once, and the clamp closes on the second edge after the synchronised fall. hold still acts at once. ready now leads the outputs by about 1 us on a mode change and 3.3 to 4.1 us on a 100 us fall of avdd.
+
+### 6.3 The clamp opened after a fall of bias_ok that the synchroniser had not yet passed
+In the first cut of LEAVE, a fall of bias_ok one or two edges before the end of the settle count left bias_seen high on the last edge, so the clamp opened with bias_ok already low and closed again two or three edges later. The sequencer bench found it (seq_sim, Icarus, 40 failures).
+
+Fix: the clamp opens only while lost is clear, as it did before LEAVE. lost is set by the fall itself and also gates the synchroniser's input, so a fall shorter than a clock cycle reaches bias_seen too.
+
 ## 7 Model
 
 ### 7.1 DC sweeps of the OTA took minutes
@@ -202,3 +212,13 @@ Fix: a loss boost in haylet_bias. Once bias_ok has been low for about 3 us (ok_l
 On the slow avdd ramp of the startup testbench in the 5 kHz mode, bias_ok rose only 0.03 us after the current entered its 5% band, against 14.7 us without the boost. ngspice accepted a step across the fast first rise of bias_ok in which the small latch flipped to armed while ok_late was still low, because its nodes hold less charge than the simulator's charge tolerance. The boost then fired for 40 ns and pushed ibias_a from 0.49 to 1.2 uA. With a 2 ns step limit the latch stayed clear. A starved delay on the boost's own gate fixed start-up but delayed the boost by 2.6 us at ss_cold, past the 5 us clamp window, and was dropped.
 
 Fix: the boost sees the latch through held_b, an inverter with a starved pull-down and a gate load, so a set reaches it only microseconds later while a clear reaches it at once. The row startup_after_band_5k holds the margin over 8 mismatch samples at every corner.
+
+### 8.5 Boost copies switched at their drains disturbed ibias_a
+The first cut of the loss boost switched each added mirror copy at its drain, through a chain gated by m5_b, bias_ok and the latch. A node inside the chain floated and spilled its charge onto ibias_a as bias_ok rose, and the startup testbench saw the current leave its 5% band in the 5 kHz mode.
+
+Fix: each copy was switched at its source by one gated enable, so its drain never left ibias_a. The boost has since left the bias (8.6).
+
+### 8.6 The loss boost moved into the sequencer
+The boost of 8.3 to 8.5 rested on a starved delay, a latch and four switched mirror copies inside haylet_bias, raised the worst power-down current from 1.96 to 4.71 nA, and would have to be drawn with the bias. The sequencer knows when bias_ok falls and can return both OTAs to their 10 kHz currents by holding mode_5k low once the clamp has closed, in clock edges that its bench checks. With that alone the worst clamped node settled 5.91 mV from vcm at ss_cold in the 5 kHz mode (avdd_loss testbench, 100 us fall, extracted integrator A), against 3.47 mV at tt and 2.97 mV at ff_cold. bias_ok fell at 1.398 V there, the clamp closed four clock edges later at 1.336 V and the OTAs took their full current one edge after that, so the 5 us window ended near 1.26 V, where the OTAs have little headroom left. In the 10 kHz mode the same order gave 4.06 mV at ss_cold, with bias_ok falling at 1.463 V.
+
+Fix: the level string carries eight added units above xlvl_r4 in the 5 kHz mode instead of six, which puts the mode's levels where the 10 kHz mode has them. bias_ok then falls at 1.446 V and the worst node settles 4.82 mV from vcm at ss_cold. Nine units gave 4.14 mV, but bias_ok rose at up to 1.619 V over 8 mismatch samples at ss_cold, so eight were kept (1.593 V there), and the rise under mismatch in the mode became a row. The boost's devices left haylet_bias.
