@@ -9,7 +9,8 @@ MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORNER   ?= tt
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS  := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+CORES    ?= $(shell nproc)
 
 .PHONY: all build netlists layout model picture sim crossings thd-sweep plots seq-sim seq-flow pytest signoff test clean
 
@@ -94,11 +95,38 @@ seq-flow:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, and the
+# logs are printed in order once all have ended. Each configuration of
+# a drawn block takes one core and the filter's takes the rest, since
+# signoff run takes every core of the machine unless told.
+MAIN_CONFIG  := signoff/haylet.toml
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: build
-	@for config in $(CONFIGS); do \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p $(SIGNOFF_LOGS)
+	@main=$$(( $(CORES) - $(words $(CONFIGS)) + 1 )); \
+	[ $$main -ge 1 ] || main=1; \
+	pids=; \
+	for config in $(CONFIGS); do \
+	  cores=1; \
+	  [ $$config != $(MAIN_CONFIG) ] || cores=$$main; \
+	  $(SIGNOFF) run $$config -j $$cores > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	statuses=; \
+	for pid in $$pids; do \
+	  wait $$pid; \
+	  statuses="$$statuses $$?"; \
+	done; \
+	failed=0; \
+	set -- $$statuses; \
+	for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config, exit status $$1"; \
+	  cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	  [ $$1 -eq 0 ] || failed=1; \
+	  shift; \
+	done; \
+	exit $$failed
 
 test: build pytest signoff
 	@echo "== signoff/pending"

@@ -2,6 +2,10 @@ Haylet loss of avdd during operation
 * ------------------------------------------------------------------
 * avdd_loss.sp  avdd falls to 0 V with the filter awake and ready
 * ------------------------------------------------------------------
+* KLU solver: every figure that the deck prints at tt agrees with the
+* default solver's.
+.options klu
+
 .include cells/haylet_integ_a.spice
 .include cells/haylet_integ_b.spice
 .include cells/haylet_filter.spice

@@ -2,6 +2,10 @@ Haylet function from power-down with the sequencer
 * ------------------------------------------------------------------
 * function.sp  Wake-up, then passband gain and 40 kHz attenuation
 * ------------------------------------------------------------------
+* KLU solver: every figure that the deck prints at tt agrees with the
+* default solver's.
+.options klu
+
 .include cells/haylet_integ_a.spice
 .include cells/haylet_integ_b.spice
 .include cells/haylet_filter.spice
@@ -48,9 +52,15 @@ cloadn outn 0 5p
 
 xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd sel_5k ready haylet_macro
 
+* Run length. post.py takes both tones from the last 1 ms, one period
+* of 1 kHz and 40 of 40 kHz. The outputs have settled from the wake-up
+* by 300 us, and by 500 us in the 5 kHz mode, which wakes about twice
+* as slowly.
+.csparam t_stop = {1.3m + 0.2m*sel_5k}
+
 .control
 save v(outp) v(outn) v(tone_p) v(tone_n) v(ready)
-tran 0.5u 2.4m 0 0.5u
+tran 0.5u $&t_stop 0 0.5u
 meas tran ready_at when v(ready)=0.9 rise=1
 let ready_us = ready_at * 1e6
 echo "ready_us = $&ready_us"

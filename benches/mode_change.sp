@@ -2,6 +2,10 @@ Haylet mode change while ready
 * ------------------------------------------------------------------
 * mode_change.sp  sel_5k steps with the filter awake and ready
 * ------------------------------------------------------------------
+* KLU solver: every figure that the deck prints at tt agrees with the
+* default solver's.
+.options klu
+
 .include cells/haylet_integ_a.spice
 .include cells/haylet_integ_b.spice
 .include cells/haylet_filter.spice
@@ -12,11 +16,12 @@ Haylet mode change while ready
 * ------------------------------------------------------------------
 * The filter wakes in the other mode and sel_5k steps to to_5k once
 * ready has been high for at least 60 us: at 260 us after a 10 kHz
-* wake-up and at 560 us after a 5 kHz one. The run goes on for 700 us
-* after the step.
+* wake-up and at 560 us after a 5 kHz one. The run goes on after the
+* step for the new mode's wake-up limit (600 or 300 us) and 100 us more,
+* in which post.py takes the settled value of each output.
 .param to_5k  = 1
 .param t_step = {260u + (1 - to_5k)*300u}
-.param t_stop = {t_step + 700u}
+.param t_stop = {t_step + 400u + 300u*to_5k}
 
 * ------------------------------------------------------------------
 * Supplies and references

@@ -31,7 +31,7 @@ cloadn outn 0 5p
 
 xdut avdd 0 dvdd 0 vcm inp inn outp outn haylet_on sel={sel_5k}
 
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear maxord=2
+.options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear maxord=2 klu
 
 * ------------------------------------------------------------------
 * Analysis

@@ -2,6 +2,10 @@ Haylet wake-up with the sequencer
 * ------------------------------------------------------------------
 * wakeup.sp  Power-down release to ready and settled outputs
 * ------------------------------------------------------------------
+* KLU solver: every figure that the deck prints at tt agrees with the
+* default solver's.
+.options klu
+
 .include cells/haylet_integ_a.spice
 .include cells/haylet_integ_b.spice
 .include cells/haylet_filter.spice
@@ -48,10 +52,12 @@ cloadn outn 0 5p
 xdut avdd 0 dvdd 0 vcm inp inn outp outn clk rst_n pd sel_5k ready haylet_macro
 + settle={settle_count} ready_cnt={ready_count}
 
-* Run length. The 5 kHz mode with the counts saturated at 16 and 234
-* raised ready at 515.5 us at ss_cold (schematic), so it runs 700 us.
-.csparam t_stop = {450u + 250u*sel_5k}
-.csparam t_late = {430u + 250u*sel_5k}
+* Run length: pd is released at 5 us, and the run goes on for the
+* mode's wake-up limit (300 or 600 us) and 95 us more, in which post.py
+* takes the settled value of each output and the last 20 us give the
+* output common mode.
+.csparam t_stop = {400u + 300u*sel_5k}
+.csparam t_late = {380u + 300u*sel_5k}
 
 .control
 save v(outp) v(outn) v(pd) v(ready) v(dvdd) v(vcm) v(xdut.clamp_b)

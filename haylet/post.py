@@ -42,10 +42,13 @@ def thd(folder):
 def function(folder):
     record = waveform.read_wrdata(folder / "function.dat", ["vod", "vid"])
     time, vod, vid = record["time"], record["vod"], record["vid"]
-    gain = spectrum.tone_amplitude(time, vod, TONE_HZ, periods=2) / \
-        spectrum.tone_amplitude(time, vid, TONE_HZ, periods=2)
-    alias = spectrum.tone_amplitude(time, vod, ALIAS_HZ, periods=80) / \
-        spectrum.tone_amplitude(time, vid, ALIAS_HZ, periods=80)
+
+    # Both tones from the last period of 1 kHz
+    periods = round(ALIAS_HZ / TONE_HZ)
+    gain = spectrum.tone_amplitude(time, vod, TONE_HZ, periods=1) / \
+        spectrum.tone_amplitude(time, vid, TONE_HZ, periods=1)
+    alias = spectrum.tone_amplitude(time, vod, ALIAS_HZ, periods=periods) / \
+        spectrum.tone_amplitude(time, vid, ALIAS_HZ, periods=periods)
     emit("gain_db", 20.0 * math.log10(gain))
     emit("gain_40k_db", 20.0 * math.log10(alias))
 

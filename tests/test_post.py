@@ -117,9 +117,12 @@ def test_thd_without_fine_run_fails(tmp_path):
 
 
 def test_function_gain_and_attenuation(tmp_path, capsys):
-    time = np.arange(0, 2.4e-3, 0.5e-6)
+    time = np.arange(0, 1.3e-3, 0.5e-6)
     vid = 0.2 * np.sin(2 * np.pi * 1e3 * time) + 0.05 * np.sin(2 * np.pi * 40e3 * time)
     vod = 0.1 * np.sin(2 * np.pi * 1e3 * time - 0.3) + 0.005 * np.sin(2 * np.pi * 40e3 * time - 2)
+
+    # Outputs clamped through the wake-up, which the window must leave out
+    vod = np.where(time < 0.3e-3, 0.0, vod)
     write(tmp_path / "function.dat", {"time": time, "vod": vod, "vid": vid})
     post.function(tmp_path)
     found = figures(capsys)

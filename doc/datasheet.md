@@ -17,7 +17,7 @@ Integrator A is lossy and carries the input resistor R1, the damping resistor RQ
                      +---/\/\---- R3, wires crossed <--------------+
  haylet_bias --ibias_a, ibias_b--> OTA A, OTA B
  haylet_pdn  --pd_a, reset switches--> both integrators
- haylet_seq (dvdd): clk, rst_n, pd, bias_ok_d --> bias_en, clamp, ready
+ haylet_seq (dvdd): clk, rst_n, pd, sel_5k, bias_ok_d --> bias_en, clamp, ready, mode_5k
 ```
 
 The passives are listed below. Each unit is a separate instance, and the values at tt follow from the unit values that the passives bench gives in the CI run of section 4 (83.79 kohm and 0.999 pF, schematic).
@@ -190,7 +190,7 @@ The sequencer holds the filter off while pd is high or rst_n is low. This hold a
 | Event | Rule | At tt |
 |---|---|---|
 | bias_en rises | 3 clock edges after the hold is released | 2 to 3 us, from the rule |
-| Clamp opens | settle_count plus 3 clock edges after bias_ok rises | 26.5 us |
+| Clamp opens | settle_count plus 4 clock edges after bias_ok rises | 26.5 us |
 | Outputs within 10 mV of final | set by f0 and Q | 127.4 us |
 | ready rises | ready_count cycles after the clamp opens | 186.5 us |
 
@@ -203,7 +203,17 @@ Both counts saturate to a legal range so that ready never rises before the outpu
 | ready_count | 160 | 150 to 234 |
 | settle_count | 16 | 16 to 250 minus the saturated ready_count |
 
-The clamp is held for at least 16 cycles after bias_ok because the OTAs dip as their bias starts and need about 16 us at ss_cold to bring the clamped nodes back to vcm. A fall of bias_ok closes the clamp and drops ready at once, without the clock, and the sequencer then waits for bias_ok again with bias_en left high.
+The clamp is held for at least 16 cycles after bias_ok because the OTAs dip as their bias starts and need about 16 us at ss_cold to bring the clamped nodes back to vcm.
+
+The filter leaves operation in one order whatever the cause: ready falls first, the clamp closes at least one clock cycle later, and the mode moves only once the clamp is closed. Every way out of the settle count or the active state passes a state LEAVE for one clock. The order of each cause is listed below, with clock edges counted from the one that sees the cause.
+
+| Cause | ready | Clamp | Mode |
+|---|---|---|---|
+| Lasting change of sel_5k, after its two-flop synchroniser | Falls on the edge that sees the change | Closes on the next edge | Follows sel_5k on the edge after |
+| Fall of bias_ok | Falls at once, without the clock | Closes on the second edge after the synchronised fall | Held in the 10 kHz mode from the edge after the clamp closes until bias_ok is seen again |
+| pd high or rst_n low | Falls at once | Closes at once | 10 kHz mode at once |
+
+A fall of bias_ok shorter than a clock cycle takes the same path as a lasting one: the fall sets a flip-flop that gates the bias synchroniser's input until the sequence is back in its bias wait, and the clamp can't open while it is set. bias_en stays high through a loss. Once bias_ok is seen again the sequencer gives the mode one clock to follow sel_5k and starts the settle count afresh, in both modes.
 
 ## 7 Power-up and supply rules
 
@@ -224,7 +234,7 @@ The sequencer is synthesised and routed by OpenROAD-flow-scripts on the kit's sk
 | Routing violations | 0 | 0 |
 | Logic cells, without taps and fillers | 255 | 255 |
 
-The self-checking testbench (benches/seq/haylet_seq_tb.sv) runs the RTL in Icarus around a behavioural model of the bias and the outputs. It covers reset with pd low, pd raised with the clock stopped, pd toggled during both counts, bias_ok lost in each state, a late avdd, and the counts at 0, 255 and each saturation edge. The reset test holds the sequencer by rst_n and by pd with the other inputs at 0, unknown or random, and counts unknown outputs. Both report 0 in the same run.
+The self-checking testbench (benches/seq/haylet_seq_tb.sv) runs the RTL in Icarus around a behavioural model of the bias and the outputs, and checks every output on every clock edge against a cycle model of the sequence. It runs in both modes and covers reset, pd and rst_n with the clock stopped, pd toggled during both counts, bias_ok lost and glitched in each state and on the edges around the clamp's release, a late and an absent avdd, the counts at 0, 255 and each saturation edge, and changes of sel_5k in every state, shorter than a clock cycle and on the edges around each change of state. Monitors check that ready falls at least a clock cycle before the clamp closes on every cause but hold, and that mode_5k moves only with the clamp closed. The reset test holds the sequencer by rst_n and by pd with the other inputs at 0, unknown or random, and counts unknown outputs. Both report 0 in the same run.
 
 ## 9 Behavioural model
 
