@@ -171,7 +171,7 @@ signoff calls a row of the filter's configuration met on the schematic whenever 
 
 The curves below are drawn by scripts/plot_datasheet.py (`make plots`) from `signoff sim` runs of the project's own benches. Each figure names its source, its corners and the commit of the run in a note under the plot.
 
-The magnitude response at the five corners comes from the ac bench on the extracted core, in the run of commit 3dc3495. The -3 dB frequency is 9.48 kHz at tt, 7.56 kHz at ss_cold, 7.29 kHz at ss_hot, 12.66 kHz at ff_cold and 12.20 kHz at ff_hot.
+The magnitude response at the five corners comes from the ac bench on the extracted core, in the run of commit ffa41d6. The -3 dB frequency is 9.48 kHz at tt, 7.56 kHz at ss_cold, 7.29 kHz at ss_hot, 12.66 kHz at ff_cold and 12.20 kHz at ff_hot.
 
 ![Differential magnitude response at the five corners](plot_magnitude.png)
 
@@ -179,7 +179,7 @@ The differential output noise density comes from the noise bench on the extracte
 
 ![Differential output noise density at the five corners](plot_noise.png)
 
-The wake-up waveform at tt with the default counts comes from the wakeup bench on the extracted core with the sequencer in the loop, in the same run. The clamp opens 26.5 us after pd falls, the differential output enters its 10 mV window at 127.4 us, and ready rises at 186.5 us.
+The wake-up waveform at tt with the default counts comes from the wakeup bench on the extracted core with the sequencer in the loop, in the same run. The clamp opens 27.5 us after pd falls, the differential output enters its 10 mV window at 128.4 us, and ready rises at 187.5 us.
 
 ![Wake-up at tt with the default counts](plot_wakeup.png)
 
@@ -190,11 +190,11 @@ The sequencer holds the filter off while pd is high or rst_n is low. This hold a
 | Event | Rule | At tt |
 |---|---|---|
 | bias_en rises | 3 clock edges after the hold is released | 2 to 3 us, from the rule |
-| Clamp opens | settle_count plus 4 clock edges after bias_ok rises | 26.5 us |
-| Outputs within 10 mV of final | set by f0 and Q | 127.4 us |
-| ready rises | ready_count cycles after the clamp opens | 186.5 us |
+| Clamp opens | settle_count plus 4 clock edges after bias_ok rises | 27.5 us |
+| Outputs within 10 mV of final | set by f0 and Q | 128.4 us |
+| ready rises | ready_count cycles after the clamp opens | 187.5 us |
 
-The times at tt come from the wakeup bench on the extracted core with the sequencer in the loop (the run of commit 3dc3495 drawn in section 5), with the input held at 0.5 V differential so that the output travels to full scale. The worst wake-up over the corners is in section 4.
+The times at tt come from the wakeup bench on the extracted core with the sequencer in the loop (the run of commit ffa41d6 drawn in section 5), with the input held at 0.5 V differential so that the output travels to full scale. The worst wake-up over the corners is in section 4.
 
 Both counts saturate to a legal range so that ready never rises before the outputs settle and the wake-up stays within 300 us. ready_count is saturated first and settle_count then takes what is left of 250 cycles, as the table below gives.
 
