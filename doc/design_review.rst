@@ -343,7 +343,9 @@ cover.
        solver's, the loss boost left the bias, and the configurations
        run side by side.
      - The CPU time that the CI script prints beside its wall time, in
-       every CI run. The KLU comparisons are listed in the README.
+       every CI run: 78 min 38 s CPU and 13 min 33 s wall in the
+       clean-clone CI of commit fc636fa. The KLU comparisons and the
+       minutes of each long bench are listed in the README.
    * - DR-30
      - ready and the clamp changed together, on one edge for a mode
        change and at once for a fall of bias_ok, through paths of about
@@ -361,7 +363,11 @@ cover.
        avdd_loss_ready_slow, avdd_loss_ready_slow_5k, brownout_ready and
        brownout_ready_5k at every corner with at least 0.5 us, and the
        sequencer bench, which checks each order edge by edge in both
-       modes from the settle count and the active state, in CI.
+       modes from the settle count and the active state, in CI. In the
+       clean-clone CI of commit fc636fa the worst margins were 1.043 us
+       into the 5 kHz mode, 1.044 us back, 3.51 and 3.13 us on a 100 us
+       fall of avdd in the two modes, and 3.23 and 3.10 us in the
+       brown-out.
    * - DR-31
      - The bias netlist explained several device groups by what had
        failed before, which a reader of the netlist does not need.
@@ -389,7 +395,9 @@ cover.
        rows of both modes, startup_after_band_5k,
        bias_ok_rise_mismatch_5k, idd_pd and idd_pd_5k at every corner,
        the stretch rows brownout_ok_low_5k and mode_change_ok_low_5k,
-       and the sequencer bench, in CI.
+       and the sequencer bench, in CI. In the clean-clone CI of commit
+       fc636fa the worst power-down current was 1.96 nA in both modes
+       and the worst clamped node in the 5 kHz mode 4.82 mV.
 
 3 Checked and found sound
 =========================

@@ -81,91 +81,100 @@ The capacitor array holds the 80 integrating units of both modes, so the array g
 ## 2 Results
 
 <!-- results table: begin -->
-The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 7d8cc23 on 2026-12-24 (`signoff run` on both configurations, 21 min 0 s of CI time). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
+The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit fc636fa on 2026-12-24 (`signoff run` on both configurations; CI took 13 min 33 s wall and 78 min 38 s CPU). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
-| haylet | Passband gain at 1 kHz, whole circuit with sequencer, typical corner | at least -0.5, at most 0.5 | -0.012531 | dB | tt | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.015216 | dB | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Passband gain at 1 kHz, whole circuit with sequencer, typical corner | at least -0.5, at most 0.5 | -0.012528 | dB | tt | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.015225 | dB | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | -3 dB frequency | at least 7, at most 13 | 7.2881 | kHz | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -124.02 | dB | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -124.03 | dB | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | Differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 42.563 | uVrms | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 67.56 | dB | ss_cold sample 5 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Active analog supply current | at most 130 | 82.064 | uA | tt | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Power-down analog supply current | at most 200 | 4.7099 | nA | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Wake-up from power-down release to ready with outputs within 10 mV | at most 300 | 187.5 | us | ss_cold | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Passband peaking | at most 0.3 | 0.00047565 | dB | ff_cold | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 60 | 67.56 | dB | ss_cold sample 5 | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 5.1422 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | Differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 73.11 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 80.6 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Bias start-up to within 5% of final current | at most 50 | 4.7351 | us | ss_cold | met on the schematic | schematic |
+| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 67.331 | dB | ss_cold sample 7 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Active analog supply current | at most 130 | 82.052 | uA | tt | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Power-down analog supply current | at most 200 | 1.9567 | nA | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Wake-up from power-down release to ready with outputs within 10 mV | at most 300 | 188.5 | us | ss_cold | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Passband peaking | at most 0.3 | 0.0004761 | dB | ff_cold | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 60 | 67.331 | dB | ss_cold sample 7 | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 4.0046 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | Differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 73.02 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 80.46 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Bias start-up to within 5% of final current | at most 50 | 4.7016 | us | ss_cold | met on the schematic | schematic |
 | haylet | Verilog-A model against transistors, -3 dB frequency error | at most 3 | 0.78449 | % | ss_cold | met on the schematic | model against extracted integrator A, other blocks schematic |
 | haylet | Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | met | sequencer RTL in Icarus |
 | haylet | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | met | sequencer RTL in Icarus |
-| haylet | Worst setup slack at slow and fast corners, 5% derate | at least 0 | 994.47 | ns | tt | met | sequencer routed by OpenROAD on sky130hd |
-| haylet | Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1091 | ns | tt | met | sequencer routed by OpenROAD on sky130hd |
+| haylet | Worst setup slack at slow and fast corners, 5% derate | at least 0 | 994.13 | ns | tt | met | sequencer routed by OpenROAD on sky130hd |
+| haylet | Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1116 | ns | tt | met | sequencer routed by OpenROAD on sky130hd |
 | haylet | Routing violations of the sequencer | at most 0 | 0 |  | tt | met | sequencer routed by OpenROAD on sky130hd |
-| haylet | ready after both outputs are within 10 mV, default counts | at least 0 | 28.898 | us | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 18.898 | us | ss_hot ready_count=0 settle_count=0 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Wake-up with counts at 0 and 255 | at most 300 | 261.5 | us | ss_cold ready_count=0 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | ready after both outputs are within 10 mV, default counts | at least 0 | 28.945 | us | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 18.945 | us | ss_hot ready_count=0 settle_count=0 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Wake-up with counts at 0 and 255 | at most 300 | 262.5 | us | ss_cold ready_count=0 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | bias_ok_d with avdd at 0 V and dvdd up | at least -0.1, at most 0.1 | -6.8241e-06 | V | tt | met on the schematic | schematic |
 | haylet | pd_a below avdd with dvdd at 0 V | at least -0.1, at most 0.1 | 3e-06 | V | ff_cold | met on the schematic | schematic |
 | haylet | Clamp gate drive below avdd with dvdd at 0 V | at least -0.1, at most 0.1 | 1e-06 | V | tt | met on the schematic | schematic |
-| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 5.1422 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | OTA DC gain in its block bench (target 66 dB) | no limit | 73.7 | dB | tt | measured on the schematic (stretch) | schematic |
-| haylet | OTA unity-gain frequency in the filter over f0 (target 250) | no limit | 301.9 |  | tt | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | CMFB loop unity-gain frequency (target 300 kHz) | no limit | 592 | kHz | tt | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 4.0046 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | OTA DC gain in its block bench (target 66 dB) | no limit | 73.699 | dB | tt | measured on the schematic (stretch) | schematic |
+| haylet | OTA unity-gain frequency in the filter over f0 (target 250) | no limit | 301.8 |  | tt | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | CMFB loop unity-gain frequency (target 300 kHz) | no limit | 591.9 | kHz | tt | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
 | haylet | Clamp switch on-resistance at 0.9 V | no limit | 0.076757 | kohm | tt | measured on the schematic (stretch) | schematic |
-| haylet | THD change at tenfold tighter reltol and half the step | at most 1 | 0.017132 | dB | ff_cold | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | THD change at tenfold tighter reltol and half the step | at most 1 | 0.0051919 | dB | ff_cold | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | Poly resistor noise in .noise over 4kTR | at least 0.95, at most 1.05 | 1 |  | tt | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | One unit of high-sheet poly, 1.41 um by the unit length | no limit | 83.787 | kohm | tt | measured (stretch) | schematic |
 | haylet | One MIM unit, 22.2 um square | no limit | 0.99904 | pF | tt | measured (stretch) | schematic |
-| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.045766 | us | ff_cold fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.46095 | us | ff_hot fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.5221 | mV | ss_hot fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 1 us | at most 5 | 770.34 | mV | ff_hot fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.3881 | mV | ss_cold | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.3881 | mV | ss_cold ready_count=0 settle_count=0 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Current drawn from vcm at 0.9 V with avdd at 0 V, held and released | at most 200 | 1.254 | nA | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | avdd at which bias_ok rises, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.5398 | V | ss_cold ramp_ms=1 | met on the schematic | schematic |
-| haylet | avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5965 | V | ss_cold ramp_ms=1 sample 6 | met on the schematic | schematic |
-| haylet | avdd at which bias_ok falls, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.4197 | V | ff_hot ramp_ms=1 | met on the schematic | schematic |
-| haylet | Bias start-up to within 5% of final current, 8 mismatch samples | at most 50 | 4.8086 | us | ss_cold sample 2 | met on the schematic | schematic |
-| haylet | bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.86315 | us | ss_cold sample 7 | met on the schematic | schematic |
-| haylet | ready falls before an output leaves 10 mV, change into the 5 kHz mode | at least 0 | 0.042906 | us | ff_cold to_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Change into the 5 kHz mode to ready with outputs within 10 mV | at most 600 | 355.5 | us | tt to_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | ready falls 0.5 us before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0.5 | 3.5083 | us | ff_cold fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.4575 | us | ff_cold fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.6543 | mV | ss_hot fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 1 us | at most 5 | 704.29 | mV | ss_hot fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.1732 | mV | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.1732 | mV | ss_hot ready_count=0 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Current drawn from vcm at 0.9 V with avdd at 0 V, held and released | at most 200 | 1.2541 | nA | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | avdd at which bias_ok rises, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.5395 | V | ss_cold ramp_ms=1 | met on the schematic | schematic |
+| haylet | avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5822 | V | ss_cold ramp_ms=1 sample 6 | met on the schematic | schematic |
+| haylet | avdd at which bias_ok falls, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.4202 | V | ff_cold ramp_ms=1 | met on the schematic | schematic |
+| haylet | Bias start-up to within 5% of final current, 8 mismatch samples | at most 50 | 4.7837 | us | ss_cold sample 2 | met on the schematic | schematic |
+| haylet | bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.42684 | us | ss_cold sample 8 | met on the schematic | schematic |
+| haylet | ready falls 0.5 us before an output leaves 10 mV, change into the 5 kHz mode | at least 0.5 | 1.0429 | us | ff_cold to_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Change into the 5 kHz mode to ready with outputs within 10 mV | at most 600 | 356.5 | us | tt to_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | ready after both outputs are within 10 mV, change into the 5 kHz mode | at least 0 | 58.005 | us | ss_hot to_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | ready falls before an output leaves 10 mV, change into the 10 kHz mode | at least 0 | 0.043607 | us | ff_cold to_5k=0 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Change into the 10 kHz mode to ready with outputs within 10 mV | at most 300 | 179.5 | us | tt to_5k=0 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | ready falls 0.5 us before an output leaves 10 mV, change into the 10 kHz mode | at least 0.5 | 1.0436 | us | ff_cold to_5k=0 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Change into the 10 kHz mode to ready with outputs within 10 mV | at most 300 | 180.5 | us | tt to_5k=0 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | ready after both outputs are within 10 mV, change into the 10 kHz mode | at least 0 | 28.949 | us | ss_hot to_5k=0 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Lowest bias_ok after mode_5k rises, change into the 5 kHz mode | no limit | 1.794 | V | tt to_5k=1 | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
 | haylet | THD at 1 kHz and 1.0 Vpp differential on the Verilog-A model | no limit | -129.48 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
 | haylet | THD at 1 kHz and 1.0 Vpp differential on transistors, in the model bench | no limit | -133.08 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
-| haylet | THD of the Verilog-A model less that of the transistors | no limit | 3.5948 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.035687 | dB | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | THD of the Verilog-A model less that of the transistors | no limit | 3.5989 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.03582 | dB | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | 5 kHz mode: -3 dB frequency | at least 3.5, at most 6.5 | 3.6285 | kHz | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -122.7 | dB | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 36.691 | uVrms | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 65.697 | dB | ss_cold sel_5k=1 sample 8 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: active analog supply current | at most 65 | 42.191 | uA | tt sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: power-down analog supply current with the mode held high | at most 200 | 4.7113 | nA | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: wake-up from power-down release to ready with outputs within 10 mV | at most 600 | 367.5 | us | ss_cold sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -122.4 | dB | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 36.759 | uVrms | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 66.612 | dB | ss_cold sel_5k=1 sample 7 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: active analog supply current | at most 65 | 42.18 | uA | tt sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: power-down analog supply current with the mode held high | at most 200 | 1.958 | nA | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: wake-up from power-down release to ready with outputs within 10 mV | at most 600 | 368.5 | us | ss_cold sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
 | haylet | 5 kHz mode: ready after both outputs are within 10 mV, default counts | at least 0 | 58.005 | us | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 36.795 | us | ss_hot ready_count=0 sel_5k=1 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: wake-up with counts at 0 and 255 | at most 600 | 515.5 | us | ss_cold ready_count=0 sel_5k=1 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.392 | mV | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.392 | mV | ss_hot ready_count=0 sel_5k=1 settle_count=0 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 62.14 | deg | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 72.43 | deg | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: bias start-up to within 5% of final current | at most 50 | 7.1442 | us | ss_cold sel_5k=1 | met on the schematic | schematic |
-| haylet | 5 kHz mode: bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 1.7088 | us | ss_cold sel_5k=1 sample 7 | met on the schematic | schematic |
-| haylet | 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp | at least 1.3, at most 1.62 | 1.4055 | V | ff_hot ramp_ms=1 sel_5k=1 | met on the schematic | schematic |
-| haylet | 5 kHz mode: avdd at which bias_ok falls, 1 ms ramp | at least 1.3, at most 1.62 | 1.3386 | V | ff_hot ramp_ms=1 sel_5k=1 | met on the schematic | schematic |
-| haylet | 5 kHz mode: ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.046824 | us | ff_cold fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.7522 | mV | ss_cold fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 36.596 | us | ss_hot ready_count=0 sel_5k=1 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: wake-up with counts at 0 and 255 | at most 600 | 516.5 | us | ss_cold ready_count=0 sel_5k=1 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.3922 | mV | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.3922 | mV | ss_hot ready_count=0 sel_5k=1 settle_count=0 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 61.86 | deg | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 72.2 | deg | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: bias start-up to within 5% of final current | at most 50 | 7.1544 | us | ss_cold sel_5k=1 | met on the schematic | schematic |
+| haylet | 5 kHz mode: bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.80934 | us | ss_cold sel_5k=1 sample 8 | met on the schematic | schematic |
+| haylet | 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp | at least 1.3, at most 1.62 | 1.5335 | V | ss_cold ramp_ms=1 sel_5k=1 | met on the schematic | schematic |
+| haylet | 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5926 | V | ss_cold ramp_ms=1 sel_5k=1 sample 6 | met on the schematic | schematic |
+| haylet | 5 kHz mode: avdd at which bias_ok falls, 1 ms ramp | at least 1.3, at most 1.62 | 1.3985 | V | ff_hot ramp_ms=1 sel_5k=1 | met on the schematic | schematic |
+| haylet | 5 kHz mode: ready falls 0.5 us before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0.5 | 3.131 | us | ff_cold fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.8235 | mV | ss_cold fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Brown-out to 1.0 V: ready falls 0.5 us before an output leaves 10 mV | at least 0.5 | 3.225 | us | ss_cold brown=1 fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Brown-out to 1.0 V: avdd back at 1.62 V to ready with outputs within 10 mV | at most 300 | 168.5 | us | ss_cold brown=1 fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | Brown-out to 1.0 V: ready after both outputs are within 10 mV | at least 0 | 28.449 | us | ss_hot brown=1 fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: brown-out to 1.0 V, ready falls 0.5 us before an output leaves 10 mV | at least 0.5 | 3.101 | us | ff_cold brown=1 fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: brown-out to 1.0 V, avdd back at 1.62 V to ready with outputs within 10 mV | at most 600 | 352.26 | us | ff_hot brown=1 fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: brown-out to 1.0 V, ready after both outputs are within 10 mV | at least 0 | 54.449 | us | ss_hot brown=1 fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: brown-out to 1.0 V, lowest bias_ok after mode_5k returns | no limit | 1.615 | V | tt brown=1 fall_us=100 sel_5k=1 | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
 | haylet | m5 with dvdd at 0 V, from both states of the mode latch | at least -0.1, at most 0.1 | 3.0526e-06 | V | ff_cold | met on the schematic | schematic |
-| haylet | 5 kHz mode: passband peaking | at most 0.3 | 0.00010236 | dB | ff_cold sel_5k=1 | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: untrimmed differential output offset, sigma over mismatch | no limit | 5.8724 | mV | tt sel_5k=1, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: passband peaking | at most 0.3 | 0.00010273 | dB | ff_cold sel_5k=1 | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: untrimmed differential output offset, sigma over mismatch | no limit | 4.765 | mV | tt sel_5k=1, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
 | integ_a | Integrator A characteristic frequency, DC gain times pole frequency | at least 7, at most 13 | 7.1428 | kHz | ss_hot | met | extracted integrator A |
 <!-- results table: end -->
 
@@ -178,21 +187,52 @@ The rows of the 5 kHz mode run the benches of their 10 kHz rows with sel_5k = 1,
 | Figure | 10 kHz mode, worst | 5 kHz mode, worst | 5 kHz row |
 |---|---|---|---|
 | -3 dB frequency | 7.288 to 12.66 kHz | 3.628 to 6.306 kHz | 3.5 to 6.5 kHz |
-| THD, 1 kHz, 1.0 Vpp | -124.0 dB | -122.7 dB | -70 dB or less |
-| Noise, 20 Hz to 10 kHz | 42.6 uVrms | 36.7 uVrms | 100 uVrms or less |
-| avdd rejection at 10 kHz, worst of 8 samples | 67.6 dB | 65.7 dB | 46 dB or more |
-| Active current at tt | 82.06 uA | 42.19 uA | 65 uA or less |
-| Power-down current | 4.71 nA | 4.71 nA, sel_5k high | 200 nA or less |
-| Wake-up, default counts | 187.5 us | 367.5 us | 600 us or less |
-| Wake-up, counts at 0 and 255 | 261.5 us | 515.5 us | 600 us or less |
-| Differential and common-mode phase margin | 73.1 and 80.6 deg | 62.1 and 72.4 deg | 45 deg or more |
-| Bias start-up | 4.74 us | 7.14 us | 50 us or less |
-| bias_ok on a slow ramp, rise and fall | 1.469 to 1.540 V and 1.420 to 1.488 V, 1 and 10 ms | 1.406 to 1.486 V and 1.339 to 1.426 V, 1 ms | 1.30 to 1.62 V |
-| Clamped nodes after avdd falls in 100 us | 4.52 mV | 4.75 mV | 5 mV or less |
-| Mode change to ready with settled outputs | no such change | 355.5 us into the 5 kHz mode, 179.5 us into the 10 kHz mode | 600 and 300 us or less |
-| ready ahead of the outputs at a mode change | no such change | 0.043 us at least, both directions | 0 or more |
+| THD, 1 kHz, 1.0 Vpp | -124.0 dB | -122.4 dB | -70 dB or less |
+| Noise, 20 Hz to 10 kHz | 42.6 uVrms | 36.8 uVrms | 100 uVrms or less |
+| avdd rejection at 10 kHz, worst of 8 samples | 67.3 dB | 66.6 dB | 46 dB or more |
+| Active current at tt | 82.05 uA | 42.18 uA | 65 uA or less |
+| Power-down current | 1.96 nA | 1.96 nA, sel_5k high | 200 nA or less |
+| Wake-up, default counts | 188.5 us | 368.5 us | 600 us or less |
+| Wake-up, counts at 0 and 255 | 262.5 us | 516.5 us | 600 us or less |
+| Differential and common-mode phase margin | 73.0 and 80.5 deg | 61.9 and 72.2 deg | 45 deg or more |
+| Bias start-up | 4.70 us | 7.15 us | 50 us or less |
+| bias_ok on a slow ramp, rise and fall | 1.470 to 1.540 V and 1.420 to 1.488 V, 1 and 10 ms | 1.451 to 1.534 V and 1.399 to 1.475 V, 1 ms | 1.30 to 1.62 V |
+| Clamped nodes after avdd falls in 100 us | 4.65 mV | 4.82 mV | 5 mV or less |
+| ready ahead of the outputs, avdd falling in 100 us | 3.51 us | 3.13 us | 0.5 us or more |
+| Mode change to ready with settled outputs, at tt | 180.5 us, into the mode | 356.5 us, into the mode | 600 us or less (300 us into the 10 kHz mode) |
+| ready ahead of the outputs at a mode change | 1.044 us, into the mode | 1.043 us, into the mode | 0.5 us or more, both directions |
+| Brown-out to 1.0 V: ready ahead of the outputs | 3.23 us | 3.10 us | 0.5 us or more |
+| Brown-out to 1.0 V: avdd back at 1.62 V to ready with settled outputs | 168.5 us | 352.3 us | 600 us or less (300 us in the 10 kHz mode) |
+| Brown-out to 1.0 V: ready after both outputs settle | 28.4 us | 54.4 us | 0 or more |
 
-CI took 21 min 0 s on 8 cores, against an aim of 15 minutes. The function bench takes the most: each of its runs simulates 2.4 ms of the whole macro with its sequencer, about 4 minutes, and the mode doubled its runs to ten. The wakeup, mode_change and thd benches come next. The loss boost of the bias added about 17% to each transient run (thd at tt, 112 s against 96 s before it).
+The brown-out case of the avdd-loss bench takes avdd from its corner value to 1.0 V over 100 us, holds it there 50 us and returns it over 100 us. ready falls and the clamp closes on the way down, the sequencer waits for bias_ok, and the filter wakes again in its mode. In the 5 kHz mode bias_ok's lowest level after mode_5k last rises lies at 1.48 to 1.62 V over the five corners (stretch row brownout_ok_low_5k; after a mode change into the 5 kHz mode the same level is 1.61 V at least, stretch row mode_change_ok_low_5k). Both are printed so that a cycle between the mode and bias_ok would show; the rows give no limit.
+
+### 2.1 CI time
+
+CI of commit fc636fa on a clean clone took 13 min 33 s wall and 78 min 38 s CPU (user and system, of the CI script and every child, as it prints) on 8 cores, against the budget of 200 CPU-minutes and 30 minutes on 8 cores, and the first aim of about 130 CPU-minutes, that Haylet architecture, section 3.7, sets. The two signoff configurations run side by side, integrator A's on one core and the filter's on the other seven. The longest single run was the sequencer's flow, 1.8 minutes, and the longest simulation a 5 kHz function run, 1.6 minutes. The minutes of run time of the five longest benches are listed below, summed over their runs from the times of the first and last file that each run wrote in its run folder (one ngspice thread a run). The figures before are those of the clean-clone CI of the previous landing, which took 21 min 8 s and 149 CPU-minutes, from its run folders.
+
+| Bench | Runs now | Before | After, clean-clone CI of fc636fa |
+|---|---|---|---|
+| function | 10 | 37.6 min | 14.8 min |
+| wakeup | 26 | 31.9 min | 11.9 min |
+| mode_change | 10 | 17.2 min | 9.0 min |
+| thd | 10 | 15.7 min | 8.9 min |
+| avdd_loss | 25, 15 before and the 10 brown-out runs new | 14.3 min | 15.2 min |
+| CI, all benches and tests | | 149 CPU-min, 21 min 8 s | 78.6 CPU-min, 13 min 33 s |
+
+Four changes made the cut, and no simulator tolerance moved, and no row lost a corner, a sample or a case. The loss boost left the bias, which removed its devices from every transient run. The function bench takes its 1 kHz gain and 40 kHz attenuation from the last 1 ms, one period of 1 kHz and forty of 40 kHz, and so runs 1.3 ms (1.5 ms in the 5 kHz mode, which wakes about twice as slowly) instead of 2.4 ms. The wakeup and mode-change runs end 95 and 100 us after the mode's wake-up limit, which shortened the 10 kHz runs (450 to 400 us for wakeup, 1260 to 960 us for a change into the 10 kHz mode) and left every printed figure the same at tt, and for wakeup also at ss_cold. The five transient decks take the KLU solver, which `signoff sim` runs at tt gave the same printed figures as the default solver, listed below (one ngspice a run, seven runs side by side, user CPU of each run).
+
+| Bench at tt | Runs | Figures compared | Differences | Default solver | KLU |
+|---|---|---|---|---|---|
+| function, 10 kHz and 5 kHz | 1 and 1 | 6 | none | 129 s and 155 s | 116 s and 124 s |
+| wakeup, 10 kHz, default counts and counts at 0 and 255 | 5 | 35 | none | 185 s | 138 s |
+| wakeup, 5 kHz | 5 | 35 | none | 288 s | 208 s |
+| mode_change, into the 5 kHz and into the 10 kHz mode | 1 and 1 | 12 | none | 80 s and 99 s | 60 s and 74 s |
+| thd, 10 kHz and 5 kHz | 1 and 1 | 8 | thd_change_db, 0.0055 against 0.0015 dB and 0.0038 against 0.0010 dB | 69 s and 68 s | 53 s and 55 s |
+| avdd_loss, falls of 100 us and 1 us, 100 us in the 5 kHz mode | 3 | 18 | none | 33 s, 31 s and 45 s | 26 s, 23 s and 34 s |
+| avdd_loss, brown-out in both modes | 2 | 20 | none | 71 s and 102 s | 54 s and 84 s |
+
+thd_change_db is the change of THD between the run and one at tenfold tighter reltol and half the step, so its value follows the solver's rounding; THD itself agreed to the printed 0.01 dB in both modes. The .noise decks keep the default solver.
 
 The crossings of the corner ranges ran outside CI with `make crossings`, and crossings/results.md holds their figures, as printed, with the run that made them. They predate the 5 kHz mode, which they don't cover yet.
 

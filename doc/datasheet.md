@@ -77,91 +77,100 @@ The figures of section 4 hold under the conditions below. The five corners that 
 Every figure comes from `signoff run` on signoff/haylet.toml (the whole filter) or signoff/integ_a.toml (integrator A alone). The source column says whether a figure comes from the schematic, from the extracted core (integrator A extracted from its layout, capacitance only, with the other blocks as schematic), from the Verilog-A model, or from the sequencer's RTL and routed netlist. Rows marked stretch are printed and gate nothing.
 
 <!-- characteristics: begin -->
-The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit 7d8cc23 on 2026-12-24 (`signoff run` on both configurations, 21 min 0 s of CI time). Each row gives the limit, the worst value over every corner and sample that the row runs, where that value falls, and the source of the figure.
+The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit fc636fa on 2026-12-24 (`signoff run` on both configurations; CI took 13 min 33 s wall and 78 min 38 s CPU). Each row gives the limit, the worst value over every corner and sample that the row runs, where that value falls, and the source of the figure.
 
 | Row | Limit | Worst | Unit | Corner or sample | Source | Status |
 |---|---|---|---|---|---|---|
-| Passband gain at 1 kHz, whole circuit with sequencer, typical corner | at least -0.5, at most 0.5 | -0.012531 | dB | tt | extracted core | met on the schematic |
-| Passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.015216 | dB | ff_hot | extracted core | met on the schematic |
+| Passband gain at 1 kHz, whole circuit with sequencer, typical corner | at least -0.5, at most 0.5 | -0.012528 | dB | tt | extracted core | met on the schematic |
+| Passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.015225 | dB | ff_hot | extracted core | met on the schematic |
 | -3 dB frequency | at least 7, at most 13 | 7.2881 | kHz | ss_hot | extracted core | met on the schematic |
-| THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -124.02 | dB | ss_hot | extracted core | met on the schematic |
+| THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -124.03 | dB | ss_hot | extracted core | met on the schematic |
 | Differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 42.563 | uVrms | ss_hot | extracted core | met on the schematic |
-| Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 67.56 | dB | ss_cold sample 5 | extracted core | met on the schematic |
-| Active analog supply current | at most 130 | 82.064 | uA | tt | extracted core | met on the schematic |
-| Power-down analog supply current | at most 200 | 4.7099 | nA | ff_hot | extracted core | met on the schematic |
-| Wake-up from power-down release to ready with outputs within 10 mV | at most 300 | 187.5 | us | ss_cold | extracted core | met on the schematic |
-| Passband peaking | at most 0.3 | 0.00047565 | dB | ff_cold | extracted core | met on the schematic (stretch) |
-| Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 60 | 67.56 | dB | ss_cold sample 5 | extracted core | met on the schematic (stretch) |
-| Untrimmed differential output offset, sigma over mismatch | no limit | 5.1422 | mV | tt, sigma of 8 samples | extracted core | measured on the schematic (stretch) |
-| Differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 73.11 | deg | ff_hot | extracted core | met on the schematic |
-| Common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 80.6 | deg | ff_hot | extracted core | met on the schematic |
-| Bias start-up to within 5% of final current | at most 50 | 4.7351 | us | ss_cold | schematic | met on the schematic |
+| Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 67.331 | dB | ss_cold sample 7 | extracted core | met on the schematic |
+| Active analog supply current | at most 130 | 82.052 | uA | tt | extracted core | met on the schematic |
+| Power-down analog supply current | at most 200 | 1.9567 | nA | ff_hot | extracted core | met on the schematic |
+| Wake-up from power-down release to ready with outputs within 10 mV | at most 300 | 188.5 | us | ss_cold | extracted core | met on the schematic |
+| Passband peaking | at most 0.3 | 0.0004761 | dB | ff_cold | extracted core | met on the schematic (stretch) |
+| Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 60 | 67.331 | dB | ss_cold sample 7 | extracted core | met on the schematic (stretch) |
+| Untrimmed differential output offset, sigma over mismatch | no limit | 4.0046 | mV | tt, sigma of 8 samples | extracted core | measured on the schematic (stretch) |
+| Differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 73.02 | deg | ff_hot | extracted core | met on the schematic |
+| Common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 80.46 | deg | ff_hot | extracted core | met on the schematic |
+| Bias start-up to within 5% of final current | at most 50 | 4.7016 | us | ss_cold | schematic | met on the schematic |
 | Verilog-A model against transistors, -3 dB frequency error | at most 3 | 0.78449 | % | ss_cold | model and extracted core | met on the schematic |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | sequencer RTL in Icarus | met |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | sequencer RTL in Icarus | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 994.47 | ns | tt | sequencer routed by OpenROAD on sky130hd | met |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1091 | ns | tt | sequencer routed by OpenROAD on sky130hd | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 994.13 | ns | tt | sequencer routed by OpenROAD on sky130hd | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1116 | ns | tt | sequencer routed by OpenROAD on sky130hd | met |
 | Routing violations of the sequencer | at most 0 | 0 |  | tt | sequencer routed by OpenROAD on sky130hd | met |
-| ready after both outputs are within 10 mV, default counts | at least 0 | 28.898 | us | ss_hot | extracted core | met on the schematic |
-| ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 18.898 | us | ss_hot ready_count=0 settle_count=0 | extracted core | met on the schematic |
-| Wake-up with counts at 0 and 255 | at most 300 | 261.5 | us | ss_cold ready_count=0 settle_count=255 | extracted core | met on the schematic |
+| ready after both outputs are within 10 mV, default counts | at least 0 | 28.945 | us | ss_hot | extracted core | met on the schematic |
+| ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 18.945 | us | ss_hot ready_count=0 settle_count=0 | extracted core | met on the schematic |
+| Wake-up with counts at 0 and 255 | at most 300 | 262.5 | us | ss_cold ready_count=0 settle_count=255 | extracted core | met on the schematic |
 | bias_ok_d with avdd at 0 V and dvdd up | at least -0.1, at most 0.1 | -6.8241e-06 | V | tt | schematic | met on the schematic |
 | pd_a below avdd with dvdd at 0 V | at least -0.1, at most 0.1 | 3e-06 | V | ff_cold | schematic | met on the schematic |
 | Clamp gate drive below avdd with dvdd at 0 V | at least -0.1, at most 0.1 | 1e-06 | V | tt | schematic | met on the schematic |
-| Untrimmed differential output offset, sigma over mismatch | no limit | 5.1422 | mV | tt, sigma of 8 samples | extracted core | measured on the schematic (stretch) |
-| OTA DC gain in its block bench (target 66 dB) | no limit | 73.7 | dB | tt | schematic | measured on the schematic (stretch) |
-| OTA unity-gain frequency in the filter over f0 (target 250) | no limit | 301.9 |  | tt | extracted core | measured on the schematic (stretch) |
-| CMFB loop unity-gain frequency (target 300 kHz) | no limit | 592 | kHz | tt | extracted core | measured on the schematic (stretch) |
+| Untrimmed differential output offset, sigma over mismatch | no limit | 4.0046 | mV | tt, sigma of 8 samples | extracted core | measured on the schematic (stretch) |
+| OTA DC gain in its block bench (target 66 dB) | no limit | 73.699 | dB | tt | schematic | measured on the schematic (stretch) |
+| OTA unity-gain frequency in the filter over f0 (target 250) | no limit | 301.8 |  | tt | extracted core | measured on the schematic (stretch) |
+| CMFB loop unity-gain frequency (target 300 kHz) | no limit | 591.9 | kHz | tt | extracted core | measured on the schematic (stretch) |
 | Clamp switch on-resistance at 0.9 V | no limit | 0.076757 | kohm | tt | schematic | measured on the schematic (stretch) |
-| THD change at tenfold tighter reltol and half the step | at most 1 | 0.017132 | dB | ff_cold | extracted core | met on the schematic |
+| THD change at tenfold tighter reltol and half the step | at most 1 | 0.0051919 | dB | ff_cold | extracted core | met on the schematic |
 | Poly resistor noise in .noise over 4kTR | at least 0.95, at most 1.05 | 1 |  | tt | extracted core | met on the schematic |
 | One unit of high-sheet poly, 1.41 um by the unit length | no limit | 83.787 | kohm | tt | schematic | measured (stretch) |
 | One MIM unit, 22.2 um square | no limit | 0.99904 | pF | tt | schematic | measured (stretch) |
-| ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.045766 | us | ff_cold fall_us=100 | extracted core | met on the schematic |
-| ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.46095 | us | ff_hot fall_us=1 | extracted core | missed on the schematic |
-| Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.5221 | mV | ss_hot fall_us=100 | extracted core | met on the schematic |
-| Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 1 us | at most 5 | 770.34 | mV | ff_hot fall_us=1 | extracted core | missed on the schematic |
-| Worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.3881 | mV | ss_cold | extracted core | met on the schematic |
-| Worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.3881 | mV | ss_cold ready_count=0 settle_count=0 | extracted core | met on the schematic |
-| Current drawn from vcm at 0.9 V with avdd at 0 V, held and released | at most 200 | 1.254 | nA | ff_hot | extracted core | met on the schematic |
-| avdd at which bias_ok rises, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.5398 | V | ss_cold ramp_ms=1 | schematic | met on the schematic |
-| avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5965 | V | ss_cold ramp_ms=1 sample 6 | schematic | met on the schematic |
-| avdd at which bias_ok falls, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.4197 | V | ff_hot ramp_ms=1 | schematic | met on the schematic |
-| Bias start-up to within 5% of final current, 8 mismatch samples | at most 50 | 4.8086 | us | ss_cold sample 2 | schematic | met on the schematic |
-| bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.86315 | us | ss_cold sample 7 | schematic | met on the schematic |
-| ready falls before an output leaves 10 mV, change into the 5 kHz mode | at least 0 | 0.042906 | us | ff_cold to_5k=1 | extracted core | met on the schematic |
-| Change into the 5 kHz mode to ready with outputs within 10 mV | at most 600 | 355.5 | us | tt to_5k=1 | extracted core | met on the schematic |
+| ready falls 0.5 us before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0.5 | 3.5083 | us | ff_cold fall_us=100 | extracted core | met on the schematic |
+| ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.4575 | us | ff_cold fall_us=1 | extracted core | missed on the schematic |
+| Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.6543 | mV | ss_hot fall_us=100 | extracted core | met on the schematic |
+| Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 1 us | at most 5 | 704.29 | mV | ss_hot fall_us=1 | extracted core | missed on the schematic |
+| Worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.1732 | mV | ss_hot | extracted core | met on the schematic |
+| Worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.1732 | mV | ss_hot ready_count=0 settle_count=255 | extracted core | met on the schematic |
+| Current drawn from vcm at 0.9 V with avdd at 0 V, held and released | at most 200 | 1.2541 | nA | ff_hot | extracted core | met on the schematic |
+| avdd at which bias_ok rises, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.5395 | V | ss_cold ramp_ms=1 | schematic | met on the schematic |
+| avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5822 | V | ss_cold ramp_ms=1 sample 6 | schematic | met on the schematic |
+| avdd at which bias_ok falls, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.4202 | V | ff_cold ramp_ms=1 | schematic | met on the schematic |
+| Bias start-up to within 5% of final current, 8 mismatch samples | at most 50 | 4.7837 | us | ss_cold sample 2 | schematic | met on the schematic |
+| bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.42684 | us | ss_cold sample 8 | schematic | met on the schematic |
+| ready falls 0.5 us before an output leaves 10 mV, change into the 5 kHz mode | at least 0.5 | 1.0429 | us | ff_cold to_5k=1 | extracted core | met on the schematic |
+| Change into the 5 kHz mode to ready with outputs within 10 mV | at most 600 | 356.5 | us | tt to_5k=1 | extracted core | met on the schematic |
 | ready after both outputs are within 10 mV, change into the 5 kHz mode | at least 0 | 58.005 | us | ss_hot to_5k=1 | extracted core | met on the schematic |
-| ready falls before an output leaves 10 mV, change into the 10 kHz mode | at least 0 | 0.043607 | us | ff_cold to_5k=0 | extracted core | met on the schematic |
-| Change into the 10 kHz mode to ready with outputs within 10 mV | at most 300 | 179.5 | us | tt to_5k=0 | extracted core | met on the schematic |
+| ready falls 0.5 us before an output leaves 10 mV, change into the 10 kHz mode | at least 0.5 | 1.0436 | us | ff_cold to_5k=0 | extracted core | met on the schematic |
+| Change into the 10 kHz mode to ready with outputs within 10 mV | at most 300 | 180.5 | us | tt to_5k=0 | extracted core | met on the schematic |
 | ready after both outputs are within 10 mV, change into the 10 kHz mode | at least 0 | 28.949 | us | ss_hot to_5k=0 | extracted core | met on the schematic |
+| Lowest bias_ok after mode_5k rises, change into the 5 kHz mode | no limit | 1.794 | V | tt to_5k=1 | extracted core | measured on the schematic (stretch) |
 | THD at 1 kHz and 1.0 Vpp differential on the Verilog-A model | no limit | -129.48 | dB | tt | model and extracted core | measured on the schematic (stretch) |
 | THD at 1 kHz and 1.0 Vpp differential on transistors, in the model bench | no limit | -133.08 | dB | tt | model and extracted core | measured on the schematic (stretch) |
-| THD of the Verilog-A model less that of the transistors | no limit | 3.5948 | dB | tt | model and extracted core | measured on the schematic (stretch) |
-| 5 kHz mode: passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.035687 | dB | ss_hot sel_5k=1 | extracted core | met on the schematic |
+| THD of the Verilog-A model less that of the transistors | no limit | 3.5989 | dB | tt | model and extracted core | measured on the schematic (stretch) |
+| 5 kHz mode: passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.03582 | dB | ss_hot sel_5k=1 | extracted core | met on the schematic |
 | 5 kHz mode: -3 dB frequency | at least 3.5, at most 6.5 | 3.6285 | kHz | ss_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -122.7 | dB | ff_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 36.691 | uVrms | ff_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 65.697 | dB | ss_cold sel_5k=1 sample 8 | extracted core | met on the schematic |
-| 5 kHz mode: active analog supply current | at most 65 | 42.191 | uA | tt sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: power-down analog supply current with the mode held high | at most 200 | 4.7113 | nA | ff_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: wake-up from power-down release to ready with outputs within 10 mV | at most 600 | 367.5 | us | ss_cold sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -122.4 | dB | ff_hot sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 36.759 | uVrms | ff_hot sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 66.612 | dB | ss_cold sel_5k=1 sample 7 | extracted core | met on the schematic |
+| 5 kHz mode: active analog supply current | at most 65 | 42.18 | uA | tt sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: power-down analog supply current with the mode held high | at most 200 | 1.958 | nA | ff_hot sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: wake-up from power-down release to ready with outputs within 10 mV | at most 600 | 368.5 | us | ss_cold sel_5k=1 | extracted core | met on the schematic |
 | 5 kHz mode: ready after both outputs are within 10 mV, default counts | at least 0 | 58.005 | us | ss_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 36.795 | us | ss_hot ready_count=0 sel_5k=1 settle_count=255 | extracted core | met on the schematic |
-| 5 kHz mode: wake-up with counts at 0 and 255 | at most 600 | 515.5 | us | ss_cold ready_count=0 sel_5k=1 settle_count=255 | extracted core | met on the schematic |
-| 5 kHz mode: worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.392 | mV | ss_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.392 | mV | ss_hot ready_count=0 sel_5k=1 settle_count=0 | extracted core | met on the schematic |
-| 5 kHz mode: differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 62.14 | deg | ff_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 72.43 | deg | ff_hot sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: bias start-up to within 5% of final current | at most 50 | 7.1442 | us | ss_cold sel_5k=1 | schematic | met on the schematic |
-| 5 kHz mode: bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 1.7088 | us | ss_cold sel_5k=1 sample 7 | schematic | met on the schematic |
-| 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp | at least 1.3, at most 1.62 | 1.4055 | V | ff_hot ramp_ms=1 sel_5k=1 | schematic | met on the schematic |
-| 5 kHz mode: avdd at which bias_ok falls, 1 ms ramp | at least 1.3, at most 1.62 | 1.3386 | V | ff_hot ramp_ms=1 sel_5k=1 | schematic | met on the schematic |
-| 5 kHz mode: ready falls before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0 | 0.046824 | us | ff_cold fall_us=100 sel_5k=1 | extracted core | met on the schematic |
-| 5 kHz mode: worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.7522 | mV | ss_cold fall_us=100 sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 36.596 | us | ss_hot ready_count=0 sel_5k=1 settle_count=255 | extracted core | met on the schematic |
+| 5 kHz mode: wake-up with counts at 0 and 255 | at most 600 | 516.5 | us | ss_cold ready_count=0 sel_5k=1 settle_count=255 | extracted core | met on the schematic |
+| 5 kHz mode: worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.3922 | mV | ss_hot sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.3922 | mV | ss_hot ready_count=0 sel_5k=1 settle_count=0 | extracted core | met on the schematic |
+| 5 kHz mode: differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 61.86 | deg | ff_hot sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 72.2 | deg | ff_hot sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: bias start-up to within 5% of final current | at most 50 | 7.1544 | us | ss_cold sel_5k=1 | schematic | met on the schematic |
+| 5 kHz mode: bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.80934 | us | ss_cold sel_5k=1 sample 8 | schematic | met on the schematic |
+| 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp | at least 1.3, at most 1.62 | 1.5335 | V | ss_cold ramp_ms=1 sel_5k=1 | schematic | met on the schematic |
+| 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5926 | V | ss_cold ramp_ms=1 sel_5k=1 sample 6 | schematic | met on the schematic |
+| 5 kHz mode: avdd at which bias_ok falls, 1 ms ramp | at least 1.3, at most 1.62 | 1.3985 | V | ff_hot ramp_ms=1 sel_5k=1 | schematic | met on the schematic |
+| 5 kHz mode: ready falls 0.5 us before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0.5 | 3.131 | us | ff_cold fall_us=100 sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.8235 | mV | ss_cold fall_us=100 sel_5k=1 | extracted core | met on the schematic |
+| Brown-out to 1.0 V: ready falls 0.5 us before an output leaves 10 mV | at least 0.5 | 3.225 | us | ss_cold brown=1 fall_us=100 | extracted core | met on the schematic |
+| Brown-out to 1.0 V: avdd back at 1.62 V to ready with outputs within 10 mV | at most 300 | 168.5 | us | ss_cold brown=1 fall_us=100 | extracted core | met on the schematic |
+| Brown-out to 1.0 V: ready after both outputs are within 10 mV | at least 0 | 28.449 | us | ss_hot brown=1 fall_us=100 | extracted core | met on the schematic |
+| 5 kHz mode: brown-out to 1.0 V, ready falls 0.5 us before an output leaves 10 mV | at least 0.5 | 3.101 | us | ff_cold brown=1 fall_us=100 sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: brown-out to 1.0 V, avdd back at 1.62 V to ready with outputs within 10 mV | at most 600 | 352.26 | us | ff_hot brown=1 fall_us=100 sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: brown-out to 1.0 V, ready after both outputs are within 10 mV | at least 0 | 54.449 | us | ss_hot brown=1 fall_us=100 sel_5k=1 | extracted core | met on the schematic |
+| 5 kHz mode: brown-out to 1.0 V, lowest bias_ok after mode_5k returns | no limit | 1.615 | V | tt brown=1 fall_us=100 sel_5k=1 | extracted core | measured on the schematic (stretch) |
 | m5 with dvdd at 0 V, from both states of the mode latch | at least -0.1, at most 0.1 | 3.0526e-06 | V | ff_cold | schematic | met on the schematic |
-| 5 kHz mode: passband peaking | at most 0.3 | 0.00010236 | dB | ff_cold sel_5k=1 | extracted core | met on the schematic (stretch) |
-| 5 kHz mode: untrimmed differential output offset, sigma over mismatch | no limit | 5.8724 | mV | tt sel_5k=1, sigma of 8 samples | extracted core | measured on the schematic (stretch) |
+| 5 kHz mode: passband peaking | at most 0.3 | 0.00010273 | dB | ff_cold sel_5k=1 | extracted core | met on the schematic (stretch) |
+| 5 kHz mode: untrimmed differential output offset, sigma over mismatch | no limit | 4.765 | mV | tt sel_5k=1, sigma of 8 samples | extracted core | measured on the schematic (stretch) |
 | Integrator A characteristic frequency, DC gain times pole frequency | at least 7, at most 13 | 7.1428 | kHz | ss_hot | extracted core | met |
 <!-- characteristics: end -->
 
@@ -219,20 +228,20 @@ A fall of bias_ok shorter than a clock cycle takes the same path as a lasting on
 
 avdd and dvdd may come up in either order and may each lie anywhere in 1.62 to 1.98 V. With dvdd at 0 V the level shifters settle in the power-down state, and the filter drew 1.9 nA at most from avdd in the no_dvdd case of the crossings run (crossings/results.md, extracted core). With avdd at 0 V, bias_ok_d stays low, so ready never rises. vcm may stay at 0.9 V while avdd is at 0 V, and the filter then draws 1.37 nA at most from it (row vcm_with_avdd_off in section 4).
 
-bias_ok requires avdd above a level with 45 to 70 mV of hysteresis (bias_level bench at the five corners, schematic, in the runs that the README names). On 1 ms and 10 ms ramps it rises at 1.54 V at most (1.56 V over eight mismatch samples) and falls at 1.42 V at least, so on a slow ramp ready can rise before avdd reaches 1.62 V. The filter works there, but the figures of section 4 hold only from 1.62 V.
+bias_ok requires avdd above a level with 45 to 70 mV of hysteresis (bias_level bench at the five corners, schematic, in the runs that the README names). On 1 ms and 10 ms ramps it rises at 1.54 V at most (1.58 V over eight mismatch samples, 1.59 V in the 5 kHz mode) and falls at 1.42 V at least (1.40 V in the 5 kHz mode), in the clean-clone CI run of commit fc636fa, so on a slow ramp ready can rise before avdd reaches 1.62 V. The filter works there, but the figures of section 4 hold only from 1.62 V.
 
-When avdd falls to 0 V over 100 us, ready falls and the clamp closes before either output leaves 10 mV of its value. When avdd falls in 1 us, an output moves within 30 ns while avdd is still above 1.57 V (third recorded attempt in signoff/attempts/), before any level check can see the loss, so ready then falls after the outputs have moved. Section 11 gives those figures.
+When avdd falls to 0 V over 100 us, ready falls at least 3.51 us (10 kHz mode) and 3.13 us (5 kHz mode) before either output leaves 10 mV of its value, against the 0.5 us of rows avdd_loss_ready_slow and avdd_loss_ready_slow_5k, and the clamp then closes. In a brown-out, avdd falls from its corner value to 1.0 V over 100 us, stays there 50 us and returns over 100 us. ready falls at least 3.23 and 3.10 us ahead of the outputs in the two modes, and once avdd is back at 1.62 V the filter wakes again and raises ready with both outputs within 10 mV in 168.5 us at most in the 10 kHz mode and 352.3 us in the 5 kHz mode, within the mode's wake-up limits of 300 and 600 us. These figures are the worst over the five corners in the clean-clone CI run of commit fc636fa, on the extracted core. When avdd falls in 1 us, an output moves within 30 ns while avdd is still above 1.57 V (third recorded attempt in signoff/attempts/), before any level check can see the loss, so ready then falls after the outputs have moved. Section 11 gives those figures.
 
 ## 8 Sequencer timing
 
-The sequencer is synthesised and routed by OpenROAD-flow-scripts on the kit's sky130hd cells at 1 MHz (flow/haylet_seq, bench seq_flow). The routed design is timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, each in its own session, with a 5% derate on cell and wire delays. The fast Liberty stops at 1.95 V, short of the 1.98 V that dvdd may reach. pd, rst_n, bias_ok and sel_5k are asynchronous and reach reset pins and two-flop synchronisers, and the counts are static, so every path from these inputs is false. The figures of the clean-clone CI run of commit 7d8cc23 are listed below.
+The sequencer is synthesised and routed by OpenROAD-flow-scripts on the kit's sky130hd cells at 1 MHz (flow/haylet_seq, bench seq_flow). The routed design is timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, each in its own session, with a 5% derate on cell and wire delays. The fast Liberty stops at 1.95 V, short of the 1.98 V that dvdd may reach. pd, rst_n, bias_ok and sel_5k are asynchronous and reach reset pins and two-flop synchronisers, and the counts are static, so every path from these inputs is false. The figures of the clean-clone CI run of commit fc636fa are listed below.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Worst setup slack | 994.47 ns | 997.95 ns |
-| Worst hold slack | 0.571 ns | 0.109 ns |
+| Worst setup slack | 994.13 ns | 997.99 ns |
+| Worst hold slack | 0.576 ns | 0.112 ns |
 | Routing violations | 0 | 0 |
-| Logic cells, without taps and fillers | 255 | 255 |
+| Logic cells, without taps and fillers | 278 | 278 |
 
 The self-checking testbench (benches/seq/haylet_seq_tb.sv) runs the RTL in Icarus around a behavioural model of the bias and the outputs, and checks every output on every clock edge against a cycle model of the sequence. It runs in both modes and covers reset, pd and rst_n with the clock stopped, pd toggled during both counts, bias_ok lost and glitched in each state and on the edges around the clamp's release, a late and an absent avdd, the counts at 0, 255 and each saturation edge, and changes of sel_5k in every state, shorter than a clock cycle and on the edges around each change of state. Monitors check that ready falls at least a clock cycle before the clamp closes on every cause but hold, and that mode_5k moves only with the clamp closed. The reset test holds the sequencer by rst_n and by pd with the other inputs at 0, unknown or random, and counts unknown outputs. Both report 0 in the same run.
 
@@ -240,30 +249,32 @@ The self-checking testbench (benches/seq/haylet_seq_tb.sv) runs the RTL in Icaru
 
 The Verilog-A model (model/haylet_filter.va) is the biquad of section 1 with each OTA as its two stages. The input pair gives Itail tanh(vid / (2 n Ut)) into the first-stage conductance and capacitance, the Miller capacitor with its zero resistor closes the loop around the second stage, and the second stage is a polynomial in its gate and output voltages fitted to its own DC transfer. The distortion of both stages therefore sits inside the Miller loop as it does on transistors. The model adds input-referred white and flicker noise, a common-mode loop that holds the outputs at vcm, an avdd coupling of each half fitted from an OTA ripple ac on one fixed-seed mismatch sample, and resistors and capacitors as unit values times their counts with 4kT/R noise.
 
-The model bench fits the parameters at each corner from simulations of the OTA (open-loop ac, stage transfers and noise, fed from haylet_bias), one resistor unit and one capacitor unit, and compares the model with the transistor filter, extracted integrator A included. Its figures in the clean-clone CI run of commit 7d8cc23, all in the 10 kHz mode, are listed below.
+The model bench fits the parameters at each corner from simulations of the OTA (open-loop ac, stage transfers and noise, fed from haylet_bias), one resistor unit and one capacitor unit, and compares the model with the transistor filter, extracted integrator A included. Its figures in the clean-clone CI run of commit fc636fa, all in the 10 kHz mode, are listed below.
 
 | Corner | f3db, transistors | f3db, model | Error | THD, transistors | THD, model | Noise, transistors | Noise, model |
 |---|---|---|---|---|---|---|---|
-| tt | 9.478 kHz | 9.407 kHz | 0.75% | -133.0 dB | -129.5 dB | 39.4 uVrms | 39.1 uVrms |
+| tt | 9.478 kHz | 9.407 kHz | 0.75% | -133.1 dB | -129.5 dB | 39.4 uVrms | 39.1 uVrms |
 | ss_cold | 7.560 kHz | 7.501 kHz | 0.78% | -126.1 dB | -125.6 dB | 37.9 uVrms | 39.2 uVrms |
 | ss_hot | 7.288 kHz | 7.231 kHz | 0.77% | -124.0 dB | -125.4 dB | 42.6 uVrms | 39.9 uVrms |
 | ff_cold | 12.660 kHz | 12.571 kHz | 0.71% | -136.6 dB | -130.9 dB | 35.9 uVrms | 37.2 uVrms |
-| ff_hot | 12.199 kHz | 12.114 kHz | 0.70% | -129.8 dB | -128.5 dB | 40.5 uVrms | 38.1 uVrms |
+| ff_hot | 12.200 kHz | 12.114 kHz | 0.70% | -129.7 dB | -128.4 dB | 40.6 uVrms | 38.2 uVrms |
 
-The model's -3 dB frequency lies 0.7 to 0.8% under that of the transistors at every corner, against the 3% of the specification. Its THD at 1.0 Vpp and 1 kHz lies within 1.5 dB of the transistors' at ss_cold, ss_hot and ff_hot and reads 3.5 dB (tt) and 5.7 dB (ff_cold) higher where the transistors' figure is lowest. The fitted parameters at tt are listed below.
+The model's -3 dB frequency lies 0.7 to 0.8% under that of the transistors at every corner, against the 3% of the specification. Its THD at 1.0 Vpp and 1 kHz lies within 1.5 dB of the transistors' at ss_cold, ss_hot and ff_hot and reads 3.6 dB (tt) and 5.7 dB (ff_cold) higher where the transistors' figure is lowest. The fitted parameters at tt are listed below.
 
 | Parameter | Value at tt |
 |---|---|
 | Input pair tail current, Itail | 4.23 uA |
 | n Ut of the input pair | 40.1 mV |
-| Second-stage gm2 and output conductance | 248 uS, 5.14 uS |
-| First-stage node capacitance | 1.43 pF |
+| Second-stage gm2 and output conductance | 248 uS, 5.13 uS |
+| First-stage node capacitance | 1.49 pF |
 | Miller zero resistor | 21.0 kohm |
-| Open-loop gain, transistors and model | 75.52 dB, 75.52 dB |
-| Unity-gain frequency, transistors and model | 3.98 MHz, 4.07 MHz |
+| Open-loop gain, transistors and model | 75.51 dB, 75.51 dB |
+| Unity-gain frequency, transistors and model | 3.97 MHz, 4.04 MHz |
 | Input-referred white noise, flicker corner | 32.5 nV/sqrt(Hz), 1.0 kHz |
-| OTA ripple rejection, one mismatch sample | 46.4 dB |
+| OTA ripple rejection, one fixed-seed mismatch sample | 35.1 dB |
 | Resistor unit, capacitor unit | 83.79 kohm, 0.999 pF |
+
+The OTA's ripple rejection is taken with the OTA and the bias on one fixed-seed mismatch sample, and the model's avdd coupling is fitted from it. It read 46.4 dB in the run of commit 7d8cc23. Since then the loss boost's devices have left the bias, so the same seed draws a different sample over a changed circuit; the whole filter's avdd rejection, over 8 samples, stays at 67.3 dB or more in the 10 kHz mode (section 4).
 
 `make thd-sweep` runs THD on the model against output amplitude (0.1 to 1.6 Vpp differential) at 1, 3 and 5 kHz, at tt and ss_cold, and model/thd_sweep.csv holds its results (commit 38b5729, no failed points). THD stays under -112 dB up to 1.6 Vpp at every point. Points under about -140 dB, at the smallest amplitudes, lie below what the transient settings have been shown to resolve.
 
@@ -288,11 +299,11 @@ signoff/integ_a.toml judges the drawn integrator's DRC, LVS and extraction, and 
 
 ## 11 Not met
 
-Two rows are not met and are out of reach after three recorded attempts (signoff/attempts/). When avdd falls to 0 V in 1 us, an output leaves 10 mV of its value 22 to 28 ns after the fall starts, while avdd is still 1.57 to 1.92 V. No level check that must hold at 1.62 V can see that in time. The figures of the clean-clone CI run of commit 7d8cc23 are listed below.
+Two rows are not met and are out of reach after three recorded attempts (signoff/attempts/). When avdd falls to 0 V in 1 us, an output leaves 10 mV of its value 22 to 28 ns after the fall starts, while avdd is still 1.57 to 1.92 V (third recorded attempt). No level check that must hold at 1.62 V can see that in time. The figures of the clean-clone CI run of commit fc636fa are listed below.
 
 | Row | Limit | Best corner | Worst corner |
 |---|---|---|---|
-| ready falls before an output leaves 10 mV, avdd falling in 1 us | 0 us or more | -0.31 us | -0.46 us (ff_hot) |
-| Worst clamped node within 5 us of the clamp closing, avdd falling in 1 us | 5 mV or less | 592 mV | 770 mV (ff_hot) |
+| ready falls before an output leaves 10 mV, avdd falling in 1 us | 0 us or more | -0.30 us | -0.46 us (ff_cold) |
+| Worst clamped node within 5 us of the clamp closing, avdd falling in 1 us | 5 mV or less | 591 mV | 704 mV (ss_hot) |
 
 The rows of the 5 kHz mode are in the table of section 4, and this datasheet has no section of its own for the mode yet. Integrator B, the bias, the power-down network and the sequencer are not drawn, so their figures come from their schematics and, for integrator B, estimated wire loads. Noise is taken from .noise only, since ngspice's devices are silent in transient.
