@@ -53,6 +53,12 @@ def function(folder):
     emit("gain_40k_db", 20.0 * math.log10(alias))
 
 
+def settled(record):
+    """Time after which both vod and voc stay within WINDOW_V of their final values."""
+    return max(settle.settled_at(record["time"], record["vod"], WINDOW_V),
+               settle.settled_at(record["time"], record["voc"], WINDOW_V))
+
+
 def wakeup(folder):
     record = waveform.read_wrdata(folder / "wakeup.dat", ["vod", "voc", "pd", "ready", "dvdd"])
     time = record["time"]
@@ -61,9 +67,7 @@ def wakeup(folder):
     # runs from the last release of pd.
     released = settle.last_crossing(time, record["pd"], half, rising=False)
     ready = settle.crossing(time, record["ready"], half, rising=True, after=released)
-    differential = settle.settled_at(time, record["vod"], WINDOW_V)
-    common = settle.settled_at(time, record["voc"], WINDOW_V)
-    valid = max(differential, common)
+    valid = settled(record)
     emit("t_wake_us", (max(ready, valid) - released) * 1e6)
     emit("t_ready_us", (ready - released) * 1e6)
     emit("t_valid_us", (valid - released) * 1e6)
@@ -115,9 +119,7 @@ def brown_out(record, loss, unready, half):
     back = settle.crossing(time, avdd, min(RETURN_V, float(avdd[-1])) - 1e-6,
                            rising=True, after=lowest)
     ready = settle.crossing(time, record["ready"], half, rising=True, after=unready)
-    differential = settle.settled_at(time, record["vod"], WINDOW_V)
-    common = settle.settled_at(time, record["voc"], WINDOW_V)
-    valid = max(differential, common, back)
+    valid = max(settled(record), back)
 
     emit("brown_wake_us", (max(ready, valid) - back) * 1e6)
     emit("brown_ready_us", (ready - back) * 1e6)
@@ -188,9 +190,7 @@ def mode_change(folder):
     left = min(settle.departure(time, record["outp"], step, WINDOW_V),
                settle.departure(time, record["outn"], step, WINDOW_V))
     ready = settle.crossing(time, record["ready"], half, rising=True, after=unready)
-    differential = settle.settled_at(time, record["vod"], WINDOW_V)
-    common = settle.settled_at(time, record["voc"], WINDOW_V)
-    valid = max(differential, common, step)
+    valid = max(settled(record), step)
 
     emit("ready_margin_us", (left - unready) * 1e6)
     emit("t_unready_us", (unready - step) * 1e6)
