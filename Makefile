@@ -72,7 +72,7 @@ thd-sweep: build
 # ------------------------------------------------------------------
 # The PNGs in doc/ are committed. The THD plot reads the model's sweep
 # in model/thd_sweep.csv and fails while that file is missing.
-PLOTS ?= magnitude noise wakeup thd
+PLOTS ?= magnitude noise wakeup mode_change thd
 
 plots: build
 	$(PYTHON) scripts/plot_datasheet.py $(PLOTS)

@@ -24,12 +24,17 @@ class PlotDataError(ValueError):
 # ------------------------------------------------------------------
 # Run folders and printed figures
 # ------------------------------------------------------------------
-def run_folder(bench, corner, runs=RUNS, config="haylet"):
-    """Folder of one `signoff sim` run of a bench at a corner."""
-    folder = pathlib.Path(runs) / f"{config}.sim.{bench}" / "spec" / bench / corner
+def run_folder(bench, corner, runs=RUNS, config="haylet", case=""):
+    """Folder of one `signoff sim` run of a bench at a corner.
+
+    case names the run's parameters as signoff writes them into the
+    folder's name, such as sel_5k_1.
+    """
+    name = f"{corner}_{case}" if case else corner
+    folder = pathlib.Path(runs) / f"{config}.sim.{bench}" / "spec" / bench / name
     if not folder.is_dir():
         raise PlotDataError(f"{folder}: no run folder, so `signoff sim signoff/{config}.toml "
-                            f"{bench}` has not run at {corner}")
+                            f"{bench}` has not run at {corner}" + (f" with {case}" if case else ""))
     return folder
 
 
@@ -153,6 +158,45 @@ def read_wakeup(folder):
         "ready_s": ready - released,
         "opened_s": opened - released,
         "valid_s": valid - released,
+    }
+
+
+# ------------------------------------------------------------------
+# Mode change
+# ------------------------------------------------------------------
+def read_mode_change(folder):
+    """Mode-change record with its events, times counted from the step of sel_5k."""
+    folder = pathlib.Path(folder)
+    record = _read(folder / "mode_change.dat",
+                   ["outp", "outn", "vod", "voc", "ready", "sel_5k", "mode_5k", "dvdd"])
+    time = record["time"]
+    half = float(record["dvdd"][0]) / 2.0
+    selected = record["sel_5k"]
+    try:
+        step = settle.crossing(time, selected, half, rising=bool(selected[-1] > selected[0]))
+        unready = settle.crossing(time, record["ready"], half, rising=False, after=step)
+        left = min(settle.departure(time, record["outp"], step, WINDOW_V),
+                   settle.departure(time, record["outn"], step, WINDOW_V))
+        ready = settle.crossing(time, record["ready"], half, rising=True, after=unready)
+        valid = max(settle.settled_at(time, record["vod"], WINDOW_V),
+                    settle.settled_at(time, record["voc"], WINDOW_V), step)
+    except settle.SettleError as error:
+        raise PlotDataError(f"{folder}: {error}") from None
+
+    return {
+        "time": time - step,
+        "vod": record["vod"],
+        "voc": record["voc"],
+        "ready": record["ready"],
+        "sel_5k": selected,
+        "mode_5k": record["mode_5k"],
+        "dvdd": float(record["dvdd"][0]),
+        "to_5k": bool(selected[-1] > half),
+        "final": float(record["vod"][-1]),
+        "unready_s": unready - step,
+        "left_s": left - step,
+        "ready_s": ready - step,
+        "valid_s": valid - step,
     }
 
 

@@ -173,3 +173,36 @@ def test_garbled_thd_sweep_fails(tmp_path, text):
 def test_missing_thd_sweep_fails(tmp_path):
     with pytest.raises(plotdata.PlotDataError, match="no such file"):
         plotdata.read_thd_sweep(tmp_path / "thd_sweep.csv")
+
+
+# ------------------------------------------------------------------
+# Mode change
+# ------------------------------------------------------------------
+def mode_change_record(tmp_path, ready_again):
+    time = np.linspace(0.0, 1e-3, 2001)
+    step, unready, leave = 300e-6, 301e-6, 303e-6
+    settle_tau = 40e-6
+    vod = np.where(time < leave, 0.4, 0.4 - 0.2 * np.exp(-(time - leave) / settle_tau))
+    ready = np.where((time >= unready) & (time < ready_again), 0.0, 1.8)
+    sel = np.where(time < step, 0.0, 1.8)
+    columns = {"time": time, "outp": 0.9 + vod / 2, "outn": 0.9 - vod / 2, "vod": vod,
+               "voc": np.full_like(time, 0.9), "ready": ready, "sel_5k": sel,
+               "bias_ok": np.full_like(time, 1.8), "mode_5k": np.roll(sel, 6),
+               "dvdd": np.full_like(time, 1.8)}
+    write(tmp_path / "mode_change.dat", columns)
+    return tmp_path
+
+
+def test_mode_change_events(tmp_path):
+    record = plotdata.read_mode_change(mode_change_record(tmp_path, 800e-6))
+    assert record["to_5k"]
+    assert record["unready_s"] == pytest.approx(1e-6, abs=0.6e-6)
+    assert record["left_s"] == pytest.approx(3e-6, abs=0.6e-6)
+    # 0.2 V decays to 10 mV in ln(20) time constants
+    assert record["valid_s"] == pytest.approx(3e-6 + 40e-6 * math.log(20), abs=1e-6)
+    assert record["ready_s"] == pytest.approx(500e-6, abs=0.6e-6)
+
+
+def test_mode_change_without_ready_again_fails(tmp_path):
+    with pytest.raises(plotdata.PlotDataError):
+        plotdata.read_mode_change(mode_change_record(tmp_path, 2e-3))
