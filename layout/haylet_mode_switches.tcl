@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # haylet_mode_switches.tcl  Switches S1 and S2 of the 5 kHz mode
 # ------------------------------------------------------------------
-# Uses the drawing helpers of haylet_integ_a_passives.tcl. Every
+# Uses the drawing helpers of haylet_integ_passives.tcl. Every
 # coordinate is in um of the cell being edited.
 
 # ------------------------------------------------------------------

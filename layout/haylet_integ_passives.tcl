@@ -1,6 +1,9 @@
 # ------------------------------------------------------------------
-# haylet_integ_a_passives.tcl  Arrays and mode switches, integrator A
+# haylet_integ_passives.tcl  Arrays and mode switches of an integrator
 # ------------------------------------------------------------------
+# The integrator's script sets haylet_cell, the resistor slots, centre
+# group, chains and tracks before it calls haylet_draw_passives, which
+# draws the cell ${haylet_cell}_passives.
 
 # ------------------------------------------------------------------
 # Drawing helpers
@@ -87,31 +90,20 @@ set haylet_res_pad_low  1.6475
 set haylet_res_pad_high 3.6425
 set haylet_res_height   5.29
 
-# pair slots of the left half, mirrored into the right half
-set haylet_res_slots {cs r1 r3 cs rq r1 cs r3 r1 cs rq r3 cs r1 r3 cs rq r1 cs r3}
-
-# chains: name, series nets, side of the first terminal
-set haylet_res_chains {
-    r1p  inp  gn    top
-    r1n  inn  gp    top
-    r3p  fbp  gn    top
-    r3n  fbn  gp    top
-    rqp  outp gn    bottom
-    rqn  outn gp    bottom
-    csp  outp cms   bottom
-    csn  outn cms   bottom
-}
-
-# Tracks, counted outwards from the row. The output tracks lie between
-# two avss shields, and the bottom pitch keeps them below the zero
-# resistors' links.
-set haylet_res_tracks(top)    {avss r1p r1n r3p r3n rqp rqn csp csn gn gp cms}
-set haylet_res_tracks(bottom) {avss r1p r1n r3p r3n rqp rqn csp csn shield1 outp outn shield2}
+# The caller's parameters:
+#   haylet_res_slots      group of each pair slot of the left half,
+#                         mirrored into the right half
+#   haylet_res_centre     chains of the units at the centre, p halves
+#                         left of it and n halves right
+#   haylet_res_chains     name, first and last net, side of the first
+#                         terminal
+#   haylet_res_tracks     top and bottom tracks, counted outwards from
+#                         the row; spare keeps a place free
 
 # unit index of each chain member, in ascending order
 proc haylet_res_order {} {
-    global haylet_res_slots
-    set slot_count [expr {2 * [llength $haylet_res_slots] + 2}]
+    global haylet_res_slots haylet_res_centre
+    set slot_count [expr {2 * [llength $haylet_res_slots] + [llength $haylet_res_centre] / 2}]
     set members [dict create]
 
     set index 0
@@ -125,12 +117,11 @@ proc haylet_res_order {} {
         incr index
     }
 
-    # centre quad cs rq rq cs, p halves left of the centre and n halves right
-    set centre [expr {2 * [llength $haylet_res_slots] + 1}]
-    dict lappend members csp $centre
-    dict lappend members rqp [expr {$centre + 1}]
-    dict lappend members rqn [expr {$centre + 2}]
-    dict lappend members csn [expr {$centre + 3}]
+    set unit [expr {2 * [llength $haylet_res_slots] + 1}]
+    foreach chain $haylet_res_centre {
+        dict lappend members $chain $unit
+        incr unit
+    }
 
     dict for {chain units} $members {
         dict set members $chain [lsort -integer $units]
@@ -254,7 +245,8 @@ proc haylet_draw_res_array {llx lly channel} {
         haylet_via m1 m3 $riser_x $y
     }
 
-    return [dict create track_y [array get track_y] top_edge $top_edge ury $ury urx $urx]
+    return [dict create track_y [array get track_y] top_edge $top_edge ury $ury urx $urx \
+        ports $index]
 }
 
 # ------------------------------------------------------------------
@@ -434,17 +426,26 @@ proc haylet_draw_cap_array {x0 y0 buses} {
 # Whole cell
 # ------------------------------------------------------------------
 
+proc haylet_shifted {values} {
+    lmap value $values {expr {$value + $::haylet_shift}}
+}
+
 proc haylet_draw_passives {} {
     global haylet_rz_length haylet_res_pad_high haylet_switch_gate_y haylet_switch_tap_y
     array unset ::haylet_passives_port
 
-    load haylet_integ_a_passives
+    load ${::haylet_cell}_passives
+
+    # The x places right of the resistor array are those of an array of
+    # 86 units, and move with the array's right edge.
+    set unit_count [expr {2 + [llength [concat {*}[dict values [haylet_res_order]]]]}]
+    set ::haylet_shift [expr {round(($unit_count - 86) * $::haylet_res_pitch * 200.0) / 200.0}]
 
     # floorplan
     set res_llx 3.0
     set res_lly 13.35
-    set rz_llx  184.0
-    set cap_x0  191.0
+    set rz_llx  [haylet_shifted 184.0]
+    set cap_x0  [haylet_shifted 191.0]
     set cap_y0  135.65
 
     # Channel risers on metal3 beside the resistor array. gn, gp and cms
@@ -453,7 +454,8 @@ proc haylet_draw_passives {} {
     # gn and gp below the buses. avss risers part the nets.
     set channel [dict create avss 168.0 gn 169.6 gp 171.2 cms 174.4 \
         outp 177.6 outn 180.8 z1 169.6 z2 171.2]
-    set channel_avss {168.0 172.8 176.0 179.2}
+    dict for {net x} $channel {dict set channel $net [haylet_shifted $x]}
+    set channel_avss [haylet_shifted {168.0 172.8 176.0 179.2}]
 
     # Buses under the capacitor array, top down: m3 for the bottom
     # plates, then m4 for the top plates with mates side by side and an
@@ -544,7 +546,8 @@ proc haylet_draw_passives {} {
 
     # ports facing the amplifier
     set port_x [dict create g1 192.6 g2 195.0 outp 254.5 gn 279.9 cms 317.3 gp 354.7 outn 380.1]
-    set index 4
+    dict for {net x} $port_x {dict set port_x $net [haylet_shifted $x]}
+    set index [dict get $res ports]
     foreach {net y_link x_unit} [list g1 [expr {$port_y - 0.6}] [dict get $rz x1] \
                                      g2 [expr {$port_y + 0.6}] [dict get $rz x2]] {
         set x [dict get $port_x $net]
