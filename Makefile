@@ -31,12 +31,15 @@ netlists:
 	mkdir -p build/netlists/cells
 	$(PYTHON) scripts/gen_integrators.py build/netlists
 
-# Integrator A, drawn by its Magic script from the kit's generators
-layout: build/layout/haylet_integ_a.gds
+# Both integrators, each drawn by its Magic script from the kit's
+# generators
+LAYOUTS := build/layout/haylet_integ_a.gds build/layout/haylet_integ_b.gds
 
-build/layout/haylet_integ_a.gds: $(wildcard layout/*.tcl)
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
 	mkdir -p build/layout
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/haylet_integ_a.tcl </dev/null
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
 
 # Verilog-A model of the filter
@@ -46,9 +49,10 @@ build/model/haylet_filter.osdi: model/haylet_filter.va
 	mkdir -p build/model
 	$(OPENVAF) $< -o $@
 
-# The layout picture in the README, committed
-picture: build/layout/haylet_integ_a.gds
-	$(KLAYOUT_PYTHON) scripts/render_layout.py $< haylet_integ_a doc/layout_integ_a.png 900
+# The layout pictures in doc/, committed
+picture: $(LAYOUTS)
+	$(KLAYOUT_PYTHON) scripts/render_layout.py build/layout/haylet_integ_a.gds haylet_integ_a doc/layout_integ_a.png 900
+	$(KLAYOUT_PYTHON) scripts/render_layout.py build/layout/haylet_integ_b.gds haylet_integ_b doc/layout_integ_b.png 900
 
 # ------------------------------------------------------------------
 # Simulation

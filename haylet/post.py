@@ -84,6 +84,24 @@ def integ_a(folder):
     emit("fit_residual_pct", residual * 100.0)
 
 
+def unity_gain_frequency(frequency, response):
+    """First fall of |H| through 1, interpolated in log f and dB."""
+    gain_db = 20.0 * np.log10(np.abs(response))
+    below = np.nonzero(gain_db < 0.0)[0]
+    if below.size == 0 or below[0] == 0:
+        raise fit.FitError("the gain does not fall through 0 dB in the record")
+    last = below[0]
+    low, high = np.log10(frequency[last - 1]), np.log10(frequency[last])
+    share = gain_db[last - 1] / (gain_db[last - 1] - gain_db[last])
+    return 10.0 ** (low + share * (high - low))
+
+
+def integ_b(folder):
+    record = waveform.read_wrdata(folder / "integ_b.dat", ["h_re", "h_im"])
+    response = record["h_re"] + 1j * record["h_im"]
+    emit("fc_khz", unity_gain_frequency(record["time"], response) / 1e3)
+
+
 CLAMPED = ["outp", "outn", "va_p", "va_n", "ga_p", "ga_n", "gb_p", "gb_n"]
 CLAMP_HOLD_S = (5e-6, 0.2e-6)
 CLAMP_SETTLE_S = 5e-6
@@ -203,7 +221,8 @@ def mode_change(folder):
 
 
 BENCHES = {"thd": thd, "function": function, "wakeup": wakeup, "integ_a": integ_a,
-           "clamp_hold": clamp_hold, "avdd_loss": avdd_loss, "mode_change": mode_change}
+           "integ_b": integ_b, "clamp_hold": clamp_hold, "avdd_loss": avdd_loss,
+           "mode_change": mode_change}
 
 
 def main(argv):

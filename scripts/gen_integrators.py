@@ -146,7 +146,7 @@ def integrator_b():
     return integrator("haylet_integ_b", "Lossless integrator driving the outputs",
                       "avdd avss pd vcm ibias inp inn outp outn gp gn m5 m5_b",
                       [("input resistor R2", "r2", ("inp", "gn"), ("inn", "gp"), R_UNITS)],
-                      loads=True)
+                      loads=False)
 
 
 def main(root):

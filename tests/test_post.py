@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------
 # test_post.py  Bench figures from synthetic waveforms
 # ------------------------------------------------------------------
+import pathlib
+
 import numpy as np
 import pytest
 
-from haylet import post, settle, waveform
+from haylet import fit, post, settle, waveform
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def write(path, columns):
@@ -151,6 +155,30 @@ def test_integ_a_garbled_record_fails(tmp_path):
     (tmp_path / "integ_a.dat").write_text("frequency h_re h_im\n100 0.7 x\n200 0.7 0.1\n")
     with pytest.raises(waveform.WaveformError):
         post.integ_a(tmp_path)
+
+
+# The case is 100 / (1 + j f / 100 Hz), whose gain falls through 1 at
+# 9.9995 kHz, sampled at nine frequencies from 100 Hz to 30 kHz.
+def test_integ_b_unity_gain_frequency(tmp_path, capsys):
+    (tmp_path / "integ_b.dat").write_text((CASES / "integ_b_ac.dat").read_text())
+    post.integ_b(tmp_path)
+    assert figures(capsys)["fc_khz"] == pytest.approx(9.9995, rel=2e-3)
+
+
+def test_integ_b_gain_above_one_throughout_fails(tmp_path):
+    record = waveform.read_wrdata(CASES / "integ_b_ac.dat", ["h_re", "h_im"])
+    write(tmp_path / "integ_b.dat", {"frequency": record["time"], "h_re": 10 * record["h_re"],
+                                     "h_im": 10 * record["h_im"]})
+    with pytest.raises(fit.FitError):
+        post.integ_b(tmp_path)
+
+
+def test_integ_b_gain_below_one_from_the_start_fails(tmp_path):
+    record = waveform.read_wrdata(CASES / "integ_b_ac.dat", ["h_re", "h_im"])
+    write(tmp_path / "integ_b.dat", {"frequency": record["time"], "h_re": record["h_re"] / 1e3,
+                                     "h_im": record["h_im"] / 1e3})
+    with pytest.raises(fit.FitError):
+        post.integ_b(tmp_path)
 
 
 # ------------------------------------------------------------------
