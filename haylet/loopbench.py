@@ -4,8 +4,8 @@
 """Run as `python3 -m haylet.loopbench` from the project root.
 
 The loops are opened inside a copy of the netlist that the sign-off
-run supplies, so the bench follows integrator A and the OTA as they
-are, schematic or extracted.
+run supplies, so the bench follows both integrators as they are,
+schematic or extracted.
 """
 
 import os
@@ -21,16 +21,16 @@ from haylet import loopgain, waveform
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OTA = "haylet_ota"
 INTEG_A = "haylet_integ_a"
+INTEG_B = "haylet_integ_b"
 
-# Each loop is opened at gate nets that the extracted integrator A
-# keeps: its virtual grounds gp and gn, and the CMFB gate net of its
-# OTA, which flattening names xota_cmfb. Integrator B keeps the OTA
-# subcircuit, and is opened at the OTA's own nets.
+# Each loop is opened at gate nets that the extracted integrators keep:
+# the virtual grounds gp and gn, and the CMFB gate net of the OTA,
+# which flattening names xota_cmfb.
 LOOPS = {
     "a": {"path": "xdut.xfilter.xia", "cell": INTEG_A,
           "dm": [("p", "gp", 0.5), ("n", "gn", -0.5)], "cm": [("c", "xota_cmfb", 1.0)]},
-    "b": {"path": "xdut.xfilter.xib.xota", "cell": OTA,
-          "dm": [("p", "inp", 0.5), ("n", "inn", -0.5)], "cm": [("c", "cmfb", 1.0)]},
+    "b": {"path": "xdut.xfilter.xib", "cell": INTEG_B,
+          "dm": [("p", "gp", 0.5), ("n", "gn", -0.5)], "cm": [("c", "xota_cmfb", 1.0)]},
 }
 
 
@@ -162,15 +162,16 @@ def _open_cell(lines, cell, nets, cmfb):
 def open_loops(netlist):
     """Return the netlist with both integrators' loops on break nets.
 
-    A schematic integrator A, which holds an instance of the OTA, is
-    first flattened so that it reads like the extracted one.
+    A schematic integrator, which holds an instance of the OTA, is first
+    flattened so that it reads like the extracted one.
     """
     lines = _logical_lines(netlist)
     subcircuits = _subcircuits(lines)
-    for cell in (OTA, INTEG_A):
+    for cell in (OTA, INTEG_A, INTEG_B):
         if cell not in subcircuits:
             raise BenchError(f"no subcircuit {cell} in the netlist")
-    lines, _ = flatten_instance(lines, INTEG_A, OTA, subcircuits)
+    for cell in (INTEG_A, INTEG_B):
+        lines, _ = flatten_instance(lines, cell, OTA, subcircuits)
     for loop in LOOPS.values():
         nets = [net for _, net, _ in loop["dm"]]
         cmfb = loop["cm"][0][1]
@@ -250,15 +251,25 @@ def _control():
 AC_SOURCE = "vinp src_p 0 dc 0.9 ac 0.5\nvinn src_n 0 dc 0.9 ac -0.5"
 
 
+def holds_subcircuit(path, name):
+    """Whether the netlist file defines a subcircuit of that name."""
+    return name in _subcircuits(_logical_lines(pathlib.Path(path).read_text()))
+
+
 def filter_deck(header, netlist, title, source, analysis, sel_5k=0):
-    """Whole filter on transistors, as the ac and thd benches run it."""
+    """Whole filter on transistors, as the ac and thd benches run it.
+
+    Integrator B's schematic is included only where the netlist holds
+    no integrator B of its own, extracted or opened.
+    """
     cells = ROOT / "cells"
+    includes = [header, netlist]
+    if not holds_subcircuit(netlist, INTEG_B):
+        includes.append(cells / "haylet_integ_b.spice")
+    includes += [cells / "haylet_filter.spice", ROOT / "benches" / "haylet_on.inc"]
+    include_lines = "\n".join(f".include {path}" for path in includes)
     return f"""{title}
-.include {header}
-.include {netlist}
-.include {cells / 'haylet_integ_b.spice'}
-.include {cells / 'haylet_filter.spice'}
-.include {ROOT / 'benches' / 'haylet_on.inc'}
+{include_lines}
 
 vavdd avdd 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}

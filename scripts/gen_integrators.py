@@ -35,14 +35,6 @@ S1_WIDTH = 24
 S1_FINGERS = 4
 S2_WIDTH = 1
 
-# Estimated loads. The MIM bottom plate (metal 3) over field is about
-# 0.034 fF/um2, so 493 um2 per unit. Wires are about 300 um of metal 2
-# across the array at 0.15 fF/um.
-BOTTOM_PLATE_FF = 17.0
-WIRE_VG_FF = 50.0
-WIRE_OUT_FF = 100.0
-WIRE_TOP_FF = 50.0
-
 HEADER = """\
 * ------------------------------------------------------------------
 * {name}.spice  {title}
@@ -88,22 +80,12 @@ def transmission_gate(name, inner, outer, gate_n, gate_p, width, fingers):
             f"w={width:g} l=0.35 {shape}"]
 
 
-def wire_loads(sides):
-    lines = []
-    for vg, out, top in sides:
-        lines.append(f"c{vg}_wire {vg} avss {WIRE_VG_FF:g}f")
-        lines.append(f"c{out}_wire {out} avss {WIRE_OUT_FF:g}f")
-        lines.append(f"c{out}_plate {out} avss {(C_UNITS + C_ADDED) * BOTTOM_PLATE_FF:g}f")
-        lines.append(f"c{top}_wire {top} avss {WIRE_TOP_FF:g}f")
-    return lines
-
-
-def integrator(name, title, ports, resistors, loads):
-    """One integrator: OTA, the resistor pairs given, capacitors and loads.
+def integrator(name, title, ports, resistors):
+    """One integrator: OTA, the resistor pairs given and capacitors.
 
     Each resistor pair is (label, prefix, positive ends, negative ends,
-    units), with the ends of each string as a pair of nets. A drawn
-    integrator takes its loads from extraction and gets none here.
+    units), with the ends of each string as a pair of nets. Both
+    integrators are drawn and take their wire loads from extraction.
     """
     lines = [HEADER.format(name=name, title=title), f".subckt {name} {ports}", ""]
     lines += ["* amplifier",
@@ -125,9 +107,6 @@ def integrator(name, title, ports, resistors, loads):
     lines += ["", "* S2, top plates to the outputs in the 10 kHz mode"]
     lines += transmission_gate("s2p", "tp", "outp", "m5_b", "m5", S2_WIDTH, 1)
     lines += transmission_gate("s2n", "tn", "outn", "m5_b", "m5", S2_WIDTH, 1)
-    if loads:
-        lines += ["", "* wire and bottom-plate loads, estimated"]
-        lines += wire_loads([("gn", "outp", "tp"), ("gp", "outn", "tn")])
     lines += ["", f".ends {name}", ""]
     return "\n".join(lines)
 
@@ -138,15 +117,13 @@ def integrator_a():
                       [("input resistor R1", "r1", ("inp", "gn"), ("inn", "gp"), R_UNITS),
                        ("feedback resistor R3 from the second integrator", "r3",
                         ("fbp", "gn"), ("fbn", "gp"), R_UNITS),
-                       ("damping resistor RQ", "rq", ("gn", "outp"), ("gp", "outn"), RQ_UNITS)],
-                      loads=False)
+                       ("damping resistor RQ", "rq", ("gn", "outp"), ("gp", "outn"), RQ_UNITS)])
 
 
 def integrator_b():
     return integrator("haylet_integ_b", "Lossless integrator driving the outputs",
                       "avdd avss pd vcm ibias inp inn outp outn gp gn m5 m5_b",
-                      [("input resistor R2", "r2", ("inp", "gn"), ("inn", "gp"), R_UNITS)],
-                      loads=False)
+                      [("input resistor R2", "r2", ("inp", "gn"), ("inn", "gp"), R_UNITS)])
 
 
 def main(root):

@@ -10,9 +10,18 @@ from haylet import loopbench
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
+def flat_text():
+    return "".join((CASES / name).read_text()
+                   for name in ["ota_netlist.spice", "integ_a_flat.spice", "integ_b_flat.spice"])
+
+
+def schematic_text():
+    return "".join((CASES / name).read_text()
+                   for name in ["integ_a_schematic.spice", "integ_b_schematic.spice"])
+
+
 def opened():
-    text = (CASES / "ota_netlist.spice").read_text() + (CASES / "integ_a_flat.spice").read_text()
-    return loopbench.open_loops(text).splitlines()
+    return loopbench.open_loops(flat_text()).splitlines()
 
 
 def body(lines, cell):
@@ -21,32 +30,15 @@ def body(lines, cell):
     return lines[start:end]
 
 
-def test_input_gates_move_to_break_nets():
-    lines = opened()
-    assert "xm1 d1 inp_brk tail avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2" in lines
-    assert any(line.startswith("xm2 d2 inn_brk tail avss") for line in lines)
-
-
-def test_cmfb_gates_move_but_not_the_diode():
-    lines = opened()
-    assert any(line.startswith("xm3 d1 cmfb_brk avdd") for line in lines)
-    assert any(line.startswith("xm4 d2 cmfb_brk avdd") for line in lines)
-    assert any(line.startswith("xm5 cmfb cmfb avdd") for line in lines)
-
-
 def test_other_subcircuits_untouched():
-    assert "xm0 a inp b b sky130_fd_pr__nfet_01v8 w=1 l=1" in opened()
-
-
-def test_ports_copied_for_the_return_side():
     lines = opened()
-    ends = lines.index(".ends haylet_ota")
-    assert lines[ends - 2:ends] == ["vret_inp inp inp_ret 0", "vret_inn inn inn_ret 0"]
+    assert "xm0 a inp b b sky130_fd_pr__nfet_01v8 w=1 l=1" in lines
+    assert "xm1 d1 inp tail avss sky130_fd_pr__nfet_01v8_lvt w=20 l=2" in lines
+    assert any(line.startswith("xm3 d1 cmfb avdd") for line in lines)
 
 
 def test_netlist_without_cmfb_fails():
-    text = ((CASES / "ota_netlist.spice").read_text().replace("cmfb", "vbp")
-            + (CASES / "integ_a_flat.spice").read_text())
+    text = flat_text().replace("xota_cmfb", "xota_vbp")
     with pytest.raises(loopbench.BenchError):
         loopbench.open_loops(text)
 
@@ -59,6 +51,12 @@ def test_netlist_without_ota_fails():
 def test_netlist_without_integrator_fails():
     with pytest.raises(loopbench.BenchError):
         loopbench.open_loops((CASES / "ota_netlist.spice").read_text())
+
+
+def test_netlist_without_integrator_b_fails():
+    text = (CASES / "ota_netlist.spice").read_text() + (CASES / "integ_a_flat.spice").read_text()
+    with pytest.raises(loopbench.BenchError):
+        loopbench.open_loops(text)
 
 
 # ------------------------------------------------------------------
@@ -86,11 +84,29 @@ def test_flat_integrator_keeps_dummies_and_parasitics():
 
 
 # ------------------------------------------------------------------
+# Integrator B, extracted and flat
+# ------------------------------------------------------------------
+def test_flat_integrator_b_opens_at_virtual_grounds():
+    lines = body(opened(), "haylet_integ_b")
+    assert any(line.startswith("X3 xota_tail gn_brk xota_g2 avss") for line in lines)
+    assert any(line.startswith("X4 xota_tail gp_brk xota_g1 avss") for line in lines)
+    assert "vret_gp gp gp_ret 0" in lines and "vret_gn gn gn_ret 0" in lines
+
+
+def test_flat_integrator_b_cmfb_and_switches():
+    lines = body(opened(), "haylet_integ_b")
+    assert any(line.startswith("X9 avdd xota_cmfb_brk xota_g1 avdd") for line in lines)
+    assert any(line.startswith("X11 xota_cmfb xota_cmfb avdd avdd") for line in lines)
+    assert any(line.startswith("X12 gn m5 tp avss") for line in lines)
+    assert "C0 gn avss 2.1f" in lines
+
+
+# ------------------------------------------------------------------
 # Integrator A as the schematic has it
 # ------------------------------------------------------------------
-def test_schematic_integrator_is_flattened_then_opened():
-    text = (CASES / "integ_a_schematic.spice").read_text()
-    lines = body(loopbench.open_loops(text).splitlines(), "haylet_integ_a")
+@pytest.mark.parametrize("cell", ["haylet_integ_a", "haylet_integ_b"])
+def test_schematic_integrator_is_flattened_then_opened(cell):
+    lines = body(loopbench.open_loops(schematic_text()).splitlines(), cell)
     assert any(line.startswith("xota_xm1 xota_g1 gp_brk xota_tail avss") for line in lines)
     assert any(line.startswith("xota_xm2 xota_g2 gn_brk xota_tail avss") for line in lines)
     assert any(line.startswith("xota_xl1 xota_g1 xota_cmfb_brk avdd") for line in lines)
@@ -100,9 +116,9 @@ def test_schematic_integrator_is_flattened_then_opened():
 
 
 def test_instance_with_wrong_node_count_fails():
-    text = (CASES / "integ_a_schematic.spice").read_text().replace(
+    text = schematic_text().replace(
         "xota avdd avss pd vcm ibias gp gn outp outn haylet_ota",
-        "xota avdd avss pd vcm ibias gp gn outp haylet_ota")
+        "xota avdd avss pd vcm ibias gp gn outp haylet_ota", 1)
     with pytest.raises(loopbench.BenchError):
         loopbench.open_loops(text)
 
@@ -113,7 +129,7 @@ def test_instance_with_wrong_node_count_fails():
 def test_differential_injections_have_opposite_signs():
     control = loopbench._control().splitlines()
     for key, path, positive, negative in [("a", "xdut.xfilter.xia", "gp", "gn"),
-                                          ("b", "xdut.xfilter.xib.xota", "inp", "inn")]:
+                                          ("b", "xdut.xfilter.xib", "gp", "gn")]:
         assert f"alter @vinj_{key}_p[acmag] = 0.5" in control
         assert f"alter @vinj_{key}_n[acmag] = -0.5" in control
         assert (f"let tv = -(v({path}.{positive}_ret) - v({path}.{negative}_ret)) / "
@@ -124,7 +140,7 @@ def test_injection_sources_run_from_return_to_gate():
     lines = loopbench._injections().splitlines()
     assert "vinj_a_p xdut.xfilter.xia.gp_brk xdut.xfilter.xia.gp_ret dc 0 ac 0" in lines
     assert "vinj_a_c xdut.xfilter.xia.xota_cmfb_brk xdut.xfilter.xia.xota_cmfb dc 0 ac 0" in lines
-    assert "iinj_b_c 0 xdut.xfilter.xib.xota.cmfb_brk dc 0 ac 0" in lines
+    assert "iinj_b_c 0 xdut.xfilter.xib.xota_cmfb_brk dc 0 ac 0" in lines
 
 
 @pytest.mark.parametrize("worse", ["a", "b"])
@@ -162,6 +178,31 @@ def test_mode_other_than_zero_or_one_fails(monkeypatch, text):
         loopbench.mode_from_environment()
 
 
-def test_filter_deck_passes_the_mode():
-    deck = loopbench.filter_deck("header.spice", "cells.spice", "title", "", "", 1)
+def test_filter_deck_passes_the_mode(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(flat_text())
+    deck = loopbench.filter_deck("header.spice", netlist, "title", "", "", 1)
     assert "xdut avdd 0 dvdd 0 vcm inp inn outp outn haylet_on sel=1" in deck.splitlines()
+
+
+# ------------------------------------------------------------------
+# Integrator B's schematic in the filter deck
+# ------------------------------------------------------------------
+def includes(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    deck = loopbench.filter_deck("header.spice", netlist, "title", "", "")
+    return [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
+
+
+def test_filter_deck_keeps_the_netlist_integrator_b(tmp_path):
+    found = includes(tmp_path, flat_text())
+    assert not any(path.endswith("haylet_integ_b.spice") for path in found)
+    assert found[:2] == ["header.spice", str(tmp_path / "cells.spice")]
+    assert found[-2].endswith("cells/haylet_filter.spice")
+
+
+def test_filter_deck_adds_the_schematic_without_one(tmp_path):
+    text = (CASES / "ota_netlist.spice").read_text() + (CASES / "integ_a_flat.spice").read_text()
+    found = includes(tmp_path, text)
+    assert found[2].endswith("cells/haylet_integ_b.spice")
