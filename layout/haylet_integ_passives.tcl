@@ -159,6 +159,7 @@ proc haylet_draw_res_array {llx lly channel} {
         }
     }
     set top_edge [expr {$track_y(top,[lindex $haylet_res_tracks(top) end]) + 2.1}]
+    set bottom_edge [expr {$track_y(bottom,[lindex $haylet_res_tracks(bottom) end]) - 2.1}]
 
     # stubs and tracks
     set reach [dict create]
@@ -193,7 +194,8 @@ proc haylet_draw_res_array {llx lly channel} {
         lappend ends [list avss top $x] [list avss bottom $x]
     }
 
-    # chain ends onto net tracks, external nets up to the top edge
+    # chain ends onto net tracks, external nets out to the edge of their
+    # own side
     set index 0
     foreach end $ends {
         lassign $end net side x
@@ -203,7 +205,7 @@ proc haylet_draw_res_array {llx lly channel} {
             haylet_via m1 m2 $x $y
             dict lappend reach $side,$net $x
         } else {
-            set y [expr {$top_edge - 0.6}]
+            set y [expr {$side eq "top" ? $top_edge - 0.6 : $bottom_edge + 0.6}]
             haylet_vwire m1 $x $pad_y($side) $y 0.6
             haylet_via m1 m3 $x $y
             haylet_port $net m3 $x $y 1.2 1.2 [incr index]
