@@ -157,6 +157,11 @@ In the first drawing of the grown array, the metal5 wire of tp ran beside that o
 
 Fix: tp and tn swap places in alternate columns, the wire pitch widens to 4.0 um, and the tp/tn buses move away from the gn/gp buses. The extra integrating capacitance in the 10 kHz mode is 134.5 fF against 121.4 fF before the array grew.
 
+### 5.7 A resistor chain of odd length ends on the far side
+The planted fault that takes integrator B's R2 to nine units a side was first drawn with the chains still entering from the top, where inp and inn leave the array. Each unit turns the chain from one side of the row to the other, so a chain of nine units ended on the bottom side, where no track of gn or gp runs. The array script then took the end out to a pin at the top edge with a metal1 wire the length of the unit, and LVS found gn and gp each short of a resistor end and two unmatched nets (`signoff extract signoff/integ_b.toml`).
+
+Fix: a chain's end that has no track on its side leaves as a pin at the edge of that side, and a chain of odd length enters from the side opposite its track. The fault's R2 chains enter from below, so LVS matches and the extraction carries the slip. The bottom tracks of integrator B also keep four spare places, so that its output tracks lie below the zero resistors' links as integrator A's do.
+
 ## 6 Sequencer
 
 ### 6.1 A short fall of bias_ok in the settle count went unseen
