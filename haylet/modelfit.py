@@ -203,6 +203,83 @@ def fit_open_loop(frequency, response, gm_half, cc, rz, gate_1, out_1, load):
 
 
 # ------------------------------------------------------------------
+# Common-mode loop
+# ------------------------------------------------------------------
+def bandwidth(frequency, response):
+    """First frequency where |H| falls 3 dB under its first point, in log-log."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if frequency.size < 2 or magnitude[0] <= 0 or not np.all(np.isfinite(magnitude)):
+        raise FitError("response can't give a bandwidth")
+    relative = magnitude / magnitude[0]
+    below = np.nonzero(relative < 10.0 ** (-3.0 / 20.0))[0]
+    if below.size == 0:
+        raise FitError("response never falls 3 dB inside the record")
+    k = below[0]
+    x0, x1 = np.log(frequency[k - 1]), np.log(frequency[k])
+    y0, y1 = np.log(relative[k - 1]), np.log(relative[k])
+    return float(np.exp(x0 + (math.log(10.0 ** (-3.0 / 20.0)) - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def common_mode(frequency, gm_cm, go1, c1, cc, rz, gate_1, out_1, c2, cgd=0.0):
+    """Output common mode per volt of vcm, with the model's common-mode loop closed.
+
+    Each half as in open_loop, driven by gm_cm times the output common
+    mode less vcm out of its first-stage node. The second stage's
+    output conductance is taken against vcm, as the model takes it, so
+    vcm also reaches the output directly through it.
+    """
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    miller = s * cc / (1.0 + s * cc * rz) + s * cgd
+    a11 = go1 + s * c1 + miller
+    a12 = -miller - gm_cm
+    a21 = -miller - gate_1
+    a22 = s * c2 + miller - out_1
+    return (a11 * -out_1 - a21 * -gm_cm) / (a11 * a22 - a12 * a21)
+
+
+def fit_common_mode(frequency, response, go1, c1, cc, rz, gate_1, out_1, c2, cgd=0.0):
+    """gm_cm whose closed common-mode loop has the bandwidth of response.
+
+    response is the transistor OTA's output common mode per volt of
+    vcm. Both bandwidths are read on the same frequency points. Returns
+    (gm_cm, bandwidth in Hz).
+    """
+    frequency, response = _record(frequency, response, minimum=16, complex_ok=True)
+    target = bandwidth(frequency, response)
+
+    def error(log_gm):
+        model = common_mode(frequency, math.exp(log_gm), go1, c1, cc, rz, gate_1, out_1, c2,
+                            cgd)
+        return math.log(bandwidth(frequency, model) / target)
+
+    # Above the first-stage pole the loop is an integrator, gm_cm / (s Cc)
+    guess = math.log(2.0 * math.pi * target * cc)
+    low, high = guess - math.log(10.0), guess + math.log(10.0)
+    try:
+        if error(low) > 0 or error(high) < 0:
+            raise FitError("common-mode bandwidth is out of the model's reach")
+        log_gm = optimize.brentq(error, low, high, xtol=1e-9)
+    except FitError as failure:
+        raise FitError(f"common-mode fit failed: {failure}") from None
+    return math.exp(log_gm), target
+
+
+def response_gap_db(frequency, model, reference, upto):
+    """rms of 20 log10 |model / reference| up to a frequency, each normed to its first point."""
+    frequency = np.asarray(frequency, dtype=float)
+    model = np.asarray(model)
+    reference = np.asarray(reference)
+    if model.shape != reference.shape or frequency.shape != model.shape:
+        raise FitError("responses are on different points")
+    keep = frequency <= upto
+    if np.count_nonzero(keep) < 2:
+        raise FitError("too few points for a response gap")
+    gap = 20.0 * np.log10(np.abs(model[keep] / model[0]) / np.abs(reference[keep] / reference[0]))
+    return float(np.sqrt(np.mean(gap ** 2)))
+
+
+# ------------------------------------------------------------------
 # Supply coupling
 # ------------------------------------------------------------------
 def fit_supply(transfer, target, frequency):

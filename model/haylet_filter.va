@@ -128,6 +128,10 @@ module haylet_filter_model(avdd, avss, vcm, inp, inn, outp, outn);
     parameter integer rq_units = 7      from [1:inf);
     parameter integer c_units  = 20     from [1:inf);
 
+    // the 5 kHz mode switches a second set of units into each integrator
+    parameter integer c_added_units = 20 from [0:inf);
+    parameter integer sel_5k        = 0  from [0:1];
+
     // estimated wire and bottom-plate loads of the schematic
     parameter real c_vg_wire  = 50e-15  from [0:inf);
     parameter real c_out_wire = 470e-15 from [0:inf);
@@ -139,7 +143,7 @@ module haylet_filter_model(avdd, avss, vcm, inp, inn, outp, outn);
         r2   = r2_units * r_unit;
         r3   = r3_units * r_unit;
         rq   = rq_units * r_unit;
-        cint = c_units * c_unit;
+        cint = (c_units + sel_5k * c_added_units) * c_unit;
 
         // integrator A
         `RESISTOR(inp, ga_n, r1)

@@ -161,6 +161,70 @@ def test_unity_frequency_needs_a_crossing():
 
 
 # ------------------------------------------------------------------
+# Common-mode loop
+# ------------------------------------------------------------------
+# Stage parameters of the tt run in the 5 kHz mode that recorded the
+# transistor OTA's common-mode response in ota_cm_tt_5k.dat
+STAGES_5K = {"go1": 2.377e-7, "c1": 1.866e-12, "cc": 2.997e-12, "rz": 21.0e3,
+             "gate_1": -1.369e-4, "out_1": -3.428e-6, "c2": 5e-12, "cgd": 0.0}
+
+
+def test_bandwidth_of_one_pole():
+    frequency = np.logspace(0, 8, 161)
+    response = 0.9 / (1 + 1j * frequency / 2e5)
+    # 3 dB down, not a factor of root 2
+    expected = 2e5 * np.sqrt(10 ** 0.3 - 1)
+    assert modelfit.bandwidth(frequency, response) == pytest.approx(expected, rel=1e-3)
+
+
+def test_bandwidth_needs_a_fall():
+    frequency = np.logspace(0, 3, 31)
+    with pytest.raises(modelfit.FitError):
+        modelfit.bandwidth(frequency, np.full(31, 1.0))
+
+
+def test_common_mode_follows_vcm_at_low_frequency():
+    frequency = np.logspace(0, 9, 181)
+    response = modelfit.common_mode(frequency, 1.2e-5, **STAGES_5K)
+    assert abs(response[0]) == pytest.approx(1.0, abs=1e-6)
+    # above the first-stage pole the loop is gm_cm / (s Cc)
+    assert modelfit.bandwidth(frequency, response) == pytest.approx(
+        1.2e-5 / (2 * np.pi * STAGES_5K["cc"]), rel=0.2)
+
+
+def test_common_mode_fit_recovers_gm_cm():
+    frequency = np.logspace(0, 9, 91)
+    target = modelfit.common_mode(frequency, 3.3e-5, **STAGES_5K)
+    gm_cm, bandwidth = modelfit.fit_common_mode(frequency, target, **STAGES_5K)
+    assert gm_cm == pytest.approx(3.3e-5, rel=1e-6)
+    assert bandwidth == pytest.approx(modelfit.bandwidth(frequency, target))
+
+
+def test_common_mode_fit_of_a_transistor_record():
+    record = waveform.read_wrdata(CASES / "ota_cm_tt_5k.dat", ["cm_re", "cm_im"])
+    frequency, response = record["time"], record["cm_re"] + 1j * record["cm_im"]
+    gm_cm, bandwidth = modelfit.fit_common_mode(frequency, response, **STAGES_5K)
+    model = modelfit.common_mode(frequency, gm_cm, **STAGES_5K)
+    assert 500e3 < bandwidth < 900e3
+    assert modelfit.bandwidth(frequency, model) == pytest.approx(bandwidth, rel=1e-6)
+    assert modelfit.response_gap_db(frequency, model, response, 3 * bandwidth) < 2.0
+
+
+def test_common_mode_out_of_reach_fails():
+    frequency = np.logspace(0, 9, 91)
+    slow = 0.98 / (1 + 1j * frequency / 30.0)
+    with pytest.raises(modelfit.FitError, match="common-mode"):
+        modelfit.fit_common_mode(frequency, slow, **STAGES_5K)
+
+
+def test_response_gap_of_equal_shapes_is_zero():
+    frequency = np.logspace(0, 6, 61)
+    shape = 1 / (1 + 1j * frequency / 1e5)
+    assert modelfit.response_gap_db(frequency, 2 * shape, shape, 3e5) == pytest.approx(0.0)
+    assert modelfit.response_gap_db(frequency, shape, shape ** 2, 3e5) > 1.0
+
+
+# ------------------------------------------------------------------
 # Supply coupling and figures
 # ------------------------------------------------------------------
 def test_supply_admittances_from_unequal_halves():
