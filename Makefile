@@ -63,7 +63,8 @@ crossings: build
 	$(PYTHON) scripts/run_crossings.py crossings/results.md
 
 # THD of the Verilog-A model against amplitude and frequency at tt and
-# ss_cold, outside CI. The results are committed in model/thd_sweep.csv.
+# ss_cold in both modes, outside CI. The results are committed in
+# model/thd_sweep.csv.
 thd-sweep: build
 	$(PYTHON) scripts/run_thd_sweep.py model/thd_sweep.csv
 

@@ -13,7 +13,7 @@ from haylet import settle, waveform
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 RUNS = pathlib.Path("build/signoff")
 WINDOW_V = 10e-3
-THD_COLUMNS = ["corner", "frequency_hz", "amplitude_vpp", "thd_db", "status"]
+THD_COLUMNS = ["corner", "sel_5k", "frequency_hz", "amplitude_vpp", "thd_db", "status"]
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 
 
@@ -162,8 +162,8 @@ def read_wakeup(folder):
 def read_thd_sweep(path):
     """Rows of the model's THD sweep and the count of failed points.
 
-    Returns ({(corner, frequency_hz): (amplitudes, thd_db)}, failed, comment)
-    with each curve sorted by amplitude.
+    Returns ({(corner, sel_5k, frequency_hz): (amplitudes, thd_db)}, failed,
+    comment) with each curve sorted by amplitude.
     """
     path = pathlib.Path(path)
     if not path.is_file():
@@ -185,9 +185,11 @@ def read_thd_sweep(path):
             continue
         if len(fields) != len(THD_COLUMNS):
             raise PlotDataError(f"{path}:{number}: {len(fields)} fields, expected {len(THD_COLUMNS)}")
-        corner, frequency, amplitude, thd, status = (field.strip() for field in fields)
+        corner, mode, frequency, amplitude, thd, status = (field.strip() for field in fields)
         if not corner or not status:
             raise PlotDataError(f"{path}:{number}: empty corner or status")
+        if mode not in ("0", "1"):
+            raise PlotDataError(f"{path}:{number}: sel_5k is '{mode}', 0 or 1 expected")
         try:
             frequency, amplitude = float(frequency), float(amplitude)
         except ValueError as error:
@@ -203,7 +205,7 @@ def read_thd_sweep(path):
             raise PlotDataError(f"{path}:{number}: ok point without a number in thd_db") from None
         if not all(math.isfinite(value) for value in (frequency, amplitude, thd)):
             raise PlotDataError(f"{path}:{number}: value not finite")
-        points.setdefault((corner, frequency), []).append((amplitude, thd))
+        points.setdefault((corner, int(mode), frequency), []).append((amplitude, thd))
 
     if not points:
         raise PlotDataError(f"{path}: no point with status ok")

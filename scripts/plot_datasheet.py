@@ -96,14 +96,14 @@ def hertz_axis(axes):
     axes.xaxis.set_minor_formatter(NullFormatter())
 
 
-def figure(rows=1, heights=None, size=SIZE_IN):
+def figure(rows=1, heights=None, size=SIZE_IN, columns=1):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     plt.rcParams.update({"font.size": 9, "axes.titlesize": 10, "legend.fontsize": 8,
                          "axes.spines.top": False, "axes.spines.right": False})
-    fig, axes = plt.subplots(rows, 1, figsize=size, sharex=True,
+    fig, axes = plt.subplots(rows, columns, figsize=size, sharex=True, sharey=columns > 1,
                              gridspec_kw={"height_ratios": heights} if heights else None)
     return fig, axes
 
@@ -255,32 +255,37 @@ def thd_curves(path):
 def thd(stamp, options):
     path = options.thd_sweep
     curves, failed, comment = thd_curves(path)
-    frequencies = sorted({frequency for _, frequency in curves})
+    frequencies = sorted({frequency for _, _, frequency in curves})
     corners = [corner for corner in plotdata.CORNERS if any(key[0] == corner for key in curves)]
-    corners += sorted({corner for corner, _ in curves} - set(corners))
+    corners += sorted({corner for corner, _, _ in curves} - set(corners))
+    modes = sorted({mode for _, mode, _ in curves})
     styles = ["-", "--", "-.", ":"]
     palette = ["black", "tab:blue", "tab:red", "tab:green", "tab:purple"]
+    titles = {0: "10 kHz mode", 1: "5 kHz mode"}
 
-    fig, axes = figure()
-    order = sorted(curves, key=lambda key: (corners.index(key[0]), key[1]))
-    for corner, frequency in order:
-        amplitude, thd_db = curves[(corner, frequency)]
-        colour = palette[frequencies.index(frequency) % len(palette)]
-        style = styles[corners.index(corner) % len(styles)]
-        axes.plot(amplitude, thd_db, style, color=colour, marker="o", markersize=2.5,
-                  linewidth=1.1, label=f"{corner}, {frequency / 1e3:g} kHz")
-        print(f"curve thd {corner} {frequency / 1e3:g} kHz: {amplitude.size} points, "
-              f"{thd_db.max():.1f} dB worst")
-    axes.plot(1.0, -70.0, "v", color="0.4", markersize=6, label="limit, 1 kHz at 1.0 Vpp")
-    axes.set_xlim(0.0, 1.7)
-    axes.set_xlabel("Differential output amplitude (Vpp)")
-    axes.set_ylabel("THD (dB)")
-    axes.set_title("Total harmonic distortion of the Verilog-A model")
-    axes.grid(True, which="major", color="0.85", linewidth=0.6)
-    axes.legend(loc="best", frameon=False, ncol=2)
+    fig, panels = figure(columns=2, size=(SIZE_IN[0] * 1.6, SIZE_IN[1]))
+    for axes, mode in zip(panels, (0, 1)):
+        order = sorted((key for key in curves if key[1] == mode),
+                       key=lambda key: (corners.index(key[0]), key[2]))
+        for corner, _, frequency in order:
+            amplitude, thd_db = curves[(corner, mode, frequency)]
+            colour = palette[frequencies.index(frequency) % len(palette)]
+            style = styles[corners.index(corner) % len(styles)]
+            axes.plot(amplitude, thd_db, style, color=colour, marker="o", markersize=2.5,
+                      linewidth=1.1, label=f"{corner}, {frequency / 1e3:g} kHz")
+            print(f"curve thd {titles[mode]} {corner} {frequency / 1e3:g} kHz: "
+                  f"{amplitude.size} points, {thd_db.max():.1f} dB worst")
+        axes.plot(1.0, -70.0, "v", color="0.4", markersize=6, label="limit, 1 kHz at 1.0 Vpp")
+        axes.set_xlim(0.0, 1.7)
+        axes.set_xlabel("Differential output amplitude (Vpp)")
+        axes.set_title(titles[mode] if mode in modes else f"{titles[mode]}, no points")
+        axes.grid(True, which="major", color="0.85", linewidth=0.6)
+        axes.legend(loc="best", frameon=False, ncol=2)
+    panels[0].set_ylabel("THD (dB)")
+    fig.suptitle("Total harmonic distortion of the Verilog-A model")
     left_out = f"{failed} failed points left out" if failed else "no failed points"
-    save(fig, options.out, "thd", f"Verilog-A model, {' and '.join(corners)}, {path} ({comment}), "
-                      f"{left_out}. Plotted at commit {stamp} by {SCRIPT}.")
+    save(fig, options.out, "thd", f"Verilog-A model, {' and '.join(corners)}, both modes, "
+                      f"{path} ({comment}), {left_out}. Plotted at commit {stamp} by {SCRIPT}.")
 
 
 PLOTS = {"magnitude": magnitude, "noise": noise, "wakeup": wakeup, "thd": thd}

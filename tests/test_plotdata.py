@@ -10,7 +10,7 @@ import pytest
 from haylet import plotdata
 
 CASES = pathlib.Path(__file__).parent / "cases"
-HEADER = "# THD sweep\ncorner,frequency_hz,amplitude_vpp,thd_db,status\n"
+HEADER = "# THD sweep\ncorner,sel_5k,frequency_hz,amplitude_vpp,thd_db,status\n"
 
 
 def write(path, columns):
@@ -146,21 +146,27 @@ def test_small_thd_sweep():
     curves, failed, comment = plotdata.read_thd_sweep(CASES / "thd_sweep_small.csv")
     assert failed == 2
     assert comment.startswith("THD of the Verilog-A model")
-    assert set(curves) == {("tt", 1e3), ("tt", 3e3), ("ss_cold", 1e3), ("ss_cold", 5e3)}
-    amplitude, thd = curves[("ss_cold", 5e3)]
+    assert set(curves) == {("tt", 0, 1e3), ("tt", 0, 3e3), ("ss_cold", 0, 1e3),
+                           ("ss_cold", 0, 5e3), ("tt", 1, 1e3), ("ss_cold", 1, 1e3)}
+    amplitude, thd = curves[("ss_cold", 0, 5e3)]
     assert list(amplitude) == [0.1, 1.0]
     assert list(thd) == [-130.5, -110.0]
+    amplitude, thd = curves[("tt", 1, 1e3)]
+    assert list(amplitude) == [0.1, 1.0]
+    assert list(thd) == [-132.8, -116.1]
 
 
 @pytest.mark.parametrize("text", [
-    "corner,frequency_hz,amplitude_vpp,thd_db,status\ntt,1000,1.0,-120,ok\n",
-    "# THD sweep\ncorner,frequency,amplitude_vpp,thd_db,status\ntt,1000,1.0,-120,ok\n",
-    HEADER + "tt,1000,1.0,-120\n",
-    HEADER + "tt,1000,1.0,,ok\n",
-    HEADER + "tt,1000,1.0,-120,clipped\n",
-    HEADER + "tt,1 kHz,1.0,-120,ok\n",
-    HEADER + "tt,1000,1.0,nan,ok\n",
-    HEADER + "tt,1000,1.0,,clipped\n",
+    "corner,sel_5k,frequency_hz,amplitude_vpp,thd_db,status\ntt,0,1000,1.0,-120,ok\n",
+    "# THD sweep\ncorner,frequency_hz,amplitude_vpp,thd_db,status\ntt,1000,1.0,-120,ok\n",
+    HEADER + "tt,0,1000,1.0,-120\n",
+    HEADER + "tt,0,1000,1.0,,ok\n",
+    HEADER + "tt,0,1000,1.0,-120,clipped\n",
+    HEADER + "tt,0,1 kHz,1.0,-120,ok\n",
+    HEADER + "tt,0,1000,1.0,nan,ok\n",
+    HEADER + "tt,0,1000,1.0,,clipped\n",
+    HEADER + "tt,5k,1000,1.0,-120,ok\n",
+    HEADER + "tt,,1000,1.0,-120,ok\n",
     "",
 ])
 def test_garbled_thd_sweep_fails(tmp_path, text):
