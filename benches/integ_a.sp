@@ -10,9 +10,16 @@ Haylet integrator A alone
 vavdd avdd 0 {vdd}
 vvcm  vcm_src 0 0.9
 rvcm  vcm_src vcm 1k
+
+* Mode at avdd levels, as the pdn drives it, 0 for 10 kHz and 1 for
+* 5 kHz, into the bias and the integrator alike
+.param sel_5k = 0
+vm5   m5   0 {sel_5k*vdd}
+vm5_b m5_b 0 {(1 - sel_5k)*vdd}
+
 vpd   pd_src 0 0
 rpd   pd_src pd 1k
-xbias avdd 0 pd ibias_a ibias_b bias_ok 0 avdd haylet_bias
+xbias avdd 0 pd ibias_a ibias_b bias_ok m5 m5_b haylet_bias
 cbias_ok bias_ok 0 5f
 
 * Integrator B's bias input, the other output of the bias block
@@ -31,8 +38,7 @@ vfb   fb_src 0 0.9
 rfbp  fb_src fbp 10
 rfbn  fb_src fbn 10
 
-* m5 low and m5_b high hold the 10 kHz mode, in the bias too
-xdut avdd 0 pd vcm ibias_a inp inn fbp fbn va_p va_n gp gn 0 avdd haylet_integ_a
+xdut avdd 0 pd vcm ibias_a inp inn fbp fbn va_p va_n gp gn m5 m5_b haylet_integ_a
 
 * ------------------------------------------------------------------
 * Next stage
