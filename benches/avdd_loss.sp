@@ -21,18 +21,24 @@ Haylet loss of avdd during operation
 * outlives avdd.
 *
 * With brown = 1 avdd stops at 1.0 V, stays there 50 us and returns to
-* its corner value over another fall_us, and the run goes on until the
-* sequencer has brought the filter back.
+* its corner value over rise_us, by default as fast as it fell, and the
+* run goes on until the sequencer has brought the filter back.
+*
+* A return slower than the fall runs on for the mode's wake-up limit
+* and 100 us more after avdd is back, since bias_ok rises partway up
+* the ramp. Every other run keeps its length.
 .param sel_5k  = 0
 .param fall_us = 1
+.param rise_us = {fall_us}
 .param brown   = 0
 .param v_floor = {brown*1.0}
 .param t_loss  = {240u + 200u*sel_5k}
 .param t_hold  = 50u
-.csparam t_stop = {(1 - brown)*(360u + 200u*sel_5k) + brown*(t_loss + t_hold + 250u + 200u*sel_5k + 2u*fall_us)}
+.param t_slow  = {rise_us > fall_us ? 150u + 100u*sel_5k : 0}
+.csparam t_stop = {(1 - brown)*(360u + 200u*sel_5k) + brown*(t_loss + t_hold + 250u + 200u*sel_5k + 1u*(fall_us + rise_us) + t_slow)}
 
 vavdd avdd 0 pwl(0 {vdd} {t_loss} {vdd} {t_loss + fall_us*1u} {v_floor}
-+ {t_loss + fall_us*1u + t_hold} {v_floor} {t_loss + 2*fall_us*1u + t_hold} {brown*vdd})
++ {t_loss + fall_us*1u + t_hold} {v_floor} {t_loss + (fall_us + rise_us)*1u + t_hold} {brown*vdd})
 vdvdd dvdd 0 {dvdd}
 vvcm  vcm_src 0 0.9
 rvcm  vcm_src vcm 1k
