@@ -112,16 +112,19 @@ def brown_out(record, loss, unready, half):
     """Figures of the return after a brown-out, once avdd is back up.
 
     The wake-up runs from avdd's return to the bottom of its range, or
-    to its corner value where that is lower.
+    to its corner value where that is lower. On a slow return bias_ok
+    rises well below that level, and the filter can be ready with its
+    outputs settled before avdd is back. The wake-up is then zero, and
+    the lag is still taken from the outputs' settling.
     """
     time, avdd = record["time"], record["avdd"]
     lowest = time[int(np.argmin(avdd))]
     back = settle.crossing(time, avdd, min(RETURN_V, float(avdd[-1])) - 1e-6,
                            rising=True, after=lowest)
     ready = settle.crossing(time, record["ready"], half, rising=True, after=unready)
-    valid = max(settled(record), back)
+    valid = settled(record)
 
-    emit("brown_wake_us", (max(ready, valid) - back) * 1e6)
+    emit("brown_wake_us", (max(ready, valid, back) - back) * 1e6)
     emit("brown_ready_us", (ready - back) * 1e6)
     emit("brown_lag_us", (ready - valid) * 1e6)
 
@@ -130,12 +133,21 @@ def brown_out(record, loss, unready, half):
 
 
 def ok_low(record, half, after):
-    """bias_ok's lowest level once mode_5k has last risen after a time."""
+    """bias_ok's lowest level once mode_5k has last risen after a time.
+
+    mode_returns counts the rises of mode_5k after that time. More than
+    one means that the return to half current pulled bias_ok down and
+    the sequencer took the mode back, so ok_low_v alone would hide a
+    cycle that ended.
+    """
     time = record["time"]
     returned = settle.last_crossing(time, record["mode_5k"], half, rising=True)
     if returned < after:
         raise settle.SettleError("mode_5k does not return to the 5 kHz mode")
+    above = record["mode_5k"] > half
+    rises = np.nonzero(~above[:-1] & above[1:])[0] + 1
     emit("t_mode_back_us", (returned - after) * 1e6)
+    emit("mode_returns", float(np.count_nonzero(time[rises] > after)))
     emit("ok_low_v", float(np.min(record["bias_ok"][time >= returned])))
 
 

@@ -239,27 +239,36 @@ def test_avdd_loss_without_ready_falling_fails(tmp_path):
         post.avdd_loss(tmp_path)
 
 
-def brown_record(tmp_path, vdd, ready_back, settle_tau, mode_back=None, ok_dip=0.0):
+def brown_record(tmp_path, vdd, ready_back, settle_tau, mode_back=None, ok_dip=0.0,
+                 rise=100e-6, opened=500e-6, early_returns=0):
     """avdd falls from vdd at 240 us to 1.0 V over 100 us, stays 50 us
-    and returns over 100 us. ready falls at 250 us and rises again at
-    ready_back. The outputs leave at 255 us and return from 520 us with
-    settle_tau. With mode_back, mode_5k is high up to 254 us and again
-    from mode_back, and bias_ok dips by ok_dip 5 us after it."""
-    time = np.linspace(0, 1100e-6, 22001)
+    and returns over rise. ready falls at 250 us and rises again at
+    ready_back. bias_ok rises 30 us before the clamp opens at opened.
+    The outputs leave at 255 us and return from 20 us after the clamp
+    opens with settle_tau. With mode_back, mode_5k is high up to 254 us
+    and again from mode_back, and bias_ok dips by ok_dip 5 us after it.
+    early_returns adds that many 5 us returns of mode_5k, 9 us apart,
+    ahead of mode_back."""
+    length = 1000e-6 + rise
+    time = np.linspace(0, length, int(round(length / 50e-9)) + 1)
     down = np.clip((time - 240e-6) / 100e-6, 0, 1)
-    up = np.clip((time - 390e-6) / 100e-6, 0, 1)
+    up = np.clip((time - 390e-6) / rise, 0, 1)
     avdd = vdd - (vdd - 1.0) * down + (vdd - 1.0) * up
+    returned = opened + 20e-6
     excursion = np.where(time < 255e-6, 0.0, 0.3)
-    excursion = np.where(time < 520e-6, excursion,
-                         0.3 * np.exp(-np.clip(time - 520e-6, 0, None) / settle_tau))
+    excursion = np.where(time < returned, excursion,
+                         0.3 * np.exp(-np.clip(time - returned, 0, None) / settle_tau))
     outp = 1.15 - excursion
     outn = 0.65 + excursion
     ready = np.where((time < 250e-6) | (time >= ready_back), 1.8, 0.0)
-    clamp_b = np.where((time >= 252e-6) & (time < 500e-6), 1.8, 0.0)
-    bias_ok = np.where((time < 249e-6) | (time >= 470e-6), avdd, 0.0)
+    clamp_b = np.where((time >= 252e-6) & (time < opened), 1.8, 0.0)
+    bias_ok = np.where((time < 249e-6) | (time >= opened - 30e-6), avdd, 0.0)
     mode_5k = np.zeros_like(time)
     if mode_back is not None:
         mode_5k = np.where((time < 254e-6) | (time >= mode_back), 1.8, 0.0)
+        for index in range(1, early_returns + 1):
+            start = mode_back - 9e-6 * index
+            mode_5k = np.where((time >= start) & (time < start + 5e-6), 1.8, mode_5k)
         bias_ok = np.where((time >= mode_back + 5e-6) & (time < mode_back + 6e-6),
                            bias_ok - ok_dip, bias_ok)
     errors = {name: np.full_like(time, 1e-3) for name in NODES}
@@ -297,6 +306,19 @@ def test_brown_out_ready_before_the_outputs(tmp_path, capsys):
     assert found["brown_lag_us"] < 0
 
 
+def test_brown_out_ready_before_avdd_is_back(tmp_path, capsys):
+    # avdd returns over 1 ms and reaches 1.62 V at 1390 us. The filter
+    # is ready with settled outputs 40 us before that.
+    brown_record(tmp_path, vdd=1.62, ready_back=1350e-6, settle_tau=20e-6, rise=1000e-6,
+                 opened=1190e-6)
+    post.avdd_loss(tmp_path)
+    found = figures(capsys)
+    settled = 1210.0 + 20.0 * np.log(0.6 / 10e-3)
+    assert found["brown_ready_us"] == pytest.approx(-40.0, abs=0.1)
+    assert found["brown_wake_us"] == pytest.approx(0.0, abs=1e-6)
+    assert found["brown_lag_us"] == pytest.approx(1350.0 - settled, abs=0.1)
+
+
 @pytest.mark.parametrize("dip", [0.2, 0.9])
 def test_brown_out_lowest_bias_ok_after_the_mode_returns(tmp_path, capsys, dip):
     brown_record(tmp_path, vdd=1.8, ready_back=900e-6, settle_tau=20e-6,
@@ -304,7 +326,17 @@ def test_brown_out_lowest_bias_ok_after_the_mode_returns(tmp_path, capsys, dip):
     post.avdd_loss(tmp_path)
     found = figures(capsys)
     assert found["t_mode_back_us"] == pytest.approx(360.0, abs=0.05)
+    assert found["mode_returns"] == 1
     assert found["ok_low_v"] == pytest.approx(1.8 - dip, abs=1e-6)
+
+
+def test_brown_out_counts_every_return_of_the_mode(tmp_path, capsys):
+    brown_record(tmp_path, vdd=1.8, ready_back=900e-6, settle_tau=20e-6,
+                 mode_back=600e-6, early_returns=14)
+    post.avdd_loss(tmp_path)
+    found = figures(capsys)
+    assert found["t_mode_back_us"] == pytest.approx(360.0, abs=0.05)
+    assert found["mode_returns"] == 15
 
 
 def test_brown_out_without_the_mode_returning_fails(tmp_path):
@@ -381,6 +413,7 @@ def test_mode_change_lowest_bias_ok_into_the_5k_mode(tmp_path, capsys, dip):
     post.mode_change(tmp_path)
     found = figures(capsys)
     assert found["t_mode_back_us"] == pytest.approx(3.0, abs=0.02)
+    assert found["mode_returns"] == 1
     assert found["ok_low_v"] == pytest.approx(1.8 - dip, abs=1e-6)
 
 
