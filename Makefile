@@ -59,8 +59,10 @@ sim: build
 
 # Block benches at the crossings of the corner ranges, outside CI. The
 # results are committed in crossings/results.md.
+CROSSINGS_JOBS ?= 2
+
 crossings: build
-	$(PYTHON) scripts/run_crossings.py crossings/results.md
+	$(PYTHON) scripts/run_crossings.py -j $(CROSSINGS_JOBS) crossings/results.md
 
 # THD of the Verilog-A model against amplitude and frequency at tt and
 # ss_cold, outside CI. The results are committed in model/thd_sweep.csv.

@@ -2,56 +2,111 @@
 # ------------------------------------------------------------------
 # run_crossings.py  Block benches at the crossings of the corner ranges
 # ------------------------------------------------------------------
-"""Run from the project root: python3 scripts/run_crossings.py [OUTPUT]
+"""Run from the project root: python3 scripts/run_crossings.py [-j N] [OUTPUT]
 
-Each case is one `signoff sim` of crossings/haylet_crossings.toml. The
-figures and row lines that each run prints are written, as printed, to
-crossings/results.md. A run that fails or prints no figure is written
+Each case is one `signoff sim` of crossings/haylet_crossings.toml, with
+no --at, so that it runs every at-set that the rows on its bench name.
+The figures and row lines that each run prints are written, as printed,
+to crossings/results.md. A run that fails or prints no figure is written
 down as such, and the script then exits non-zero.
 """
 
+import argparse
 import concurrent.futures
 import datetime
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 CONFIG = "crossings/haylet_crossings.toml"
 CROSSINGS = ["x_slow_low_cold", "x_fast_high_hot", "x_fast_hot_low_supply"]
 
 # Shortest bench of each block, and the filter's ac bench
-BLOCK_BENCHES = ["startup", "ota", "pdn", "supply_order", "passives", "integ_a", "ac"]
+BLOCK_BENCHES = ["startup", "ota", "pdn", "supply_order", "passives", "ac"]
 
-# Whole macro with one supply out of order
-MACRO_BENCHES = ["late_avdd", "no_dvdd"]
+# Each integrator alone, with a row in each mode
+INTEGRATOR_BENCHES = ["integ_a"]
+
+# Whole macro with one supply out of order, and sel_5k stepping while
+# ready in both directions
+MACRO_BENCHES = ["late_avdd", "no_dvdd", "mode_change"]
+
+# Brown-out with a 1 ms return, at one crossing only
+SINGLE_CORNER = {"brownout_ramp": "x_fast_hot_low_supply"}
+
+# Levels above the listed leaves that the decks of the whole filter
+# include from their schematics
+INCLUDED_BLOCKS = ["haylet_integ_b"]
+
+# Causes of the misses found so far
+CAUSES = {
+    ("startup", "x_slow_low_cold"):             "Haylet design failures, section 8.7",
+    ("mode_change", "x_slow_low_cold"):         "Haylet design failures, section 8.7",
+    ("brownout_ramp", "x_fast_hot_low_supply"): "Haylet design failures, section 8.7",
+}
 
 TIMEOUT_S = 3600
 
 
 def cases():
-    benches = BLOCK_BENCHES + MACRO_BENCHES
-    return {bench: [(bench, corner) for corner in CROSSINGS] for bench in benches}
+    runs = {bench: [(bench, corner) for corner in CROSSINGS]
+            for bench in BLOCK_BENCHES + INTEGRATOR_BENCHES + MACRO_BENCHES}
+    runs.update({bench: [(bench, corner)] for bench, corner in SINGLE_CORNER.items()})
+    return runs
+
+
+def netlists():
+    """Listed blocks, drawn blocks and blocks that the decks include."""
+    listed, drawn = [], []
+    path = CONFIG
+    while path:
+        config = tomllib.loads(pathlib.Path(path).read_text())
+        listed = listed or config.get("library", {}).get("cells", [])
+        drawn += [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+        path = config.get("include")
+    drawn = [block for block in drawn if block in listed]
+    included = [block for block in INCLUDED_BLOCKS if block not in listed]
+    return drawn, included
+
+
+def names_drawn(lines, drawn):
+    """A netlists line that takes a drawn block from its schematic."""
+    for line in lines:
+        if line.startswith("Not a sign-off.") and "Schematic of" in line:
+            named = line.split("Schematic of", 1)[1].split(";", 1)[0]
+            return [block for block in drawn if block in named.replace(",", " ").split()]
+    return []
 
 
 def run_bench(runs):
     """Runs of one bench, one after the other, since they share a folder."""
     results = []
     for bench, corner in runs:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1"]
         try:
             done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S,
                                   check=False)
             lines = [line for line in done.stdout.splitlines() if line.strip()]
-            failed = done.returncode != 0 or not any(": " in line for line in lines[:1])
             if done.returncode != 0:
                 lines += [line for line in done.stderr.splitlines() if line.strip()][-5:]
+
+            # signoff exits non-zero on a missed row as well, so a run
+            # counts as failed only where no row line explains it
+            printed = any(": " in line for line in lines[:1])
+            failed = not printed or (done.returncode != 0 and not missed_rows(lines))
         except subprocess.TimeoutExpired:
             lines, failed = [f"timed out after {TIMEOUT_S} s"], True
         results.append((bench, corner, failed, lines))
     return results
 
 
-def write(path, results):
+def missed_rows(lines):
+    return [line for line in lines
+            if line.startswith("row ") and (", missed" in line or ", not measured" in line)]
+
+
+def write(path, results, drawn, included):
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True, check=False).stdout.strip() or "unknown"
@@ -61,10 +116,20 @@ def write(path, results):
         f"Generated by scripts/run_crossings.py (`make crossings`) on {stamp}, on the sources "
         f"of commit {commit} and the working tree as it stood. Each case is one `signoff sim` "
         f"of {CONFIG} at one corner, and its lines are copied as printed: first the figures "
-        "of the run, then each row of the configuration on that bench, then the netlists that "
-        "were simulated. That last line names the blocks taken from their schematic. Integrator "
-        "A, which it does not name, runs from its extracted layout, although the row lines say "
-        "'on the schematic'. These runs are outside CI.",
+        "of each run, then each row of the configuration on that bench, then the netlists that "
+        "were simulated. These runs are outside CI.",
+        "",
+        "A bench runs every at-set that its rows name, and the at-set follows the corner on "
+        "each figure line. The ac and integ_a benches run in both modes (sel_5k=1 is the 5 kHz "
+        "mode), mode_change steps into the 5 kHz mode (to_5k=1) and back into the 10 kHz mode "
+        "(to_5k=0), and brownout_ramp runs the avdd-loss deck with avdd returning over 1 ms, "
+        "in both modes, at x_fast_hot_low_supply alone.",
+        "",
+        "The netlists line names the listed blocks that were taken from their schematic. "
+        + (f"{', '.join(drawn)}, which it does not name, ran from the extracted layout, "
+           "although the row lines say 'on the schematic'. " if drawn else "")
+        + (f"{', '.join(included)} is not a listed block. The decks of the whole filter include "
+           "its schematic, and the netlists line does not name it." if included else ""),
         "",
         "The crossing corners are listed below.",
         "",
@@ -74,24 +139,60 @@ def write(path, results):
         "| x_fast_high_hot | ff | 1.98 V | 70 C | high |",
         "| x_fast_hot_low_supply | ff | 1.62 V | 70 C | low |",
         "",
+        "## Misses",
+        "",
     ]
+
+    misses = [(bench, corner, failed, lines) for bench, corner, failed, lines in results
+              if failed or missed_rows(lines)]
+    if not misses:
+        text += ["Every case ran, and every row on it was met or measured.", ""]
+    else:
+        text += ["The cases below failed to run or missed a row. Each row line is copied as "
+                 "printed, with the cause where one has been found.", ""]
+        for bench, corner, failed, lines in misses:
+            cause = CAUSES.get((bench, corner), "not yet found")
+            text += [f"- {bench} at {corner}. Cause: {cause}."]
+            if failed:
+                text += ["  The run failed. Its last lines are in its section below."]
+            text += [f"  `{line}`" for line in missed_rows(lines)]
+        text += [""]
+
     for bench, corner, failed, lines in results:
-        status = " (run failed)" if failed else ""
+        status = " (run failed)" if failed else " (rows missed)" if missed_rows(lines) else ""
         text += [f"## {bench} at {corner}{status}", "", "```"] + lines + ["```", ""]
     path.write_text("\n".join(text))
 
 
 def main(argv):
-    output = pathlib.Path(argv[1] if len(argv) > 1 else "crossings/results.md")
+    parser = argparse.ArgumentParser(description="Block benches at the crossings")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="benches run at once")
+    parser.add_argument("output", nargs="?", default="crossings/results.md")
+    args = parser.parse_args(argv[1:])
+    if args.jobs < 1:
+        parser.error("-j needs at least one worker")
+
+    output = pathlib.Path(args.output)
+    drawn, included = netlists()
     groups = list(cases().values())
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         done = list(pool.map(run_bench, groups))
-    results = [result for group in done for result in group]
-    write(output, results)
-    failed = [f"{bench} at {corner}" for bench, corner, bad, _ in results if bad]
-    for case in failed:
-        print(f"failed: {case}", file=sys.stderr)
-    return 1 if failed else 0
+
+    # The header says which blocks ran extracted, so a run that took one
+    # of them from its schematic counts as failed
+    results = []
+    for bench, corner, failed, lines in (result for group in done for result in group):
+        wrong = names_drawn(lines, drawn)
+        if wrong:
+            lines = lines + [f"ran {', '.join(wrong)} from the schematic"]
+        results.append((bench, corner, failed or bool(wrong), lines))
+    write(output, results, drawn, included)
+
+    bad = [f"{bench} at {corner}" for bench, corner, failed, lines in results
+           if failed or missed_rows(lines)]
+    for case in bad:
+        print(f"failed or missed: {case}", file=sys.stderr)
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":
