@@ -222,3 +222,10 @@ Fix: each copy was switched at its source by one gated enable, so its drain neve
 The boost of 8.3 to 8.5 rested on a starved delay, a latch and four switched mirror copies inside haylet_bias, raised the worst power-down current from 1.96 to 4.71 nA, and would have to be drawn with the bias. The sequencer knows when bias_ok falls and can return both OTAs to their 10 kHz currents by holding mode_5k low once the clamp has closed, in clock edges that its bench checks. With that alone the worst clamped node settled 5.91 mV from vcm at ss_cold in the 5 kHz mode (avdd_loss testbench, 100 us fall, extracted integrator A), against 3.47 mV at tt and 2.97 mV at ff_cold. bias_ok fell at 1.398 V there, the clamp closed four clock edges later at 1.336 V and the OTAs took their full current one edge after that, so the 5 us window ended near 1.26 V, where the OTAs have little headroom left. In the 10 kHz mode the same order gave 4.06 mV at ss_cold, with bias_ok falling at 1.463 V.
 
 Fix: the level string carries eight added units above xlvl_r4 in the 5 kHz mode instead of six, which puts the mode's levels where the 10 kHz mode has them. bias_ok then falls at 1.446 V and the worst node settles 4.82 mV from vcm at ss_cold. Nine units gave 4.14 mV, but bias_ok rose at up to 1.619 V over 8 mismatch samples at ss_cold, so eight were kept (1.593 V there), and the rise under mismatch in the mode became a row. The boost's devices left haylet_bias.
+
+### 8.7 The return to half current cycles with bias_ok near its rise level
+At slow transistors, 0 C and low passives (crossing x_slow_low_cold, 1.62 V) bias_ok rises at 1.590 V in the 10 kHz mode and 1.575 V in the 5 kHz mode, against 1.540 and 1.534 V at ss_cold (bias_level testbench). A change into the 5 kHz mode there never ends (mode_change testbench, extracted integrator A). bias_ok falls 0.5 us after mode_5k rises, the sequencer holds mode_5k low, bias_ok is high again 2 us later and the mode returns, so mode_5k rose 78 times in the 700 us after the step and ready stayed low. The change back into the 10 kHz mode is clean. In a brown-out at fast, hot transistors on the low supply (x_fast_hot_low_supply), with avdd returning from 1.0 V over 1 ms, bias_ok rose at 1.48 V and the same cycle ran while avdd rose from 1.49 to 1.56 V. mode_5k rose 15 times in 126 us, and the last return held only because avdd had risen meanwhile (brownout_ramp testbench of the crossings). The rows of that case are met, and only the count of returns shows the cycle. With mismatch, sample 6 of 8 puts the rise above 1.62 V at x_slow_low_cold in both modes, and bias_ok never rises (startup and bias_level testbenches).
+
+With the bias and two OTAs alone and the mode left at 5 kHz, the step to half current took bias_ok below avdd/2 for 2.0 us at x_slow_low_cold and 1.62 V, for 0.4 us at x_fast_hot_low_supply and 1.56 V, and for 2.4 us there at 1.50 V. It did not at 1.70 or 1.80 V at x_slow_low_cold, at 1.62 V at x_fast_hot_low_supply, or at 1.62 V at ss_cold. The step pulls the flag down whenever avdd lies less than about 0.1 V above the rise level, and the eight added level units of 8.6 leave only 30 to 45 mV at x_slow_low_cold.
+
+Fix: not yet made. It belongs in haylet_bias, whose flag must ride through the step to half current or whose levels must sit lower at that crossing, without losing the clamp error that 8.6 bought. The rows mode_change_returns_5k and brownout_ramp_returns_5k of the crossings configuration hold the mode to one return, and the crossings results list these cases as misses.
