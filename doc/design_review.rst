@@ -12,8 +12,8 @@ Haylet design review
 The plan of the filter was read against the Haylet specification before
 any circuit was drawn, again in a second reading of the plan, then on
 the first transistor cut, on the plan for the drawn core, on the third
-landing, on the plan of the 5 kHz mode, and last on the landing of that
-mode. Each row below is a case in which the plan or the circuit, as first written,
+landing, on the plan of the 5 kHz mode, on the landing of that mode,
+and last on the plan for the drawn macro. Each row below is a case in which the plan or the circuit, as first written,
 failed. The plan and the circuit carry every fix, and no limit of the
 specification was eased. Figures in the failing cases are those of the
 readings. The last column names the bench, row or test that covers the
@@ -271,6 +271,24 @@ cover.
        picked by post.py with pytest tests in both orders, held to 5 mV
        by clamp_hold at every corner and by counts_clamp_hold at the
        programmed extremes, in CI.
+   * - DR-23
+     - The model took its avdd coupling from the OTA, but its rejection
+       was never printed beside the transistors', and its common-mode
+       loop gain was set to the input pair's gm rather than fitted, so
+       nothing showed that either was right.
+     - Medium
+     - The model's common-mode transconductance is fitted so that the
+       bandwidth from vcm to the output common mode of the model's OTA
+       matches the transistor OTA's, in each mode. The model bench
+       prints the model's rejection from avdd at 10 kHz beside the
+       transistors' on the same fixed-seed mismatch sample on which the
+       coupling is fitted, in both modes. The model's two OTAs share
+       the one fitted coupling while the transistor filter's OTAs draw
+       their own mismatch, so the two rejections differ by the scatter
+       between samples (@DR23@).
+     - The stretch rows model_psrr, model_psrr_transistors, model_cm_bw
+       and model_cm_bw_transistors and their _5k rows print both
+       figures at every corner in CI. No limit is set on the gap.
    * - DR-24
      - Supply rejection on the worst mismatch sample fell from 73.4 dB
        at the first cut to 66.6 dB (ss_cold, sample 1) with no note of
@@ -323,12 +341,16 @@ cover.
        degrees at ff_hot, under the 60 degree target.
      - Medium
      - The loop bench was run at ff_hot in the 5 kHz mode first. It gave
-       61.9 degrees on the schematic, above the target, so Rz keeps one
-       unit. The extracted core gives 62.1 degrees there in the CI run
-       that the README names.
+       61.9 degrees with the schematic integrator B, so Rz first kept
+       one unit. With integrator B extracted the margin fell to 56.3
+       degrees, so Rz gained a second unit of equal length in series,
+       shorted by a switch in the 10 kHz mode, and the zero now scales
+       with gm2 (doc/failures.md, section 8.8). With both integrators
+       extracted it reads 69.1 degrees at ff_hot and 70.1 at ff_cold in
+       the mode (signoff sim of the loop bench on commit cfcf8be).
+       @DR28@
      - loop_dm_5k and loop_cm_5k at every corner on the extracted core
        in CI.
-
    * - DR-29
      - CI took 21 min 8 s and 149 CPU-minutes with no budget, and every
        later drawn block adds extracted devices to every whole-filter
@@ -398,6 +420,67 @@ cover.
        and the sequencer bench, in CI. In the clean-clone CI of commit
        fc636fa the worst power-down current was 1.96 nA in both modes
        and the worst clamped node in the 5 kHz mode 4.82 mV.
+   * - DR-33
+     - A drawn top cell as the one listed cell would be extracted flat,
+       so the loop and model benches would find no integrator
+       subcircuit to open, and the benches of single leaves would fall
+       back to schematics.
+     - High
+     - Each drawn leaf stays listed with its layout key, and the decks
+       of the whole filter keep including the filter's schematic. Both
+       integrators are drawn and listed now, and the loop and model
+       benches open both by their net names. The top cell is not drawn
+       yet, so the rest of the fix, wire loads from the top cell's
+       extraction and the top cell judged whole in its own
+       configuration, is not built.
+     - Every row of signoff/haylet.toml runs on both extracted
+       integrators in CI. The top cell's own rows do not exist yet.
+   * - DR-34
+     - A planted circuit fault that edits only a schematic stops
+       reaching the simulation once its block is drawn:
+       model_r2_unit.patch edited integrator B's schematic, which the
+       benches no longer run.
+     - High
+     - The patch edits integrator B's layout script alike, and its
+       fault entry rebuilds the layout, so LVS still matches and the
+       extraction carries the lost R2 unit. At tt the model bench's
+       f3db_error_pct moves from 0.13% to 9.88% under the patch with
+       both integrators extracted. The two bias faults still edit only
+       the bias schematic, which every bench still runs, since the bias
+       is not drawn.
+     - The faults check of signoff run signoff/haylet.toml, in CI.
+   * - DR-35
+     - The first limit on the wires between the blocks on the virtual
+       grounds would be read from a flat extraction, in which each net
+       also carries its integrator's own wiring, so every row would
+       miss before a wire between the blocks is drawn.
+     - Medium
+     - Each figure is to be the net's whole capacitance in the top
+       cell's extraction, held to its value in the leaves' extractions
+       plus 50 fF, with the two nets of a pair within 2 fF. The top
+       cell is not drawn yet, so nothing of this is built.
+     - None yet. The rows come with the top cell.
+   * - DR-36
+     - The bias, 24 resistor units of 362.6 um with two dummies, does
+       not fit the strip of the first floorplan and would make the macro
+       about 0.75 mm2 against 0.6 mm2.
+     - Medium
+     - The bias is to stand as a full-height column at the left edge
+       beside integrator A's resistor array. The bias and the top cell
+       are not drawn yet, so nothing of this is built.
+     - None yet. The top cell's area figure comes with it.
+   * - DR-37
+     - A capacitance-only extraction adds a MOS for every finger and
+       dummy, so each drawn block makes every whole-filter run dearer,
+       and the budget had no margin for it.
+     - Medium
+     - CI was first brought down (DR-29). The cost of integrator B
+       extracted was then measured on the function and wakeup decks at
+       tt, each run alone by ngspice with one thread: the function run
+       took 70.2 s of CPU against 52.1 s with B from its schematic
+       (+35%), and the wakeup run 26.9 s against 19.3 s (+39%).
+       @DR37@
+     - The CPU and wall time that the CI script prints in every CI run.
 
 3 Checked and found sound
 =========================

@@ -38,7 +38,7 @@ COLOURS = {
     "ff_hot":  "tab:red",
 }
 
-EXTRACTED = "Extracted integrator A, other blocks schematic"
+EXTRACTED = "Extracted integrators A and B, other blocks schematic"
 
 
 class PlotError(RuntimeError):
