@@ -19,8 +19,8 @@ xdut avdd 0 pd ibias_a ibias_b bias_ok m5 m5_b haylet_bias
 * OTAs as the load, each closed as a unity-gain buffer around vcm
 vvcm    vcm_src 0       0.9
 rvcm    vcm_src vcm     1k
-xota_a  avdd 0 pd vcm ibias_a outa_n outa_p outa_p outa_n haylet_ota
-xota_b  avdd 0 pd vcm ibias_b outb_n outb_p outb_p outb_n haylet_ota
+xota_a  avdd 0 pd vcm ibias_a outa_n outa_p outa_p outa_n m5 m5_b haylet_ota
+xota_b  avdd 0 pd vcm ibias_b outb_n outb_p outb_p outb_n m5 m5_b haylet_ota
 
 * level shifter gate
 cflag   bias_ok 0       5f

@@ -28,8 +28,8 @@ vpd    pd     0      0
 vcmsrc cmsrc  0      0.9
 rcm    cmsrc  vcm    1k
 
-* Mode of the bias block, 1 for 5 kHz. The integrating plates below
-* stay those of the 10 kHz mode.
+* Mode of the bias block and of the OTAs' zero resistors, 1 for 5 kHz.
+* The integrating plates below stay those of the 10 kHz mode.
 .param sel_5k = 0
 vm5    m5     0      {sel_5k*vdd}
 vm5_b  m5_b   0      {(1 - sel_5k)*vdd}
@@ -61,7 +61,7 @@ vtp    gip    vgn    dc 0 ac 0.5 180
 itn    0      gin    dc 0 ac 0   180
 itp    0      gip    dc 0 ac 0
 
-xdut   avdd1 0 pd vcm ibias gip gin outp outn haylet_ota
+xdut   avdd1 0 pd vcm ibias gip gin outp outn m5 m5_b haylet_ota
 
 * ------------------------------------------------------------------
 * Loads
@@ -91,7 +91,7 @@ cnn    0      inn2   1m
 vnz    nzac   0      dc 0 ac 1
 clp2   outp2  0      5p
 cln2   outn2  0      5p
-xnz    avdd 0 pd vcm ibias2 inp2 inn2 outp2 outn2 haylet_ota
+xnz    avdd 0 pd vcm ibias2 inp2 inn2 outp2 outn2 m5 m5_b haylet_ota
 
 * ------------------------------------------------------------------
 * Analyses

@@ -23,9 +23,9 @@ xdut avdd 0 pd ibias_a ibias_b bias_ok m5 m5_b haylet_bias
 vvcm    vcm_src 0       0.9
 rvcm    vcm_src vcm     1k
 vmeas_a ibias_a load_a  0
-xota_a  avdd 0 pd vcm load_a outa_n outa_p outa_p outa_n haylet_ota
+xota_a  avdd 0 pd vcm load_a outa_n outa_p outa_p outa_n m5 m5_b haylet_ota
 vmeas_b ibias_b load_b  0
-xota_b  avdd 0 pd vcm load_b outb_n outb_p outb_p outb_n haylet_ota
+xota_b  avdd 0 pd vcm load_b outb_n outb_p outb_p outb_n m5 m5_b haylet_ota
 
 * level shifter gate
 cflag   bias_ok 0       5f

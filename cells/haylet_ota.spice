@@ -2,7 +2,7 @@
 * haylet_ota.spice  Fully differential two-stage Miller OTA
 * ------------------------------------------------------------------
 
-.subckt haylet_ota avdd avss pd vcm ibias inp inn outp outn
+.subckt haylet_ota avdd avss pd vcm ibias inp inn outp outn m5 m5_b
 
 * ------------------------------------------------------------------
 * Bias
@@ -66,8 +66,14 @@ xm8    outn  ibias avss  avss sky130_fd_pr__nfet_01v8     w=88  l=4   nf=8   ad=
 * loop bench gives 74 deg or more of differential margin and GBW/f0
 * of 271 or more over the five corners.
 
-xrz1   g1    z1    avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ left-half-plane zero
-xrz2   g2    z2    avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ left-half-plane zero
+xrz1_0 g1    zm1   avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ left-half-plane zero
+xrz1_1 zm1   z1    avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ second unit, 5 kHz mode
+xrz2_0 g2    zm2   avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ left-half-plane zero
+xrz2_1 zm2   z2    avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ second unit, 5 kHz mode
+xsz1n  zm1   m5_b  z1    avss sky130_fd_pr__nfet_01v8_lvt w=6   l=0.15       ad=1.74  as=1.74  pd=12.58  ps=12.58  $ helps the PMOS where g1 sits low
+xsz1p  zm1   m5    z1    avdd sky130_fd_pr__pfet_01v8_lvt w=48  l=0.35 nf=8  ad=13.92 as=13.92 pd=96.58  ps=96.58  $ carries the on-resistance, g1 sits near avdd less Vsg of xm5
+xsz2n  zm2   m5_b  z2    avss sky130_fd_pr__nfet_01v8_lvt w=6   l=0.15       ad=1.74  as=1.74  pd=12.58  ps=12.58  $ matches xsz1n
+xsz2p  zm2   m5    z2    avdd sky130_fd_pr__pfet_01v8_lvt w=48  l=0.35 nf=8  ad=13.92 as=13.92 pd=96.58  ps=96.58  $ matches xsz1p
 xcc1_0 z1    outp  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ three array units a side set GBW with gm1
 xcc1_1 z1    outp  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ array unit, as the capacitor array draws it
 xcc1_2 z1    outp  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                                     $ array unit, as the capacitor array draws it

@@ -89,7 +89,7 @@ def integrator(name, title, ports, resistors):
     """
     lines = [HEADER.format(name=name, title=title), f".subckt {name} {ports}", ""]
     lines += ["* amplifier",
-              "xota avdd avss pd vcm ibias gp gn outp outn haylet_ota", ""]
+              "xota avdd avss pd vcm ibias gp gn outp outn m5 m5_b haylet_ota", ""]
     for label, prefix, positive, negative, units in resistors:
         lines += [f"* {label}"]
         lines += resistor_string(f"{prefix}p", *positive, units)

@@ -22,7 +22,7 @@ xspare ibias_b ibias_b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * ------------------------------------------------------------------
 * OTA, outputs held at DC by a servo through 1 mF
 * ------------------------------------------------------------------
-xol    avdd 0 pd vcm ibias olp oln olop olon haylet_ota
+xol    avdd 0 pd vcm ibias olp oln olop olon m5 m5_b haylet_ota
 rsp    olop oln 1g
 rsn    olon olp 1g
 csp    acp  olp 1m
@@ -34,10 +34,18 @@ cln    olon 0 5p
 * ------------------------------------------------------------------
 * One unit of each passive, and the Miller zero resistor
 * ------------------------------------------------------------------
+* The zero resistor is the OTA's own: two units, the second shorted
+* by its switch in the 10 kHz mode. Its low end is moved to the level
+* of g1 once the operating point is known, since that sets the
+* switch's resistance.
 xres   rtop 0 0 sky130_fd_pr__res_high_po_1p41 l=362.6
 vres   rtop 0 dc 1
-xrz    ztop 0 0 sky130_fd_pr__res_high_po_1p41 l=90
-vrz    ztop 0 dc 1
+xrz0   ztop zmid 0 sky130_fd_pr__res_high_po_1p41 l=90
+xrz1   zmid zlow 0 sky130_fd_pr__res_high_po_1p41 l=90
+xszn   zmid m5_b zlow 0    sky130_fd_pr__nfet_01v8_lvt w=6  l=0.15      ad=1.74  as=1.74  pd=12.58 ps=12.58
+xszp   zmid m5   zlow avdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+vrz    ztop zlow dc 10m
+vzlow  zlow 0    dc 1
 xcap   ctop 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 vcap   ctop 0 dc 0 ac 0
 
@@ -52,9 +60,11 @@ set wr_vecnames
 op
 let vg0 = (v(xol.g1) + v(xol.g2)) / 2
 let r_unit = 1 / abs(i(vres))
-let r_z = 1 / abs(i(vrz))
 echo "vg0_v = $&vg0"
 echo "r_unit_ohm = $&r_unit"
+alter vzlow dc = vg0
+op
+let r_z = 10m / abs(i(vrz))
 echo "rz_ohm = $&r_z"
 
 * differential open loop

@@ -23,7 +23,7 @@ xspare ibias_b ibias_b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * ------------------------------------------------------------------
 * OTA, outputs held at DC by a servo through 1 mF
 * ------------------------------------------------------------------
-xol    avdd 0 pd vcm ibias olp oln olop olon haylet_ota
+xol    avdd 0 pd vcm ibias olp oln olop olon m5 m5_b haylet_ota
 rsp    olop oln 1g
 rsn    olon olp 1g
 csp    0    olp 1m

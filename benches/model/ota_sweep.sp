@@ -32,7 +32,7 @@ xspare ib_x1 ib_x1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 * ------------------------------------------------------------------
 * Input pair against a swept input, first-stage nodes held
 * ------------------------------------------------------------------
-xs1    avdd 0 pd vcm ib_s1 s1p s1n s1op s1on s1g1 s1g2 s1t1 s1t2 haylet_ota_split
+xs1    avdd 0 pd vcm ib_s1 s1p s1n s1op s1on m5 m5_b s1g1 s1g2 s1t1 s1t2 haylet_ota_split
 vs1g1  s1g1 hold 0
 vs1g2  s1g2 hold 0
 vs1t1  s1t1 hold 0
@@ -46,7 +46,7 @@ es1n   s1n ref vidn 0 -0.5
 * ------------------------------------------------------------------
 * Second stage against its gates, outputs held
 * ------------------------------------------------------------------
-xs2    avdd 0 pd vcm ib_s2 ref ref s2op s2on s2g1 s2g2 s2t1 s2t2 haylet_ota_split
+xs2    avdd 0 pd vcm ib_s2 ref ref s2op s2on m5 m5_b s2g1 s2g2 s2t1 s2t2 haylet_ota_split
 vs2g1  s2g1 hold 0
 vs2g2  s2g2 hold 0
 vdg    dgn  0 pwl(0 -0.025 10u -0.025 610u 0.025)
@@ -58,7 +58,7 @@ vs2on  s2on ref 0
 * ------------------------------------------------------------------
 * Second stage against its outputs, gates held
 * ------------------------------------------------------------------
-xs3    avdd 0 pd vcm ib_s3 ref ref s3op s3on s3g1 s3g2 s3t1 s3t2 haylet_ota_split
+xs3    avdd 0 pd vcm ib_s3 ref ref s3op s3on m5 m5_b s3g1 s3g2 s3t1 s3t2 haylet_ota_split
 vs3g1  s3g1 hold 0
 vs3g2  s3g2 hold 0
 vs3t1  s3t1 hold 0
