@@ -254,18 +254,23 @@ proc haylet_draw_res_array {llx lly channel} {
 # ------------------------------------------------------------------
 # Zero resistors
 # ------------------------------------------------------------------
-# Both units in one guard ring. The g ends sit at the top, level with
-# the port row, the z ends at the bottom.
+# Four units in one guard ring, the outer two in the first half and
+# the inner two in the second. Left to right they are the added units
+# (z1 and z2 ends) and the fixed ones (g2 and g1 ends). The g and z
+# ends sit at the top, level with the port row, and the two units of
+# a half meet at the bottom on zm1 or zm2.
 
 proc haylet_draw_zero_resistors {llx lly} {
     global haylet_rz_length haylet_res_pitch haylet_res_edge
     global haylet_res_pad_low haylet_res_pad_high
     haylet_box $llx $lly $llx $lly
     magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xrz \
-        w 1.41 l $haylet_rz_length nx 2 guard 1
-    set x1 [expr {$llx + $haylet_res_edge}]
-    set x2 [expr {$x1 + $haylet_res_pitch}]
-    return [dict create x1 $x1 x2 $x2 \
+        w 1.41 l $haylet_rz_length nx 4 guard 1
+    set units [dict create]
+    foreach name {z1 z2 g2 g1} index {0 1 2 3} {
+        dict set units $name [expr {$llx + $haylet_res_edge + $index * $haylet_res_pitch}]
+    }
+    return [dict create units $units \
         top [expr {$lly + $haylet_rz_length + $haylet_res_pad_high}] \
         bottom [expr {$lly + $haylet_res_pad_low}]]
 }
@@ -517,9 +522,10 @@ proc haylet_draw_passives {} {
     foreach net {outp outn} {
         haylet_vwire m3 [dict get $channel $net] $track_y(bottom,$net) [expr {[dict get $buses $net] + 0.6}] 0.8
     }
-    foreach {net x_unit y_link} [list z1 [dict get $rz x1] [expr {[dict get $rz bottom] - 0.6}] \
-                                      z2 [dict get $rz x2] [expr {[dict get $rz bottom] + 0.6}]] {
+    set units [dict get $rz units]
+    foreach {net y_link} [list z1 [expr {$port_y - 0.6}] z2 [expr {$port_y + 0.6}]] {
         set x [dict get $channel $net]
+        set x_unit [dict get $units $net]
         haylet_via m1 m2 $x_unit $y_link
         haylet_hwire m2 $y_link $x [expr {$x_unit + 0.3}] 0.6
         haylet_via m2 m3 $x $y_link
@@ -550,9 +556,9 @@ proc haylet_draw_passives {} {
     set port_x [dict create g1 192.6 g2 195.0 outp 254.5 gn 279.9 cms 317.3 gp 354.7 outn 380.1]
     dict for {net x} $port_x {dict set port_x $net [haylet_shifted $x]}
     set index [dict get $res ports]
-    foreach {net y_link x_unit} [list g1 [expr {$port_y - 0.6}] [dict get $rz x1] \
-                                     g2 [expr {$port_y + 0.6}] [dict get $rz x2]] {
+    foreach {net y_link} [list g1 [expr {$port_y - 0.6}] g2 [expr {$port_y + 0.6}]] {
         set x [dict get $port_x $net]
+        set x_unit [dict get $units $net]
         haylet_via m1 m2 $x_unit $y_link
         haylet_hwire m2 $y_link [expr {$x_unit - 0.3}] $x 0.6
         haylet_via m2 m3 $x $y_link
@@ -585,7 +591,8 @@ proc haylet_draw_passives {} {
     }
 
     # The gate lines span both halves symmetric about the axis and stop
-    # short of the output stubs. The ptaps sit under the last shield,
+    # short of the output stubs, and on the left they go on to the zero
+    # resistors' switches below. The ptaps sit under the last shield,
     # and each half's avdd tap is fed by the caller from its own side.
     set axis [dict get $port_x cms]
     set gate_left [dict get [lindex $halves 1] gate_left]
@@ -598,6 +605,44 @@ proc haylet_draw_passives {} {
     set y [expr {$switch_y - $haylet_switch_tap_y}]
     foreach {net half} $halves suffix {p n} {
         set ::haylet_passives_port(switch_avdd_$suffix) [list [dict get $half stacks avdd] $y m4]
+    }
+
+    # switches of the zero resistors, in the row between the g2 port
+    # and the outp stub
+    set zero [haylet_draw_zero_switches [dict get $port_x g2] $switch_y]
+    array set zero_riser [dict get $zero risers]
+    array set zero_line [dict get $zero lines]
+
+    # The two units of a half meet at the bottom, and zm1 and zm2 rise
+    # right of the guard ring to their lines in the row. z1 and z2 rise
+    # from the row to their buses.
+    set bottom [dict get $rz bottom]
+    foreach {net y_link units_joined} [list zm1 [expr {$bottom - 0.6}] {z1 g1} \
+                                            zm2 [expr {$bottom + 0.6}] {z2 g2}] {
+        set x $zero_riser($net)
+        foreach unit $units_joined {
+            haylet_via m1 m2 [dict get $units $unit] $y_link
+        }
+        haylet_hwire m2 $y_link [expr {[dict get $units [lindex $units_joined 0]] - 0.3}] [expr {$x + 0.3}] 0.6
+        haylet_via m2 m3 $x $y_link
+        haylet_vwire m3 $x $y_link $zero_line($net) 0.8
+    }
+    foreach net {z1 z2} {
+        set x $zero_riser($net)
+        haylet_vwire m3 $x $zero_line($net) [dict get $buses $net] 0.8
+        haylet_via m3 m4 $x [dict get $buses $net]
+    }
+
+    # The gate lines carry on to these switches, with a metal3 hop over
+    # the outp stub.
+    set x_outp [dict get $port_x outp]
+    foreach net {m5 m5_b} {
+        set y [lindex $::haylet_passives_port($net) 1]
+        haylet_hwire m2 $y [dict get $zero gate_left] [expr {$x_outp - 0.9}] 0.5
+        haylet_via m2 m3 [expr {$x_outp - 0.9}] $y
+        haylet_hwire m3 $y [expr {$x_outp - 0.9}] [expr {$x_outp + 0.9}] 0.5
+        haylet_via m2 m3 [expr {$x_outp + 0.9}] $y
+        haylet_hwire m2 $y [expr {$x_outp + 0.9}] [expr {$gate_left + 0.25}] 0.5
     }
 
     haylet_port avss m3 [lindex $channel_avss 0] [expr {$top_edge - 0.6}] 1.2 1.2 [incr index]
