@@ -607,14 +607,17 @@ proc haylet_draw_passives {} {
         set ::haylet_passives_port(switch_avdd_$suffix) [list [dict get $half stacks avdd] $y m4]
     }
 
-    # switches of the zero resistors, in the row between the g2 port
-    # and the outp stub
-    set zero [haylet_draw_zero_switches [dict get $port_x g2] $switch_y]
+    # Switches of the zero resistors, in the row between the g2 port
+    # and the outp stub. zm1 and zm2 rise over the middle of the guard
+    # ring, where both see the same neighbours. Beside the OTA's avdd
+    # trunk they took 5.5 fF more from avdd on one side than the other.
+    set middle [expr {([dict get $units z1] + [dict get $units g1]) / 2.0}]
+    set zero [haylet_draw_zero_switches [dict get $port_x g2] $switch_y \
+        [dict create zm1 [expr {$middle - 0.6}] zm2 [expr {$middle + 0.6}]]]
     array set zero_riser [dict get $zero risers]
     array set zero_line [dict get $zero lines]
 
-    # The two units of a half meet at the bottom, and zm1 and zm2 rise
-    # right of the guard ring to their lines in the row. z1 and z2 rise
+    # The two units of a half meet at the bottom, and z1 and z2 rise
     # from the row to their buses.
     set bottom [dict get $rz bottom]
     foreach {net y_link units_joined} [list zm1 [expr {$bottom - 0.6}] {z1 g1} \
@@ -623,9 +626,10 @@ proc haylet_draw_passives {} {
         foreach unit $units_joined {
             haylet_via m1 m2 [dict get $units $unit] $y_link
         }
-        haylet_hwire m2 $y_link [expr {[dict get $units [lindex $units_joined 0]] - 0.3}] [expr {$x + 0.3}] 0.6
+        haylet_hwire m2 $y_link [expr {[dict get $units [lindex $units_joined 0]] - 0.3}] \
+            [expr {[dict get $units [lindex $units_joined 1]] + 0.3}] 0.6
         haylet_via m2 m3 $x $y_link
-        haylet_vwire m3 $x $y_link $zero_line($net) 0.8
+        haylet_vwire m3 $x $y_link $zero_line($net) 0.4
     }
     foreach net {z1 z2} {
         set x $zero_riser($net)

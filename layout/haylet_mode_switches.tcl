@@ -173,20 +173,21 @@ set haylet_zero_switch_devices {
 }
 
 # Lines of each net, metal2 across the terminal columns, and the x of
-# the metal3 riser that reaches it: zm from the resistors' bottom ends
-# below, z up to the net's bus. zm2 passes under the first half, so it
-# takes a height of its own.
+# the metal3 riser of z up to its bus. zm2 passes under the first
+# half, so it takes a height of its own.
 # net  line  riser
 set haylet_zero_switch_lines {
-    zm1   1.0   1.66
+    zm1   1.0   {}
     z1   -0.6   7.5
     z2   -0.6  34.5
-    zm2  -2.0   2.86
+    zm2  -2.0   {}
 }
 
-# x is the g2 port, y the centre of the row. The gate lines and the
-# supply lines over the taps are the caller's, as for S1 and S2.
-proc haylet_draw_zero_switches {x y} {
+# x is the g2 port, y the centre of the row, and zm_risers the x of
+# the metal3 risers that bring zm1 and zm2 up from the resistors. The
+# gate lines and the supply lines over the taps are the caller's, as
+# for S1 and S2.
+proc haylet_draw_zero_switches {x y zm_risers} {
     global haylet_zero_switch_devices haylet_zero_switch_lines
     global haylet_switch_gate_y haylet_switch_tap_y
 
@@ -219,8 +220,12 @@ proc haylet_draw_zero_switches {x y} {
     }
     foreach {net line riser} $haylet_zero_switch_lines {
         set line_y($net) [expr {$y + $line}]
-        set reach($net) [list [expr {$x + $riser}]]
-        set riser_x($net) [expr {$x + $riser}]
+        if {$riser eq ""} {
+            set riser_x($net) [dict get $zm_risers $net]
+        } else {
+            set riser_x($net) [expr {$x + $riser}]
+        }
+        set reach($net) [list $riser_x($net)]
     }
     foreach {x_column net} $terminals {
         haylet_paint m1 [expr {$x_column - 0.13}] [expr {$line_y($net) - 0.16}] \
