@@ -62,9 +62,10 @@ xm8    outn  ibias avss  avss sky130_fd_pr__nfet_01v8     w=88  l=4   nf=8   ad=
 * so the zero stays in the left half plane. Bottom plates on outp, outn.
 * Cc is three 22.2 um units of the capacitor array a side, 3.00 pF at
 * tt (0.999 pF a unit, passives bench). Against 2.61 pF of the one
-* 36 um plate before, the second stage and Rz keep their sizes: the
-* loop bench gives 74 deg or more of differential margin and GBW/f0
-* of 271 or more over the five corners.
+* 36 um plate before, the second stage and Rz keep their sizes.
+* 1/gm2 doubles in the 5 kHz mode as the current halves, so Rz is two
+* equal units a side, and a transmission gate shorts the second unit
+* in the 10 kHz mode. The zero then scales with gm2 in both modes.
 
 xrz1_0 g1    zm1   avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ left-half-plane zero
 xrz1_1 zm1   z1    avss sky130_fd_pr__res_high_po_1p41 l=90                                                     $ second unit, 5 kHz mode
