@@ -18,8 +18,16 @@ import tomllib
 
 BEGIN = "<!-- results table: begin -->"
 END = "<!-- results table: end -->"
-CONFIGS = ["haylet", "integ_a"]
-DRAWN = "haylet_integ_a"
+CONFIGS = ["haylet", "integ_a", "integ_b"]
+
+# Drawn blocks, and the words for their extraction in each
+# configuration
+DRAWN = ["haylet_integ_a", "haylet_integ_b"]
+EXTRACTED = {
+    "haylet":  "extracted integrators A and B, other blocks schematic",
+    "integ_a": "extracted integrator A",
+    "integ_b": "extracted integrator B",
+}
 DATASHEET = "doc/datasheet.md"
 
 # Benches that simulate no transistors, by what they run
@@ -30,8 +38,9 @@ NOT_SPICE = {
 
 # Datasheet source of each netlist entry
 SOURCE = {
-    "extracted integrator A, other blocks schematic": "extracted core",
+    "extracted integrators A and B, other blocks schematic": "extracted core",
     "extracted integrator A": "extracted core",
+    "extracted integrator B": "extracted core",
     "schematic": "schematic",
     "not built": "not built",
 }
@@ -49,32 +58,32 @@ def config_text(config):
 def sources(config):
     """Netlist source of each row, by its about text.
 
-    A row whose bench holds integrator A runs its extracted layout. In
-    the filter's configuration every other block stays schematic.
+    A row whose bench holds the filter or a drawn integrator runs the
+    extracted layout of each integrator it holds, and the filter holds
+    both. In the filter's configuration every other block stays
+    schematic.
     """
     data = config_text(config)
     holds = {}
     for bench in data.get("bench", []):
         if "deck" in bench:
             text = pathlib.Path(bench["deck"]).read_text()
-            holds[bench["name"]] = "haylet_filter" in text or "haylet_integ_a" in text
+            holds[bench["name"]] = "haylet_filter" in text or any(name in text for name in DRAWN)
         else:
-            holds[bench["name"]] = DRAWN in bench.get("cell", [])
+            holds[bench["name"]] = any(name in bench.get("cell", []) for name in DRAWN)
     found = {}
     for row in data["spec"]:
         bench = row["figure"].split(".")[0]
         if bench in NOT_SPICE and bench in holds:
             found[row["about"]] = NOT_SPICE[bench]
         elif bench == "model" and holds.get(bench):
-            found[row["about"]] = "model against extracted integrator A, other blocks schematic"
+            found[row["about"]] = "model against " + EXTRACTED[config]
         elif bench not in holds:
             found[row["about"]] = "not built"
         elif not holds[bench]:
             found[row["about"]] = "schematic"
-        elif config == "haylet":
-            found[row["about"]] = "extracted integrator A, other blocks schematic"
         else:
-            found[row["about"]] = "extracted integrator A"
+            found[row["about"]] = EXTRACTED[config]
     return found
 
 
@@ -140,7 +149,7 @@ def table(run_name):
              "Each row gives the worst value over every corner and sample that the row runs, where it "
              "falls, its status as signoff prints it, and the netlists it simulated. signoff calls a "
              "row of the filter's configuration met on the schematic whenever any block in it is "
-             "schematic, so the last column says where the extracted integrator A was in the run.",
+             "schematic, so the last column says where the extracted integrators were in the run.",
              "",
              "| Configuration | Row | Limit | Worst | Unit | Where | Status | Netlists |",
              "|---|---|---|---|---|---|---|---|"]
