@@ -103,16 +103,17 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, and the
-# logs are printed in order once all have ended. Each configuration of
-# a drawn block takes one core and the filter's takes the rest, since
-# signoff run takes every core of the machine unless told.
+# logs are printed in order once all have ended. signoff run takes
+# every core of the machine unless told. Each configuration of a drawn
+# block takes one core and ends in under a minute, while the
+# filter's runs for the rest of CI, so the filter's takes every core
+# rather than leave cores idle once the blocks are done.
 MAIN_CONFIG  := signoff/haylet.toml
 SIGNOFF_LOGS := build/signoff-logs
 
 signoff: build
 	@mkdir -p $(SIGNOFF_LOGS)
-	@main=$$(( $(CORES) - $(words $(CONFIGS)) + 1 )); \
-	[ $$main -ge 1 ] || main=1; \
+	@main=$(CORES); \
 	pids=; \
 	for config in $(CONFIGS); do \
 	  cores=1; \

@@ -100,9 +100,11 @@ cover.
        lowest f0, and 240 and 10 give valid outputs only at about 406 us.
        The plan did not say which count gives way at 255 and 255.
      - High
-     - ready_count saturates first, to 150 to 234, and settle_count then
-       to 16 to 250 minus ready_count (the lower bound of 16 comes from
-       DR-22).
+     - ready_count saturates first, to 150 to 226, and settle_count then
+       to 24 to 250 minus ready_count (the lower bound comes from DR-22;
+       it was 16 with a ready_count of up to 234 until the drawn zero
+       resistor switch slowed the OTAs' recovery, Haylet design
+       failures, section 8.9).
      - The wakeup bench at counts 0 and 255 at ss_cold and ss_hot, with
        the project rows counts_wakeup and counts_ready_lag, in CI.
    * - DR-8
@@ -264,9 +266,10 @@ cover.
      - High
      - Reset switches make each OTA a follower that carries only resistor
        currents. The OTA's output common mode was centred on vcm (it sat
-       5 to 12 mV under it), and the clamp is held at least 16 cycles
-       after bias_ok, because the OTAs need about 16 us at ss_cold to
-       recover from their dip at bias start.
+       5 to 12 mV under it), and the clamp is held at least 24 cycles
+       after bias_ok, because the OTAs need about 18 us at ss_cold to
+       recover from their dip at bias start (16 cycles until the drawn
+       zero resistor switch, Haylet design failures, section 8.9).
      - The wakeup bench gives clamp_err_mv, the worst clamped node as
        picked by post.py with pytest tests in both orders, held to 5 mV
        by clamp_hold at every corner and by counts_clamp_hold at the

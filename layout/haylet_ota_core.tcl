@@ -127,8 +127,8 @@ proc haylet_draw_ota_core {} {
         switch [lindex $lpat $i] {
             L1 {lappend devs [list xl1_$i pl 6 3 1 $x P {g1 avdd} cmfb top]}
             L2 {lappend devs [list xl2_$i pl 6 3 1 $x P {g2 avdd} cmfb top]}
-            D1 {lappend devs [list xd1 pl 6.1 3 1 $x P {cmfb avdd} cmfb top]}
-            D2 {lappend devs [list xd2 pl 6.1 3 1 $x P {cmref avdd} cmref top]}
+            D1 {lappend devs [list xd1 pl 6.25 3 1 $x P {cmfb avdd} cmfb top]}
+            D2 {lappend devs [list xd2 pl 6.25 3 1 $x P {cmref avdd} cmref top]}
         }
     }
     foreach {nm sgn dn gn} {xm5 -1 outp g1 xm6 1 outn g2} {

@@ -22,12 +22,13 @@ module haylet_seq (
     // Count limits
     // ------------------------------------------------------------------
 
-    // The OTAs dip when their bias starts and need about 16 us at
+    // The OTAs dip when their bias starts and need about 18 us at
     // ss_cold to bring the clamped nodes back to vcm, so the clamp is
-    // held at least 16 cycles after bias_ok.
+    // held at least 24 cycles after bias_ok. READY_MAX leaves
+    // SETTLE_MIN within TOTAL_MAX, which holds the wake-up limit.
     localparam logic [7:0] READY_MIN  = 8'd150;
-    localparam logic [7:0] READY_MAX  = 8'd234;
-    localparam logic [7:0] SETTLE_MIN = 8'd16;
+    localparam logic [7:0] READY_MAX  = 8'd226;
+    localparam logic [7:0] SETTLE_MIN = 8'd24;
     localparam logic [7:0] TOTAL_MAX  = 8'd250;
 
     logic [7:0] ready_limit;

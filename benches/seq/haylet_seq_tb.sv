@@ -132,7 +132,7 @@ module haylet_seq_tb;
     logic hold_pin;
     assign hold_pin = pd | ~rst_n;
 
-    int settle_cycles = 16;
+    int settle_cycles = 24;
     int ready_cycles  = 160;
 
     stage_t     stage;
@@ -817,7 +817,7 @@ module haylet_seq_tb;
 
             // pd during the ready count
             scenario = {prefix, "pd during ready count"};
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             release_hold();
             wait_clamp_open();
             edges(cycles(80));
@@ -825,7 +825,7 @@ module haylet_seq_tb;
             wait_ready(1'b1);
 
             scenario = {prefix, "short pd during ready count"};
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             release_hold();
             wait_bias_ok();
             edges(10);
@@ -837,7 +837,7 @@ module haylet_seq_tb;
 
             // bias_ok lost in each state
             scenario = {prefix, "bias_ok lost in WAIT"};
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             release_hold();
             wait_bias_ok();
             edges(1);
@@ -932,7 +932,7 @@ module haylet_seq_tb;
 
             // bias_ok glitches that no clock edge samples
             scenario = {prefix, "bias_ok glitch in WAIT"};
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             release_hold();
             wait_bias_ok();
             edges(1);
@@ -978,7 +978,7 @@ module haylet_seq_tb;
 
             // avdd late and absent
             scenario = {prefix, "avdd late"};
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             avdd_good = 1'b0;
             release_hold();
             edges(400);
@@ -986,7 +986,7 @@ module haylet_seq_tb;
             wait_ready(1'b0);
 
             scenario = {prefix, "avdd absent"};
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             avdd_good = 1'b0;
             release_hold();
             edges(1500);
@@ -1007,7 +1007,7 @@ module haylet_seq_tb;
             scenario = {prefix, "fast bias"};
             bias_delay_ns    = 4620.0;
             bias_delay_5k_ns = 9240.0;
-            wake(8'd16, 8'd160, 16, 160);
+            wake(8'd16, 8'd160, 24, 160);
             scenario = {prefix, "slowest bias, longest counts"};
             bias_delay_ns    = 27910.0;
             bias_delay_5k_ns = 49910.0;
@@ -1017,33 +1017,33 @@ module haylet_seq_tb;
 
             // Counts at their extremes and at each saturation edge
             scenario = {prefix, "counts 0 and 0"};
-            wake(8'd0, 8'd0, 16, 150);
+            wake(8'd0, 8'd0, 24, 150);
             scenario = {prefix, "counts 255 and 255"};
-            wake(8'd255, 8'd255, 16, 234);
+            wake(8'd255, 8'd255, 24, 226);
             scenario = {prefix, "counts 0 and 255"};
-            wake(8'd0, 8'd255, 16, 234);
+            wake(8'd0, 8'd255, 24, 226);
             scenario = {prefix, "counts 255 and 0"};
             wake(8'd255, 8'd0, 100, 150);
 
             scenario = {prefix, "ready_count 149"};
-            wake(8'd16, 8'd149, 16, 150);
+            wake(8'd16, 8'd149, 24, 150);
             scenario = {prefix, "ready_count 150"};
-            wake(8'd16, 8'd150, 16, 150);
+            wake(8'd16, 8'd150, 24, 150);
             scenario = {prefix, "ready_count 151"};
-            wake(8'd16, 8'd151, 16, 151);
-            scenario = {prefix, "ready_count 233"};
-            wake(8'd16, 8'd233, 16, 233);
-            scenario = {prefix, "ready_count 234"};
-            wake(8'd16, 8'd234, 16, 234);
-            scenario = {prefix, "ready_count 235"};
-            wake(8'd16, 8'd235, 16, 234);
+            wake(8'd16, 8'd151, 24, 151);
+            scenario = {prefix, "ready_count 225"};
+            wake(8'd16, 8'd225, 24, 225);
+            scenario = {prefix, "ready_count 226"};
+            wake(8'd16, 8'd226, 24, 226);
+            scenario = {prefix, "ready_count 227"};
+            wake(8'd16, 8'd227, 24, 226);
 
-            scenario = {prefix, "settle_count 15"};
-            wake(8'd15, 8'd160, 16, 160);
-            scenario = {prefix, "settle_count 16"};
-            wake(8'd16, 8'd160, 16, 160);
-            scenario = {prefix, "settle_count 17"};
-            wake(8'd17, 8'd160, 17, 160);
+            scenario = {prefix, "settle_count 23"};
+            wake(8'd23, 8'd160, 24, 160);
+            scenario = {prefix, "settle_count 24"};
+            wake(8'd24, 8'd160, 24, 160);
+            scenario = {prefix, "settle_count 25"};
+            wake(8'd25, 8'd160, 25, 160);
 
             scenario = {prefix, "settle_count 89, ready limit 160"};
             wake(8'd89, 8'd160, 89, 160);
@@ -1059,12 +1059,12 @@ module haylet_seq_tb;
             scenario = {prefix, "settle_count 101, ready limit 150"};
             wake(8'd101, 8'd100, 100, 150);
 
-            scenario = {prefix, "settle_count 15, ready limit 234"};
-            wake(8'd15, 8'd240, 16, 234);
-            scenario = {prefix, "settle_count 16, ready limit 234"};
-            wake(8'd16, 8'd240, 16, 234);
-            scenario = {prefix, "settle_count 17, ready limit 234"};
-            wake(8'd17, 8'd240, 16, 234);
+            scenario = {prefix, "settle_count 23, ready limit 226"};
+            wake(8'd23, 8'd240, 24, 226);
+            scenario = {prefix, "settle_count 24, ready limit 226"};
+            wake(8'd24, 8'd240, 24, 226);
+            scenario = {prefix, "settle_count 25, ready limit 226"};
+            wake(8'd25, 8'd240, 24, 226);
 
             scenario = {prefix, "settle_count 49, ready limit 200"};
             wake(8'd49, 8'd200, 49, 200);
@@ -1078,14 +1078,14 @@ module haylet_seq_tb;
         five_k = 1'b0;
         scenario = "ready_count sweep";
         for (int value = 0; value < 256; value++) begin
-            ready_wanted = clip(value, 150, 234);
+            ready_wanted = clip(value, 150, 226);
             wake(8'd255, value[7:0], 250 - ready_wanted, ready_wanted);
         end
 
         // Every settle_count at the default ready_count
         scenario = "settle_count sweep";
         for (int value = 0; value < 256; value++)
-            wake(value[7:0], 8'd160, clip(value, 16, 90), 160);
+            wake(value[7:0], 8'd160, clip(value, 24, 90), 160);
 
         // ------------------------------------------------------------------
         // Count times of the 5 kHz mode against the 10 kHz mode
@@ -1097,8 +1097,8 @@ module haylet_seq_tb;
 
             settle_value  = pair == 0 ? 8'd16  : pair == 1 ? 8'd0 : 8'd255;
             ready_value   = pair == 0 ? 8'd160 : pair == 1 ? 8'd0 : 8'd255;
-            settle_wanted = 16;
-            ready_wanted  = pair == 0 ? 160 : pair == 1 ? 150 : 234;
+            settle_wanted = 24;
+            ready_wanted  = pair == 0 ? 160 : pair == 1 ? 150 : 226;
 
             scenario = $sformatf("count times, counts %0d and %0d", settle_value, ready_value);
             five_k = 1'b0;
@@ -1126,7 +1126,7 @@ module haylet_seq_tb;
             // OFF, the clock running and stopped
             scenario = {"change in OFF", direction};
             five_k = !value;
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             release_hold();
             edges(1);
             sel_5k = value;
@@ -1135,7 +1135,7 @@ module haylet_seq_tb;
 
             scenario = {"change in OFF with the clock stopped", direction};
             five_k = !value;
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             clock_on = 1'b0;
             #(3 * PERIOD_NS);
             release_hold();
@@ -1151,7 +1151,7 @@ module haylet_seq_tb;
             // WAIT, with avdd late
             scenario = {"change in WAIT", direction};
             five_k = !value;
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             avdd_good = 1'b0;
             release_hold();
             edges(20);
@@ -1164,14 +1164,14 @@ module haylet_seq_tb;
             // Seen on the edge that starts the settle count
             scenario = {"change in WAIT as bias_ok rises", direction};
             five_k = !value;
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             release_hold();
             @(posedge bias_ok);
             change_and_recover(value);
 
             scenario = {"change seen on the edge that starts the settle count", direction};
             five_k = !value;
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             release_hold();
             @(posedge bias_ok);
             edges(1);
@@ -1199,7 +1199,7 @@ module haylet_seq_tb;
             // ACTIVE, before ready, on the edge of ready and after it
             five_k = !value;
             scenario = {"change in ACTIVE before ready", direction};
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             release_hold();
             wait_clamp_open();
             edges(cycles(80));
@@ -1207,7 +1207,7 @@ module haylet_seq_tb;
 
             five_k = !value;
             scenario = {"change seen on the edge that raises ready", direction};
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             release_hold();
             wait_clamp_open();
             edges(cycles(160) - SEL_EDGES);
@@ -1215,20 +1215,20 @@ module haylet_seq_tb;
 
             five_k = !value;
             scenario = {"change in ACTIVE after ready", direction};
-            wake(8'd16, 8'd160, 16, 160);
+            wake(8'd16, 8'd160, 24, 160);
             edges(20);
             change_and_recover(value);
 
             scenario = {"change in ACTIVE after ready, saturated counts", direction};
             five_k = !value;
-            wake(8'd255, 8'd255, 16, 234);
+            wake(8'd255, 8'd255, 24, 226);
             edges(20);
             change_and_recover(value);
 
             // Back again before the mode moved
             scenario = {"change and back on the edge that saw it", direction};
             five_k = !value;
-            wake(8'd16, 8'd160, 16, 160);
+            wake(8'd16, 8'd160, 24, 160);
             edges(20);
             sel_5k = value;
             edges(SEL_EDGES);
@@ -1239,7 +1239,7 @@ module haylet_seq_tb;
             // Pulses shorter than a cycle
             five_k = !value;
             scenario = {"unsampled pulse of sel_5k in ACTIVE", direction};
-            wake(8'd16, 8'd160, 16, 160);
+            wake(8'd16, 8'd160, 24, 160);
             edges(20);
             short_change();
 
@@ -1250,7 +1250,7 @@ module haylet_seq_tb;
             wait_ready(1'b1);
 
             scenario = {"unsampled pulse of sel_5k in ACTIVE before ready", direction};
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             release_hold();
             wait_clamp_open();
             edges(cycles(40));
@@ -1258,7 +1258,7 @@ module haylet_seq_tb;
             wait_ready(1'b1);
 
             scenario = {"sampled pulse of sel_5k in ACTIVE before ready", direction};
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             release_hold();
             wait_clamp_open();
             edges(cycles(40));
@@ -1280,7 +1280,7 @@ module haylet_seq_tb;
             expect_level("mode_5k", mode_5k, !value, "ready");
 
             scenario = {"sampled pulse of sel_5k in WAIT", direction};
-            hold_with_counts(8'd16, 8'd160, 16, 160);
+            hold_with_counts(8'd16, 8'd160, 24, 160);
             avdd_good = 1'b0;
             release_hold();
             edges(20);
@@ -1293,7 +1293,7 @@ module haylet_seq_tb;
             // Changes while held
             scenario = {"change during pd", direction};
             five_k = !value;
-            wake(8'd16, 8'd160, 16, 160);
+            wake(8'd16, 8'd160, 24, 160);
             pd = 1'b1;
             edges(3);
             sel_5k = value;
@@ -1308,7 +1308,7 @@ module haylet_seq_tb;
 
             scenario = {"change during rst_n", direction};
             five_k = !value;
-            wake(8'd16, 8'd160, 16, 160);
+            wake(8'd16, 8'd160, 24, 160);
             rst_n = 1'b0;
             edges(3);
             sel_5k = value;
@@ -1319,7 +1319,7 @@ module haylet_seq_tb;
 
             scenario = {"change during pd with the clock stopped", direction};
             five_k = !value;
-            wake(8'd16, 8'd160, 16, 160);
+            wake(8'd16, 8'd160, 24, 160);
             clock_on = 1'b0;
             #(2 * PERIOD_NS);
             pd = 1'b1;
@@ -1336,7 +1336,7 @@ module haylet_seq_tb;
 
             scenario = {"change in flight at pd", direction};
             five_k = !value;
-            wake(8'd16, 8'd160, 16, 160);
+            wake(8'd16, 8'd160, 24, 160);
             sel_5k = value;
             edges(1);
             pulse_pd(2.5 * PERIOD_NS);
@@ -1346,7 +1346,7 @@ module haylet_seq_tb;
             // bias_ok lost while the new mode settles
             scenario = {"bias_ok lost after a change", direction};
             five_k = !value;
-            wake(8'd16, 8'd160, 16, 160);
+            wake(8'd16, 8'd160, 24, 160);
             edges(20);
             change_mode(value);
             edges(2);
@@ -1356,7 +1356,7 @@ module haylet_seq_tb;
 
             scenario = {"change during a loss", direction};
             five_k = !value;
-            wake(8'd16, 8'd160, 16, 160);
+            wake(8'd16, 8'd160, 24, 160);
             edges(20);
             avdd_good = 1'b0;
             edges(10);
@@ -1368,7 +1368,7 @@ module haylet_seq_tb;
 
             scenario = {"change as bias_ok returns after a loss", direction};
             five_k = !value;
-            wake(8'd16, 8'd160, 16, 160);
+            wake(8'd16, 8'd160, 24, 160);
             edges(20);
             lose_avdd(3.3 * PERIOD_NS);
             wait_bias_ok();
@@ -1379,7 +1379,7 @@ module haylet_seq_tb;
 
             scenario = {"bias_ok glitch after a change", direction};
             five_k = !value;
-            wake(8'd16, 8'd160, 16, 160);
+            wake(8'd16, 8'd160, 24, 160);
             edges(20);
             change_mode(value);
             edges(6);
