@@ -250,6 +250,8 @@ The same CI run missed avdd_loss_clamp_slow: with avdd falling in 100 us, the cl
 
 Fix: the CMFB diodes xd1 and xd2 widened from 6.1 to 6.25 um, which lowers the loads' share of the diode current and lifts the output common mode by about 2.3 mV at ss_hot and 3 mV at ff_hot. A width of 6.3 um left 2.61 mV at ss_hot on the fall but lifted the common mode at ff_hot to 3.96 mV above vcm, which clamp_hold reads as 3.97 mV, so 6.25 um was kept: 3.39 mV at ss_hot on the fall and 2.98 mV at ff_hot for clamp_hold (signoff sim of the avdd_loss and wakeup benches on both extracted integrators, redrawn with each width).
 
+With the common mode nearer vcm, a clamped node at tt in the 5 kHz mode rests 0.06 mV from it, and signoff took that figure, under a hundredth of the 5 mV limit, for one printed in the wrong unit and left clamp_hold_5k unmeasured (`make plots`). The wakeup bench now declares clamp_err_mv as printed in mV, as the avdd_loss bench already did.
+
 ### 8.11 CI over its 30 minutes once both integrators were extracted
 The same CI run took 31 min 15 s wall and 159 min 33 s CPU on 8 cores, against the budget of 30 minutes and 200 CPU-minutes. Integrator B's extraction roughly doubled the time of the five long transient benches (function 14.8 to 24.2 min, wakeup 11.9 to 27.6, mode_change 9.0 to 18.4, thd 8.9 to 16.3, avdd_loss 15.2 to 32.1, summed over their runs), and the filter's configuration ran on 6 cores while the configurations of both drawn blocks, one core each, ended after 31 s and left two cores idle for 30 minutes.
 
