@@ -288,7 +288,11 @@ cover.
        coupling is fitted, in both modes. The model's two OTAs share
        the one fitted coupling while the transistor filter's OTAs draw
        their own mismatch, so the two rejections differ by the scatter
-       between samples (@DR23@).
+       between samples. In the clean-clone CI run of commit ebff448
+       the model read 76.0 dB at tt against the transistors' 84.1 dB in
+       the 10 kHz mode, and 70.9 against 81.2 dB in the 5 kHz mode; its
+       common-mode bandwidth matched the transistor OTA's to the printed
+       kHz at every corner.
      - The stretch rows model_psrr, model_psrr_transistors, model_cm_bw
        and model_cm_bw_transistors and their _5k rows print both
        figures at every corner in CI. No limit is set on the gap.
@@ -351,7 +355,9 @@ cover.
        with gm2 (doc/failures.md, section 8.8). With both integrators
        extracted it reads 69.1 degrees at ff_hot and 70.1 at ff_cold in
        the mode (signoff sim of the loop bench on commit cfcf8be).
-       @DR28@
+       In the clean-clone CI run of commit ebff448 the worst margins
+       were 69.1 degrees differential and 76.3 common-mode in the 5 kHz
+       mode, and 66.5 and 77.5 in the 10 kHz mode, all at ff_hot.
      - loop_dm_5k and loop_cm_5k at every corner on the extracted core
        in CI.
    * - DR-29
@@ -482,7 +488,13 @@ cover.
        tt, each run alone by ngspice with one thread: the function run
        took 70.2 s of CPU against 52.1 s with B from its schematic
        (+35%), and the wakeup run 26.9 s against 19.3 s (+39%).
-       @DR37@
+       The first clean-clone CI with both integrators extracted took
+       31 min 15 s wall and 159.6 CPU-minutes, over the 30 minutes, with
+       two cores idle (Haylet design failures, section 8.11); with the
+       filter's configuration on every core, CI of commit ebff448 took
+       22 min 10 s and 152.3 CPU-minutes, against 13 min 33 s and 78.6
+       CPU-minutes with integrator A alone extracted. The first aim of
+       130 CPU-minutes is not met.
      - The CPU and wall time that the CI script prints in every CI run.
 
 3 Checked and found sound

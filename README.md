@@ -32,7 +32,7 @@ The blocks are listed below.
 | haylet_filter | cells/haylet_filter.spice | Bias, power-down network, both integrators and the crossed feedback |
 | haylet_seq | rtl/haylet_seq.sv | Sequencer: hold, bias wait, settle count, clamp release, ready count, leave, mode |
 
-The sequencer holds the filter off while pd is high or rst_n is low. Once that hold is released it raises bias_en, waits for bias_ok, waits settle_count cycles, opens the clamp, waits ready_count cycles and raises ready. ready_count saturates to 150 to 234 cycles and then settle_count to 16 to 250 minus ready_count. ready then never rises before the outputs settle, the clamp never opens before the OTAs have recovered from their dip at bias start, and the wake-up stays within 300 us at 1 MHz. The defaults are 16 and 160.
+The sequencer holds the filter off while pd is high or rst_n is low. Once that hold is released it raises bias_en, waits for bias_ok, waits settle_count cycles, opens the clamp, waits ready_count cycles and raises ready. ready_count saturates to 150 to 226 cycles and then settle_count to 24 to 250 minus ready_count. ready then never rises before the outputs settle, the clamp never opens before the OTAs have recovered from their dip at bias start, and the wake-up stays within 300 us at 1 MHz. The benches drive the defaults of 16 and 160, and a settle_count of 16 saturates to 24.
 
 The filter leaves operation in one order whatever the cause: ready falls first, the clamp closes at least one clock cycle later, and the mode moves only once the clamp is closed. Every way out of the settle count or the active state passes a state LEAVE for one clock. The order of each cause is listed below, with clock edges counted from the one that sees the cause.
 
@@ -86,146 +86,158 @@ The capacitor array holds the 80 integrating units of both modes. Every row of s
 ## 2 Results
 
 <!-- results table: begin -->
-The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit fc636fa on 2026-12-24 (`signoff run` on both configurations; CI took 13 min 33 s wall and 78 min 38 s CPU). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrator A was in the run.
+The table below is copied by scripts/results_table.py from the tables of the clean-clone CI run of commit ebff448 on 2026-12-25 (`signoff run` on the three configurations; CI took 22 min 10 s wall and 152 min 15 s CPU). Each row gives the worst value over every corner and sample that the row runs, where it falls, its status as signoff prints it, and the netlists it simulated. signoff calls a row of the filter's configuration met on the schematic whenever any block in it is schematic, so the last column says where the extracted integrators were in the run.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status | Netlists |
 |---|---|---|---|---|---|---|---|
-| haylet | Passband gain at 1 kHz, whole circuit with sequencer, typical corner | at least -0.5, at most 0.5 | -0.012528 | dB | tt | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.015225 | dB | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | -3 dB frequency | at least 7, at most 13 | 7.2881 | kHz | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -124.03 | dB | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 42.563 | uVrms | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 67.331 | dB | ss_cold sample 7 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Active analog supply current | at most 130 | 82.052 | uA | tt | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Power-down analog supply current | at most 200 | 1.9567 | nA | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Wake-up from power-down release to ready with outputs within 10 mV | at most 300 | 188.5 | us | ss_cold | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Passband peaking | at most 0.3 | 0.0004761 | dB | ff_cold | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 60 | 67.331 | dB | ss_cold sample 7 | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 4.0046 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | Differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 73.02 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 80.46 | deg | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Bias start-up to within 5% of final current | at most 50 | 4.7016 | us | ss_cold | met on the schematic | schematic |
-| haylet | Verilog-A model against transistors, -3 dB frequency error | at most 3 | 0.78449 | % | ss_cold | met on the schematic | model against extracted integrator A, other blocks schematic |
+| haylet | Passband gain at 1 kHz, whole circuit with sequencer, typical corner | at least -0.5, at most 0.5 | -0.013086 | dB | tt | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.015596 | dB | ff_hot | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | -3 dB frequency | at least 7, at most 13 | 7.2483 | kHz | ss_hot | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -123.77 | dB | ss_hot | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 42.486 | uVrms | ss_hot | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 68.335 | dB | ss_cold sample 3 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Active analog supply current | at most 130 | 82.015 | uA | tt | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Power-down analog supply current | at most 200 | 2.0779 | nA | ff_hot | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Wake-up from power-down release to ready with outputs within 10 mV | at most 300 | 196.5 | us | ss_cold | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Passband peaking | at most 0.3 | 8.0944e-05 | dB | ss_cold | met on the schematic (stretch) | extracted integrators A and B, other blocks schematic |
+| haylet | Rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 60 | 68.335 | dB | ss_cold sample 3 | met on the schematic (stretch) | extracted integrators A and B, other blocks schematic |
+| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 4.3585 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrators A and B, other blocks schematic |
+| haylet | Differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 66.55 | deg | ff_hot | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 77.51 | deg | ff_hot | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Bias start-up to within 5% of final current | at most 50 | 4.7017 | us | ss_cold | met on the schematic | schematic |
+| haylet | Verilog-A model against transistors, -3 dB frequency error | at most 3 | 0.23461 | % | ss_cold | met on the schematic | model against extracted integrators A and B, other blocks schematic |
 | haylet | Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | met | sequencer RTL in Icarus |
 | haylet | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | met | sequencer RTL in Icarus |
-| haylet | Worst setup slack at slow and fast corners, 5% derate | at least 0 | 994.13 | ns | tt | met | sequencer routed by OpenROAD on sky130hd |
-| haylet | Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1116 | ns | tt | met | sequencer routed by OpenROAD on sky130hd |
+| haylet | Worst setup slack at slow and fast corners, 5% derate | at least 0 | 993.95 | ns | tt | met | sequencer routed by OpenROAD on sky130hd |
+| haylet | Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1042 | ns | tt | met | sequencer routed by OpenROAD on sky130hd |
 | haylet | Routing violations of the sequencer | at most 0 | 0 |  | tt | met | sequencer routed by OpenROAD on sky130hd |
-| haylet | ready after both outputs are within 10 mV, default counts | at least 0 | 28.945 | us | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 18.945 | us | ss_hot ready_count=0 settle_count=0 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Wake-up with counts at 0 and 255 | at most 300 | 262.5 | us | ss_cold ready_count=0 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | ready after both outputs are within 10 mV, default counts | at least 0 | 28.596 | us | ss_hot | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 18.596 | us | ss_hot ready_count=0 settle_count=0 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Wake-up with counts at 0 and 255 | at most 300 | 262.5 | us | ss_cold ready_count=0 settle_count=255 | met on the schematic | extracted integrators A and B, other blocks schematic |
 | haylet | bias_ok_d with avdd at 0 V and dvdd up | at least -0.1, at most 0.1 | -6.8241e-06 | V | tt | met on the schematic | schematic |
 | haylet | pd_a below avdd with dvdd at 0 V | at least -0.1, at most 0.1 | 3e-06 | V | ff_cold | met on the schematic | schematic |
 | haylet | Clamp gate drive below avdd with dvdd at 0 V | at least -0.1, at most 0.1 | 1e-06 | V | tt | met on the schematic | schematic |
-| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 4.0046 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | Untrimmed differential output offset, sigma over mismatch | no limit | 4.3585 | mV | tt, sigma of 8 samples | measured on the schematic (stretch) | extracted integrators A and B, other blocks schematic |
 | haylet | OTA DC gain in its block bench (target 66 dB) | no limit | 73.699 | dB | tt | measured on the schematic (stretch) | schematic |
-| haylet | OTA unity-gain frequency in the filter over f0 (target 250) | no limit | 301.8 |  | tt | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | CMFB loop unity-gain frequency (target 300 kHz) | no limit | 591.9 | kHz | tt | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | OTA unity-gain frequency in the filter over f0 (target 250) | no limit | 264.4 |  | tt | measured on the schematic (stretch) | extracted integrators A and B, other blocks schematic |
+| haylet | CMFB loop unity-gain frequency (target 300 kHz) | no limit | 575.8 | kHz | tt | measured on the schematic (stretch) | extracted integrators A and B, other blocks schematic |
 | haylet | Clamp switch on-resistance at 0.9 V | no limit | 0.076757 | kohm | tt | measured on the schematic (stretch) | schematic |
-| haylet | THD change at tenfold tighter reltol and half the step | at most 1 | 0.0051919 | dB | ff_cold | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Poly resistor noise in .noise over 4kTR | at least 0.95, at most 1.05 | 1 |  | tt | met on the schematic | extracted integrator A, other blocks schematic |
+| haylet | THD change at tenfold tighter reltol and half the step | at most 1 | 0.0099471 | dB | tt | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Poly resistor noise in .noise over 4kTR | at least 0.95, at most 1.05 | 1 |  | tt | met on the schematic | extracted integrators A and B, other blocks schematic |
 | haylet | One unit of high-sheet poly, 1.41 um by the unit length | no limit | 83.787 | kohm | tt | measured (stretch) | schematic |
 | haylet | One MIM unit, 22.2 um square | no limit | 0.99904 | pF | tt | measured (stretch) | schematic |
-| haylet | ready falls 0.5 us before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0.5 | 3.5083 | us | ff_cold fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.4575 | us | ff_cold fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.6543 | mV | ss_hot fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 1 us | at most 5 | 704.29 | mV | ss_hot fall_us=1 | missed on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.1732 | mV | ss_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.1732 | mV | ss_hot ready_count=0 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Current drawn from vcm at 0.9 V with avdd at 0 V, held and released | at most 200 | 1.2541 | nA | ff_hot | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | avdd at which bias_ok rises, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.5395 | V | ss_cold ramp_ms=1 | met on the schematic | schematic |
-| haylet | avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5822 | V | ss_cold ramp_ms=1 sample 6 | met on the schematic | schematic |
+| haylet | ready falls 0.5 us before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0.5 | 3.5082 | us | ff_cold fall_us=100 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.45851 | us | ff_cold fall_us=1 | missed on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 3.6671 | mV | ss_cold fall_us=100 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 1 us | at most 5 | 713.56 | mV | ss_hot fall_us=1 | missed on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.9799 | mV | ff_hot | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 0.80927 | mV | ss_cold ready_count=0 settle_count=0 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Current drawn from vcm at 0.9 V with avdd at 0 V, held and released | at most 200 | 1.0653 | nA | ff_hot | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | avdd at which bias_ok rises, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.5386 | V | ss_cold ramp_ms=1 | met on the schematic | schematic |
+| haylet | avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5823 | V | ss_cold ramp_ms=1 sample 6 | met on the schematic | schematic |
 | haylet | avdd at which bias_ok falls, 1 ms and 10 ms ramps | at least 1.3, at most 1.62 | 1.4202 | V | ff_cold ramp_ms=1 | met on the schematic | schematic |
-| haylet | Bias start-up to within 5% of final current, 8 mismatch samples | at most 50 | 4.7837 | us | ss_cold sample 2 | met on the schematic | schematic |
-| haylet | bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.42684 | us | ss_cold sample 8 | met on the schematic | schematic |
-| haylet | ready falls 0.5 us before an output leaves 10 mV, change into the 5 kHz mode | at least 0.5 | 1.0429 | us | ff_cold to_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Change into the 5 kHz mode to ready with outputs within 10 mV | at most 600 | 356.5 | us | tt to_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | ready after both outputs are within 10 mV, change into the 5 kHz mode | at least 0 | 58.005 | us | ss_hot to_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | ready falls 0.5 us before an output leaves 10 mV, change into the 10 kHz mode | at least 0.5 | 1.0436 | us | ff_cold to_5k=0 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Change into the 10 kHz mode to ready with outputs within 10 mV | at most 300 | 180.5 | us | tt to_5k=0 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | ready after both outputs are within 10 mV, change into the 10 kHz mode | at least 0 | 28.949 | us | ss_hot to_5k=0 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Lowest bias_ok after mode_5k rises, change into the 5 kHz mode | no limit | 1.794 | V | tt to_5k=1 | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | THD at 1 kHz and 1.0 Vpp differential on the Verilog-A model | no limit | -129.48 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
-| haylet | THD at 1 kHz and 1.0 Vpp differential on transistors, in the model bench | no limit | -133.08 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
-| haylet | THD of the Verilog-A model less that of the transistors | no limit | 3.5989 | dB | tt | measured on the schematic (stretch) | model against extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.03582 | dB | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: -3 dB frequency | at least 3.5, at most 6.5 | 3.6285 | kHz | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -122.4 | dB | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 36.759 | uVrms | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 66.612 | dB | ss_cold sel_5k=1 sample 7 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: active analog supply current | at most 65 | 42.18 | uA | tt sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: power-down analog supply current with the mode held high | at most 200 | 1.958 | nA | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: wake-up from power-down release to ready with outputs within 10 mV | at most 600 | 368.5 | us | ss_cold sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: ready after both outputs are within 10 mV, default counts | at least 0 | 58.005 | us | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 36.596 | us | ss_hot ready_count=0 sel_5k=1 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: wake-up with counts at 0 and 255 | at most 600 | 516.5 | us | ss_cold ready_count=0 sel_5k=1 settle_count=255 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 2.3922 | mV | ss_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 2.3922 | mV | ss_hot ready_count=0 sel_5k=1 settle_count=0 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 61.86 | deg | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 72.2 | deg | ff_hot sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: bias start-up to within 5% of final current | at most 50 | 7.1544 | us | ss_cold sel_5k=1 | met on the schematic | schematic |
-| haylet | 5 kHz mode: bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.80934 | us | ss_cold sel_5k=1 sample 8 | met on the schematic | schematic |
-| haylet | 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp | at least 1.3, at most 1.62 | 1.5335 | V | ss_cold ramp_ms=1 sel_5k=1 | met on the schematic | schematic |
-| haylet | 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5926 | V | ss_cold ramp_ms=1 sel_5k=1 sample 6 | met on the schematic | schematic |
+| haylet | Bias start-up to within 5% of final current, 8 mismatch samples | at most 50 | 4.8155 | us | ss_cold sample 2 | met on the schematic | schematic |
+| haylet | bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.4064 | us | ss_cold sample 8 | met on the schematic | schematic |
+| haylet | ready falls 0.5 us before an output leaves 10 mV, change into the 5 kHz mode | at least 0.5 | 1.0427 | us | ff_cold to_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Change into the 5 kHz mode to ready with outputs within 10 mV | at most 600 | 372.5 | us | tt to_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | ready after both outputs are within 10 mV, change into the 5 kHz mode | at least 0 | 57.449 | us | ss_hot to_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | ready falls 0.5 us before an output leaves 10 mV, change into the 10 kHz mode | at least 0.5 | 1.043 | us | ff_cold to_5k=0 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Change into the 10 kHz mode to ready with outputs within 10 mV | at most 300 | 188.5 | us | tt to_5k=0 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | ready after both outputs are within 10 mV, change into the 10 kHz mode | at least 0 | 28.596 | us | ss_hot to_5k=0 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Lowest bias_ok after mode_5k rises, change into the 5 kHz mode | no limit | 1.797 | V | tt to_5k=1 | measured on the schematic (stretch) | extracted integrators A and B, other blocks schematic |
+| haylet | THD at 1 kHz and 1.0 Vpp differential on the Verilog-A model | no limit | -129.49 | dB | tt | measured on the schematic (stretch) | model against extracted integrators A and B, other blocks schematic |
+| haylet | THD at 1 kHz and 1.0 Vpp differential on transistors, in the model bench | no limit | -132.87 | dB | tt | measured on the schematic (stretch) | model against extracted integrators A and B, other blocks schematic |
+| haylet | THD of the Verilog-A model less that of the transistors | no limit | 3.38 | dB | tt | measured on the schematic (stretch) | model against extracted integrators A and B, other blocks schematic |
+| haylet | Rejection from avdd to differential output at 10 kHz, Verilog-A model, fixed mismatch sample | no limit | 76.036 | dB | tt | measured on the schematic (stretch) | model against extracted integrators A and B, other blocks schematic |
+| haylet | Rejection from avdd to differential output at 10 kHz, transistors, fixed mismatch sample | no limit | 84.112 | dB | tt | measured on the schematic (stretch) | model against extracted integrators A and B, other blocks schematic |
+| haylet | Bandwidth from vcm to the output common mode, model OTA with its fitted gm_cm | no limit | 1058.6 | kHz | tt | measured on the schematic (stretch) | model against extracted integrators A and B, other blocks schematic |
+| haylet | Bandwidth from vcm to the output common mode, transistor OTA | no limit | 1058.6 | kHz | tt | measured on the schematic (stretch) | model against extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: passband gain at 1 kHz, whole circuit with sequencer | at least -0.5, at most 0.5 | -0.040003 | dB | ss_hot sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: -3 dB frequency | at least 3.5, at most 6.5 | 3.6063 | kHz | ss_hot sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: THD at 1 kHz, 1.0 Vpp differential output | at most -70 | -122.39 | dB | ff_hot sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: differential output noise, 20 Hz to 10 kHz, from .noise | at most 100 | 36.653 | uVrms | ff_hot sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: rejection from avdd to differential output at 10 kHz, worst mismatch sample | at least 46 | 63.668 | dB | ss_cold sel_5k=1 sample 3 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: active analog supply current | at most 65 | 42.16 | uA | tt sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: power-down analog supply current with the mode held high | at most 200 | 2.0799 | nA | ff_hot sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: wake-up from power-down release to ready with outputs within 10 mV | at most 600 | 384.5 | us | ss_cold sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: ready after both outputs are within 10 mV, default counts | at least 0 | 57.494 | us | ss_hot sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: ready after both outputs are within 10 mV, counts at 0 and 255 | at least 0 | 36.096 | us | ss_hot ready_count=0 sel_5k=1 settle_count=255 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: wake-up with counts at 0 and 255 | at most 600 | 516.5 | us | ss_cold ready_count=0 sel_5k=1 settle_count=255 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: worst clamped node from vcm over the last 5 us before the clamp opens | at most 5 | 1.6658 | mV | ff_hot sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: worst clamped node from vcm before the clamp opens, counts at 0 and 255 | at most 5 | 1.0469 | mV | ss_cold ready_count=0 sel_5k=1 settle_count=0 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: differential-mode loop phase margin, worst OTA in its integrator | at least 45 | 69.06 | deg | ff_hot sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: common-mode feedback loop phase margin, worst OTA in its integrator | at least 45 | 76.32 | deg | ff_hot sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: bias start-up to within 5% of final current | at most 50 | 7.1836 | us | ss_cold sel_5k=1 | met on the schematic | schematic |
+| haylet | 5 kHz mode: bias_ok rises after the current is within 5% of final, 8 mismatch samples | at least 0 | 0.81184 | us | ss_cold sel_5k=1 sample 8 | met on the schematic | schematic |
+| haylet | 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp | at least 1.3, at most 1.62 | 1.5341 | V | ss_cold ramp_ms=1 sel_5k=1 | met on the schematic | schematic |
+| haylet | 5 kHz mode: avdd at which bias_ok rises, 1 ms ramp, 8 mismatch samples | at least 1.3, at most 1.62 | 1.5927 | V | ss_cold ramp_ms=1 sel_5k=1 sample 6 | met on the schematic | schematic |
 | haylet | 5 kHz mode: avdd at which bias_ok falls, 1 ms ramp | at least 1.3, at most 1.62 | 1.3985 | V | ff_hot ramp_ms=1 sel_5k=1 | met on the schematic | schematic |
-| haylet | 5 kHz mode: ready falls 0.5 us before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0.5 | 3.131 | us | ff_cold fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 4.8235 | mV | ss_cold fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Brown-out to 1.0 V: ready falls 0.5 us before an output leaves 10 mV | at least 0.5 | 3.225 | us | ss_cold brown=1 fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Brown-out to 1.0 V: avdd back at 1.62 V to ready with outputs within 10 mV | at most 300 | 168.5 | us | ss_cold brown=1 fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | Brown-out to 1.0 V: ready after both outputs are within 10 mV | at least 0 | 28.449 | us | ss_hot brown=1 fall_us=100 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: brown-out to 1.0 V, ready falls 0.5 us before an output leaves 10 mV | at least 0.5 | 3.101 | us | ff_cold brown=1 fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: brown-out to 1.0 V, avdd back at 1.62 V to ready with outputs within 10 mV | at most 600 | 352.26 | us | ff_hot brown=1 fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: brown-out to 1.0 V, ready after both outputs are within 10 mV | at least 0 | 54.449 | us | ss_hot brown=1 fall_us=100 sel_5k=1 | met on the schematic | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: brown-out to 1.0 V, lowest bias_ok after mode_5k returns | no limit | 1.615 | V | tt brown=1 fall_us=100 sel_5k=1 | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
+| haylet | 5 kHz mode: ready falls 0.5 us before an output leaves 10 mV, avdd falling to 0 V in 100 us | at least 0.5 | 3.1306 | us | ff_cold fall_us=100 sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 100 us | at most 5 | 3.3744 | mV | ss_cold fall_us=100 sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Brown-out to 1.0 V: ready falls 0.5 us before an output leaves 10 mV | at least 0.5 | 3.2242 | us | ss_cold brown=1 fall_us=100 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Brown-out to 1.0 V: avdd back at 1.62 V to ready with outputs within 10 mV | at most 300 | 176.5 | us | ss_cold brown=1 fall_us=100 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | Brown-out to 1.0 V: ready after both outputs are within 10 mV | at least 0 | 27.796 | us | ss_hot brown=1 fall_us=100 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: brown-out to 1.0 V, ready falls 0.5 us before an output leaves 10 mV | at least 0.5 | 3.1006 | us | ff_cold brown=1 fall_us=100 sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: brown-out to 1.0 V, avdd back at 1.62 V to ready with outputs within 10 mV | at most 600 | 368.26 | us | ff_hot brown=1 fall_us=100 sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: brown-out to 1.0 V, ready after both outputs are within 10 mV | at least 0 | 53.112 | us | ss_hot brown=1 fall_us=100 sel_5k=1 | met on the schematic | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: brown-out to 1.0 V, lowest bias_ok after mode_5k returns | no limit | 1.6176 | V | tt brown=1 fall_us=100 sel_5k=1 | measured on the schematic (stretch) | extracted integrators A and B, other blocks schematic |
 | haylet | m5 with dvdd at 0 V, from both states of the mode latch | at least -0.1, at most 0.1 | 3.0526e-06 | V | ff_cold | met on the schematic | schematic |
-| haylet | 5 kHz mode: passband peaking | at most 0.3 | 0.00010273 | dB | ff_cold sel_5k=1 | met on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| haylet | 5 kHz mode: untrimmed differential output offset, sigma over mismatch | no limit | 4.765 | mV | tt sel_5k=1, sigma of 8 samples | measured on the schematic (stretch) | extracted integrator A, other blocks schematic |
-| integ_a | Integrator A characteristic frequency, DC gain times pole frequency | at least 7, at most 13 | 7.1428 | kHz | ss_hot | met | extracted integrator A |
+| haylet | 5 kHz mode: Verilog-A model against transistors, -3 dB frequency error | at most 3 | 0.41199 | % | ff_cold sel_5k=1 | met on the schematic | model against extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: THD at 1 kHz and 1.0 Vpp differential on the Verilog-A model | no limit | -121.87 | dB | tt sel_5k=1 | measured on the schematic (stretch) | model against extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: THD at 1 kHz and 1.0 Vpp differential on transistors, in the model bench | no limit | -129.21 | dB | tt sel_5k=1 | measured on the schematic (stretch) | model against extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: rejection from avdd at 10 kHz, Verilog-A model, fixed mismatch sample | no limit | 70.887 | dB | tt sel_5k=1 | measured on the schematic (stretch) | model against extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: rejection from avdd at 10 kHz, transistors, fixed mismatch sample | no limit | 81.242 | dB | tt sel_5k=1 | measured on the schematic (stretch) | model against extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: bandwidth from vcm to the output common mode, model OTA | no limit | 644.17 | kHz | tt sel_5k=1 | measured on the schematic (stretch) | model against extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: bandwidth from vcm to the output common mode, transistor OTA | no limit | 644.18 | kHz | tt sel_5k=1 | measured on the schematic (stretch) | model against extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: passband peaking | at most 0.3 | 2.9796e-09 | dB | ss_hot sel_5k=1 | met on the schematic (stretch) | extracted integrators A and B, other blocks schematic |
+| haylet | 5 kHz mode: untrimmed differential output offset, sigma over mismatch | no limit | 5.0061 | mV | tt sel_5k=1, sigma of 8 samples | measured on the schematic (stretch) | extracted integrators A and B, other blocks schematic |
+| integ_a | Integrator A characteristic frequency, DC gain times pole frequency | at least 7, at most 13 | 7.1426 | kHz | ss_hot | met | extracted integrator A |
+| integ_b | Integrator B unity-gain frequency | at least 7, at most 13 | 7.2386 | kHz | ss_hot | met | extracted integrator B |
 <!-- results table: end -->
 
 The THD run has no mismatch, and the kit's poly and MIM models carry no voltage coefficient, so the THD figure holds the OTAs' distortion alone. The row thd_convergence holds its change at a tenfold tighter reltol and half the step.
 
 Two rows are out of reach and stay unmet: ready falling before the outputs move, and the clamped nodes, when avdd falls to 0 V in 1 us. In the third recorded attempt an output left 10 mV of its value 22 to 28 ns after such a fall started, while avdd was still 1.57 to 1.92 V, and no level check that must hold at 1.62 V can see that. The three attempts are recorded in signoff/attempts/, each with the runs that made its figures.
 
-The rows of the 5 kHz mode run the benches of their 10 kHz rows with sel_5k = 1, on the extracted integrator A, at the five corners, and every one of them is met in the run named above. The figures of both modes in that run are listed below against the rows of the mode.
+The rows of the 5 kHz mode run the benches of their 10 kHz rows with sel_5k = 1, on both extracted integrators, at the five corners, and every one of them is met in the run named above. The figures of both modes in that run are listed below against the rows of the mode.
 
 | Figure | 10 kHz mode, worst | 5 kHz mode, worst | 5 kHz row |
 |---|---|---|---|
-| -3 dB frequency | 7.288 to 12.66 kHz | 3.628 to 6.306 kHz | 3.5 to 6.5 kHz |
-| THD, 1 kHz, 1.0 Vpp | -124.0 dB | -122.4 dB | -70 dB or less |
-| Noise, 20 Hz to 10 kHz | 42.6 uVrms | 36.8 uVrms | 100 uVrms or less |
-| avdd rejection at 10 kHz, worst of 8 samples | 67.3 dB | 66.6 dB | 46 dB or more |
-| Active current at tt | 82.05 uA | 42.18 uA | 65 uA or less |
-| Power-down current | 1.96 nA | 1.96 nA, sel_5k high | 200 nA or less |
-| Wake-up, default counts | 188.5 us | 368.5 us | 600 us or less |
+| -3 dB frequency | 7.248 to 12.57 kHz | 3.606 to 6.257 kHz | 3.5 to 6.5 kHz |
+| THD, 1 kHz, 1.0 Vpp | -123.8 dB | -122.4 dB | -70 dB or less |
+| Noise, 20 Hz to 10 kHz | 42.5 uVrms | 36.7 uVrms | 100 uVrms or less |
+| avdd rejection at 10 kHz, worst of 8 samples | 68.3 dB | 63.7 dB | 46 dB or more |
+| Active current at tt | 82.02 uA | 42.16 uA | 65 uA or less |
+| Power-down current | 2.08 nA | 2.08 nA, sel_5k high | 200 nA or less |
+| Wake-up, default counts | 196.5 us | 384.5 us | 600 us or less |
 | Wake-up, counts at 0 and 255 | 262.5 us | 516.5 us | 600 us or less |
-| Differential and common-mode phase margin | 73.0 and 80.5 deg | 61.9 and 72.2 deg | 45 deg or more |
-| Bias start-up | 4.70 us | 7.15 us | 50 us or less |
-| bias_ok on a slow ramp, rise and fall | 1.470 to 1.540 V and 1.420 to 1.488 V, 1 and 10 ms | 1.451 to 1.534 V and 1.399 to 1.475 V, 1 ms | 1.30 to 1.62 V |
-| Clamped nodes after avdd falls in 100 us | 4.65 mV | 4.82 mV | 5 mV or less |
+| Differential and common-mode phase margin | 66.5 and 77.5 deg | 69.1 and 76.3 deg | 45 deg or more |
+| Bias start-up | 4.70 us | 7.18 us | 50 us or less |
+| bias_ok on a slow ramp, rise and fall | 1.469 to 1.539 V and 1.420 to 1.488 V, 1 and 10 ms | 1.452 to 1.534 V and 1.398 to 1.475 V, 1 ms | 1.30 to 1.62 V |
+| Clamped nodes after avdd falls in 100 us | 3.67 mV | 3.37 mV | 5 mV or less |
 | ready ahead of the outputs, avdd falling in 100 us | 3.51 us | 3.13 us | 0.5 us or more |
-| Mode change to ready with settled outputs, at tt | 180.5 us, into the mode | 356.5 us, into the mode | 600 us or less (300 us into the 10 kHz mode) |
-| ready ahead of the outputs at a mode change | 1.044 us, into the mode | 1.043 us, into the mode | 0.5 us or more, both directions |
-| Brown-out to 1.0 V: ready ahead of the outputs | 3.23 us | 3.10 us | 0.5 us or more |
-| Brown-out to 1.0 V: avdd back at 1.62 V to ready with settled outputs | 168.5 us | 352.3 us | 600 us or less (300 us in the 10 kHz mode) |
-| Brown-out to 1.0 V: ready after both outputs settle | 28.4 us | 54.4 us | 0 or more |
+| Mode change to ready with settled outputs | 188.5 us, into the mode | 372.5 us, into the mode | 600 us or less (300 us into the 10 kHz mode) |
+| ready ahead of the outputs at a mode change | 1.043 us, into the mode | 1.043 us, into the mode | 0.5 us or more, both directions |
+| Brown-out to 1.0 V: ready ahead of the outputs | 3.22 us | 3.10 us | 0.5 us or more |
+| Brown-out to 1.0 V: avdd back at 1.62 V to ready with settled outputs | 176.5 us | 368.3 us | 600 us or less (300 us in the 10 kHz mode) |
+| Brown-out to 1.0 V: ready after both outputs settle | 27.8 us | 53.1 us | 0 or more |
 
-The brown-out case of the avdd-loss bench takes avdd from its corner value to 1.0 V over 100 us, holds it there 50 us and returns it over 100 us. ready falls and the clamp closes on the way down, the sequencer waits for bias_ok, and the filter wakes again in its mode. In the 5 kHz mode bias_ok's lowest level after mode_5k last rises lies at 1.48 to 1.62 V over the five corners (stretch row brownout_ok_low_5k; after a mode change into the 5 kHz mode the same level is 1.61 V at least, stretch row mode_change_ok_low_5k). Both are printed so that a cycle between the mode and bias_ok would show; the rows give no limit.
+The brown-out case of the avdd-loss bench takes avdd from its corner value to 1.0 V over 100 us, holds it there 50 us and returns it over 100 us. ready falls and the clamp closes on the way down, the sequencer waits for bias_ok, and the filter wakes again in its mode. In the 5 kHz mode bias_ok's lowest level after mode_5k last rises lies at 1.47 to 1.62 V over the five corners (stretch row brownout_ok_low_5k; after a mode change into the 5 kHz mode the same level is 1.62 V at least, stretch row mode_change_ok_low_5k). Both are printed so that a cycle between the mode and bias_ok would show; the rows give no limit.
 
 ### 2.1 CI time
 
-CI of commit fc636fa on a clean clone took 13 min 33 s wall and 78 min 38 s CPU (user and system, of the CI script and every child, as it prints) on 8 cores, against the budget of 200 CPU-minutes and 30 minutes on 8 cores, and the first aim of about 130 CPU-minutes, that Haylet architecture, section 3.7, sets. The two signoff configurations run side by side, integrator A's on one core and the filter's on the other seven. The longest single run was the sequencer's flow, 1.8 minutes, and the longest simulation a 5 kHz function run, 1.6 minutes. The minutes of run time of the five longest benches are listed below, summed over their runs from the times of the first and last file that each run wrote in its run folder (one ngspice thread a run). The figures before are those of the clean-clone CI of the previous landing, which took 21 min 8 s and 149 CPU-minutes, from its run folders.
+CI of commit ebff448 on a clean clone took 22 min 10 s wall and 152 min 15 s CPU (user and system, of the CI script and every child, as it prints) on 8 cores, against the budget of 200 CPU-minutes and 30 minutes on 8 cores that Haylet architecture, section 3.7, sets. Its first aim of about 130 CPU-minutes is not met: with both integrators extracted, every whole-filter run carries each finger and dummy of both OTAs, and the CPU time rose from 78.6 CPU-minutes in the clean-clone CI of commit fc636fa, with integrator A alone extracted. The first clean-clone CI with both integrators extracted (commit 3abb857) took 31 min 15 s wall and 159 min 33 s CPU, over the 30 minutes, because the filter's configuration ran on 6 cores while both drawn blocks' configurations ended after 31 s; the filter's configuration now takes every core (Haylet design failures, section 8.11). The three configurations run side by side. In the CI of ebff448 the filter's rows took 1129 s and its four planted faults 172 s, and the longest single simulation was a function run at tt, 2.7 minutes. The minutes of run time of the five longest benches are listed below, summed over their runs from the times of the first and last file that each run wrote in its run folder (one ngspice thread a run).
 
-| Bench | Runs now | Before | After, clean-clone CI of fc636fa |
+| Bench | Runs | Clean-clone CI of fc636fa, integrator A extracted | Clean-clone CI of ebff448, both integrators extracted |
 |---|---|---|---|
-| function | 10 | 37.6 min | 14.8 min |
-| wakeup | 26 | 31.9 min | 11.9 min |
-| mode_change | 10 | 17.2 min | 9.0 min |
-| thd | 10 | 15.7 min | 8.9 min |
-| avdd_loss | 25, 15 before and the 10 brown-out runs new | 14.3 min | 15.2 min |
-| CI, all benches and tests | | 149 CPU-min, 21 min 8 s | 78.6 CPU-min, 13 min 33 s |
+| function | 10 | 14.8 min | 25.8 min |
+| wakeup | 26 | 11.9 min | 24.0 min |
+| mode_change | 10 | 9.0 min | 20.1 min |
+| thd | 10 | 8.9 min | 17.3 min |
+| avdd_loss | 25 | 15.2 min | 27.8 min |
+| CI, all benches and tests | | 78.6 CPU-min, 13 min 33 s | 152.3 CPU-min, 22 min 10 s |
 
-Four changes made the cut, and no simulator tolerance moved, and no row lost a corner, a sample or a case. The loss boost left the bias, which removed its devices from every transient run. The function bench takes its 1 kHz gain and 40 kHz attenuation from the last 1 ms, one period of 1 kHz and forty of 40 kHz, and so runs 1.3 ms (1.5 ms in the 5 kHz mode, which wakes about twice as slowly) instead of 2.4 ms. The wakeup and mode-change runs end 95 and 100 us after the mode's wake-up limit, which shortened the 10 kHz runs (450 to 400 us for wakeup, 1260 to 960 us for a change into the 10 kHz mode) and left every printed figure the same at tt, and for wakeup also at ss_cold. The five transient decks take the KLU solver, which `signoff sim` runs at tt gave the same printed figures as the default solver, listed below (one ngspice a run, seven runs side by side, user CPU of each run).
+The CI of the landing before fc636fa took 149 CPU-minutes and 21 min 8 s. Four changes made that cut to 78.6 CPU-minutes, and no simulator tolerance moved, and no row lost a corner, a sample or a case. The loss boost left the bias, which removed its devices from every transient run. The function bench takes its 1 kHz gain and 40 kHz attenuation from the last 1 ms, one period of 1 kHz and forty of 40 kHz, and so runs 1.3 ms (1.5 ms in the 5 kHz mode, which wakes about twice as slowly) instead of 2.4 ms. The wakeup and mode-change runs end 95 and 100 us after the mode's wake-up limit, which shortened the 10 kHz runs (450 to 400 us for wakeup, 1260 to 960 us for a change into the 10 kHz mode) and left every printed figure the same at tt, and for wakeup also at ss_cold. The five transient decks take the KLU solver, which `signoff sim` runs at tt gave the same printed figures as the default solver, listed below (one ngspice a run, seven runs side by side, user CPU of each run).
 
 | Bench at tt | Runs | Figures compared | Differences | Default solver | KLU |
 |---|---|---|---|---|---|
@@ -239,9 +251,9 @@ Four changes made the cut, and no simulator tolerance moved, and no row lost a c
 
 thd_change_db is the change of THD between the run and one at tenfold tighter reltol and half the step, so its value follows the solver's rounding; THD itself agreed to the printed 0.01 dB in both modes. The .noise decks keep the default solver.
 
-The crossings of the corner ranges ran outside CI with `make crossings`, and crossings/results.md holds their figures, as printed, with the run that made them. They predate the 5 kHz mode, which they don't cover yet.
+The crossings of the corner ranges ran outside CI with `make crossings`, and crossings/results.md holds their figures, as printed, with the run that made them: the block benches, both integrators alone and the ac bench in both modes, the whole macro with a late avdd, without dvdd and through a mode change in both directions, and a brown-out with avdd returning over 1 ms in both modes at the fast, hot, 1.62 V crossing. The run on the sources of commit ebff448, with both integrators extracted, met every row at every crossing but three cases, which it lists: at x_slow_low_cold the start-up bench's mismatch sample 6 gave no bias_ok figure in either mode, and the change into the 5 kHz mode gave no settled output, and at x_fast_hot_low_supply the 1 ms brown-out in the 5 kHz mode let mode_5k return 15 times against once. All three are the faults of Haylet design failures, section 8.7, as in the run before: bias_ok's rise level lies within about 0.1 V of avdd at those crossings (above 1.62 V on sample 6), so the step to half current pulls the flag down and the mode cycles. The five corners of CI do not reach it, and the fix, in the bias, is not yet made. The -3 dB frequency at the crossings lies at 7.13 to 12.77 kHz in the 10 kHz mode and 3.55 to 6.35 kHz in the 5 kHz mode.
 
-The Verilog-A model (model/haylet_filter.va, compiled by OpenVAF) is the filter with each OTA as its two stages. The model bench fits it at each corner from block simulations of the OTA, the bias and one unit of each passive, and compares it with the transistor filter, extracted integrator A included, on the -3 dB frequency (row model_f3db) and on THD at 1.0 Vpp and 1 kHz (stretch rows). `make thd-sweep` runs THD against amplitude and frequency on the model at tt and ss_cold into model/thd_sweep.csv. The sequencer has a self-checking testbench and a reset test in Icarus (bench seq_sim), and one script takes it through the OpenROAD flow on sky130hd and times it at the slow and fast Liberty corners (bench seq_flow).
+The Verilog-A model (model/haylet_filter.va, compiled by OpenVAF) is the filter with each OTA as its two stages, in either mode by its parameter sel_5k. The model bench fits it at each corner and in each mode from block simulations of the OTA, the bias and one unit of each passive, with its common-mode loop fitted to the OTA's common-mode bandwidth, and compares it with the transistor filter, both extracted integrators included, on the -3 dB frequency (rows model_f3db and model_f3db_5k, 3% or less), on THD at 1.0 Vpp and 1 kHz, and on the rejection from avdd at 10 kHz on one fixed-seed mismatch sample (stretch rows). Its decks are in benches/model/. In the clean-clone CI run of commit ebff448 its -3 dB frequency lies within 0.01 to 0.23% of the transistors' in the 10 kHz mode and 0.23 to 0.41% in the 5 kHz mode, its THD reads 1.7 dB lower to 5.6 dB higher than theirs in the 10 kHz mode and 1.7 to 8.5 dB higher in the 5 kHz mode, and its avdd rejection reads 6.5 to 11.4 dB under theirs; the datasheet, section 10, gives each corner. `make thd-sweep` runs THD against amplitude and frequency on the model at tt and ss_cold in both modes into model/thd_sweep.csv. The sequencer has a self-checking testbench and a reset test in Icarus (bench seq_sim), and one script takes it through the OpenROAD flow on sky130hd and times it at the slow and fast Liberty corners (bench seq_flow).
 
 The datasheet, doc/datasheet.md, gives every figure with its source, corner and run, the main curves, the wake-up timing and the supply rules.
 

@@ -238,17 +238,17 @@ Fix: not yet made. It belongs in haylet_bias, whose flag must ride through the s
 ### 8.8 The 5 kHz mode's phase margin fell under the target with integrator B extracted
 With one Miller zero resistor unit in both modes, the loop bench gave a differential margin of 61.9 degrees at ff_hot in the 5 kHz mode with integrator B from its schematic, and 56.3 degrees once integrator B ran from its extraction: the row's 45 degrees held, the 60 degrees that the plan targets did not. Rz does not scale with the current, so the zero 1/(2 pi Cc (Rz - 1/gm2)) moved up while the crossover halved.
 
-Fix: Rz gained a second unit of equal length in series, shorted by a transmission gate (xsz1n and xsz1p in haylet_ota) in the 10 kHz mode, so that the zero scales with gm2 as the current halves. On the first drawing of the four units and their switches, the metal3 risers of the joins between the two units of each half ran beside the OTA's avdd trunk on one side only and took 5.5 fF more of avdd on one side than the other. They now rise over the middle of the guard ring, where both see the same neighbours. With both integrators extracted the margin reads 69.1 degrees at ff_hot and 70.1 at ff_cold in the 5 kHz mode (loop testbench).
+Fix: Rz gained a second unit of equal length in series, shorted by a transmission gate (xsz1n and xsz1p in haylet_ota) in the 10 kHz mode, so that the zero scales with gm2 as the current halves. On the first drawing of the four units and their switches, the metal3 risers of the joins between the two units of each half ran beside the OTA's avdd trunk on one side only and took 5.5 fF more of avdd on one side than the other. They now rise over the middle of the guard ring, where both see the same neighbours. With both integrators extracted the margin reads 69.1 degrees at ff_hot and 70.1 at ff_cold in the 5 kHz mode (loop testbench). The worst rejection from avdd over eight mismatch samples then read 68.3 dB in the 10 kHz mode and 63.7 dB in the 5 kHz mode (ss_cold, sample 3, clean-clone CI of commit ebff448), against 67.3 and 66.6 dB (ss_cold, sample 7) in the clean-clone CI of commit fc636fa with integrator A alone extracted. The 5 kHz mode lost 2.9 dB and stays above the 60 dB goal; whether integrator B's extraction or the second zero resistor unit, in circuit only in that mode, took it has not been isolated.
 
 ### 8.9 The clamp opened before the OTAs had recovered at ss_cold once the zero resistor switch was drawn
 The first clean-clone CI run with both integrators extracted and the zero resistor switch drawn (commit 3abb857) missed clamp_hold and counts_clamp_hold: at ss_cold in the 10 kHz mode a clamped node sat 55.96 mV from vcm over the last 5 us before the clamp opened, at the default counts and at a settle_count of 0, while a settle_count of 255 gave 1.74 mV. When the bias starts, the OTA sinks turn on while g1 and g2 still sit at avdd, so the follower nodes collapse to about 0.23 V, the input pairs are cut off, and the outputs climb back only as fast as the bleed current slews the Miller capacitors (section 3.4). The same wakeup run on commit 784cc4e, before the switch, bottomed out 35 mV higher and was back by 28 us; with the switch it was back by 32 us, and the 16-cycle hold opened the clamp at 33.5 us, so the 5 us window began on the recovering edge. The hold had left about 1 us of margin before the change.
 
-Fix: the settle count saturates to 24 cycles at least, and the ready count to 226 at most, so both counts still add up to 250 cycles at most and the longest wake-up at the counts' extremes is unchanged. The same run then gave 1.74 mV at the default counts (signoff sim of the wakeup bench at ss_cold, before the diode change of 8.10), and the default wake-up grew by 8 us in the 10 kHz mode and 16 us in the 5 kHz mode.
+Fix: the settle count saturates to 24 cycles at least, and the ready count to 226 at most, so both counts still add up to 250 cycles at most and the longest wake-up at the counts' extremes is unchanged. The same run then gave 1.74 mV at the default counts (signoff sim of the wakeup bench at ss_cold, before the diode change of 8.10), and the default wake-up grew by 8 us in the 10 kHz mode and 16 us in the 5 kHz mode. In the clean-clone CI of commit ebff448, with the wider CMFB diodes of 8.10 as well, clamp_hold read 0.81 mV at ss_cold and 2.98 mV at worst (ff_hot), and counts_clamp_hold 0.81 mV at worst.
 
 ### 8.10 Clamped nodes 5.7 mV from vcm on a slow loss of avdd with integrator B extracted
 The same CI run missed avdd_loss_clamp_slow: with avdd falling in 100 us, the clamped nodes settled 5.73 mV from vcm at ss_hot and 5.20 mV at ss_cold in the 10 kHz mode, against 4.65 mV in the CI of commit fc636fa, with integrator A alone extracted. The same run on commit 784cc4e gave 5.59 mV at ss_hot, so integrator B's extraction took about 0.9 mV of it and the zero resistor switch 0.14 mV. Every node carried the same offset: -2.0 mV of static common-mode offset at 1.62 V, and -3.7 mV more while avdd falls, as g1, g2 and cmfb follow avdd and their capacitances draw current that the common-mode loop must make up. Doubling every OTA current in the extracted netlists (a trial, at twice the active current) left 4.9 mV, and doubling the error amplifier's tail alone moved the common mode by -92 mV, so the static offset, set by the ratio of the loads to the CMFB diodes, was the lever.
 
-Fix: the CMFB diodes xd1 and xd2 widened from 6.1 to 6.25 um, which lowers the loads' share of the diode current and lifts the output common mode by about 2.3 mV at ss_hot and 3 mV at ff_hot. A width of 6.3 um left 2.61 mV at ss_hot on the fall but lifted the common mode at ff_hot to 3.96 mV above vcm, which clamp_hold reads as 3.97 mV, so 6.25 um was kept: 3.39 mV at ss_hot on the fall and 2.98 mV at ff_hot for clamp_hold (signoff sim of the avdd_loss and wakeup benches on both extracted integrators, redrawn with each width).
+Fix: the CMFB diodes xd1 and xd2 widened from 6.1 to 6.25 um, which lowers the loads' share of the diode current and lifts the output common mode by about 2.3 mV at ss_hot and 3 mV at ff_hot. A width of 6.3 um left 2.61 mV at ss_hot on the fall but lifted the common mode at ff_hot to 3.96 mV above vcm, which clamp_hold reads as 3.97 mV, so 6.25 um was kept: 3.39 mV at ss_hot on the fall and 2.98 mV at ff_hot for clamp_hold (signoff sim of the avdd_loss and wakeup benches on both extracted integrators, redrawn with each width). In the clean-clone CI of commit ebff448 avdd_loss_clamp_slow read 3.67 mV at worst (ss_cold) and its row in the 5 kHz mode 3.37 mV.
 
 With the common mode nearer vcm, a clamped node at tt in the 5 kHz mode rests 0.06 mV from it, and signoff took that figure, under a hundredth of the 5 mV limit, for one printed in the wrong unit and left clamp_hold_5k unmeasured (`make plots`). The wakeup bench now declares clamp_err_mv as printed in mV, as the avdd_loss bench already did.
 
