@@ -125,7 +125,7 @@ xcs2   cms   outn  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                     
 xme    etail ibias avss  avss sky130_fd_pr__nfet_01v8     w=8   l=2          ad=2.32  as=2.32  pd=16.58  ps=16.58  $ twice the reference
 xe1    cmfb  cms   etail avss sky130_fd_pr__nfet_01v8_lvt w=4   l=4          ad=1.16  as=1.16  pd=8.58   ps=8.58   $ gm holds the output common mode within 4 mV
 xe2    cmref vcm   etail avss sky130_fd_pr__nfet_01v8_lvt w=4   l=4          ad=1.16  as=1.16  pd=8.58   ps=8.58   $ matches xe1
-xd1    cmfb  cmfb  avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=6.25 l=3         ad=1.81  as=1.81  pd=13.08  ps=13.08  $ sets the common mode 0 to 3 mV above vcm against xl1, room for a falling avdd
+xd1    cmfb  cmfb  avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=6.25 l=3         ad=1.81  as=1.81  pd=13.08  ps=13.08  $ output common mode -0.7 to +3.0 mV from vcm against xl1, room for a falling avdd
 xd2    cmref cmref avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=6.25 l=3         ad=1.81  as=1.81  pd=13.08  ps=13.08  $ matches xd1
 
 .ends haylet_ota

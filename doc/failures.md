@@ -248,7 +248,7 @@ Fix: the settle count saturates to 24 cycles at least, and the ready count to 22
 ### 8.10 Clamped nodes 5.7 mV from vcm on a slow loss of avdd with integrator B extracted
 The same CI run missed avdd_loss_clamp_slow: with avdd falling in 100 us, the clamped nodes settled 5.73 mV from vcm at ss_hot and 5.20 mV at ss_cold in the 10 kHz mode, against 4.65 mV in the CI of commit fc636fa, with integrator A alone extracted. The same run on commit 784cc4e gave 5.59 mV at ss_hot, so integrator B's extraction took about 0.9 mV of it and the zero resistor switch 0.14 mV. Every node carried the same offset: -2.0 mV of static common-mode offset at 1.62 V, and -3.7 mV more while avdd falls, as g1, g2 and cmfb follow avdd and their capacitances draw current that the common-mode loop must make up. Doubling every OTA current in the extracted netlists (a trial, at twice the active current) left 4.9 mV, and doubling the error amplifier's tail alone moved the common mode by -92 mV, so the static offset, set by the ratio of the loads to the CMFB diodes, was the lever.
 
-Fix: the CMFB diodes xd1 and xd2 widened from 6.1 to 6.25 um, which lowers the loads' share of the diode current and lifts the output common mode by about 2.3 mV at ss_hot and 3 mV at ff_hot. A width of 6.3 um left 2.61 mV at ss_hot on the fall but lifted the common mode at ff_hot to 3.96 mV above vcm, which clamp_hold reads as 3.97 mV, so 6.25 um was kept: 3.39 mV at ss_hot on the fall and 2.98 mV at ff_hot for clamp_hold (signoff sim of the avdd_loss and wakeup benches on both extracted integrators, redrawn with each width). In the clean-clone CI of commit ebff448 avdd_loss_clamp_slow read 3.67 mV at worst (ss_cold) and its row in the 5 kHz mode 3.37 mV.
+Fix: the CMFB diodes xd1 and xd2 widened from 6.1 to 6.25 um, which lowers the loads' share of the diode current and lifts the output common mode by about 2.5 mV at ss_hot and 3 mV at ff_hot. Settled after wake-up it then lies 0.35 to 2.97 mV above vcm over the five corners in the 10 kHz mode and -0.65 to +1.65 mV from it in the 5 kHz mode (voc_offset_mv of the wakeup bench, clean-clone CI of commit 9a0387b). A width of 6.3 um left 2.61 mV at ss_hot on the fall but lifted the common mode at ff_hot to 3.96 mV above vcm, which clamp_hold reads as 3.97 mV, so 6.25 um was kept: 3.39 mV at ss_hot on the fall and 2.98 mV at ff_hot for clamp_hold (signoff sim of the avdd_loss and wakeup benches on both extracted integrators, redrawn with each width). In the clean-clone CI of commit ebff448 avdd_loss_clamp_slow read 3.67 mV at worst (ss_cold) and its row in the 5 kHz mode 3.37 mV.
 
 With the common mode nearer vcm, a clamped node at tt in the 5 kHz mode rests 0.06 mV from it, and signoff took that figure, under a hundredth of the 5 mV limit, for one printed in the wrong unit and left clamp_hold_5k unmeasured (`make plots`). The wakeup bench now declares clamp_err_mv as printed in mV, as the avdd_loss bench already did.
 
