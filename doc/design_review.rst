@@ -496,6 +496,13 @@ cover.
        CPU-minutes with integrator A alone extracted. The first aim of
        130 CPU-minutes is not met.
      - The CPU and wall time that the CI script prints in every CI run.
+   * - DR-38
+     - With rst_n tied high from power-up the sequencer can start in a
+       state that never raises bias_en; fs transistors at 1.62 V keep
+       the filter from waking.
+     - Medium
+     - The datasheet and README state both limits.
+     - None; documents only.
 
 3 Checked and found sound
 =========================

@@ -1,6 +1,6 @@
 # Haylet
 
-Haylet is a hard macro for a hearing-aid and wearable audio chip: a fully differential second-order Butterworth low-pass anti-aliasing filter ahead of the ADC, on SKY130 at 1.8 V. It has a 10 kHz corner and 0 dB passband gain, runs from an analog supply of 1.62 to 1.98 V between 0 and 70 C, and has a power-down pin, a sequencer on its own logic supply and a ready flag.
+Haylet is a hard macro for a hearing-aid and wearable audio chip: a fully differential second-order Butterworth low-pass anti-aliasing filter ahead of the ADC, on SKY130 at 1.8 V. It has a 10 kHz corner and 0 dB passband gain, runs from an analog supply of 1.62 to 1.98 V between 0 and 70 C at the corners of typical, slow and fast transistors (Haylet datasheet, sections 3 and 8), and has a power-down pin, a sequencer on its own logic supply and a ready flag.
 
 ## 1 Design
 
@@ -32,7 +32,7 @@ The blocks are listed below.
 | haylet_filter | cells/haylet_filter.spice | Bias, power-down network, both integrators and the crossed feedback |
 | haylet_seq | rtl/haylet_seq.sv | Sequencer: hold, bias wait, settle count, clamp release, ready count, leave, mode |
 
-The sequencer holds the filter off while pd is high or rst_n is low. Once that hold is released it raises bias_en, waits for bias_ok, waits settle_count cycles, opens the clamp, waits ready_count cycles and raises ready. ready_count saturates to 150 to 226 cycles and then settle_count to 24 to 250 minus ready_count. ready then never rises before the outputs settle, the clamp never opens before the OTAs have recovered from their dip at bias start, and the wake-up stays within 300 us at 1 MHz. The benches drive the defaults of 16 and 160, and a settle_count of 16 saturates to 24.
+The sequencer holds the filter off while pd is high or rst_n is low. Hold rst_n low or pd high from power-up until dvdd is within its range and clk runs. The sequencer has no power-on reset of its own, and without that hold it can start in a state that never raises bias_en. Once that hold is released it raises bias_en, waits for bias_ok, waits settle_count cycles, opens the clamp, waits ready_count cycles and raises ready. ready_count saturates to 150 to 226 cycles and then settle_count to 24 to 250 minus ready_count. ready then never rises before the outputs settle, the clamp never opens before the OTAs have recovered from their dip at bias start, and the wake-up stays within 300 us at 1 MHz. The benches drive the defaults of 16 and 160, and a settle_count of 16 saturates to 24.
 
 The filter leaves operation in one order whatever the cause: ready falls first, the clamp closes at least one clock cycle later, and the mode moves only once the clamp is closed. Every way out of the settle count or the active state passes a state LEAVE for one clock. The order of each cause is listed below, with clock edges counted from the one that sees the cause.
 
@@ -48,7 +48,7 @@ The clamp closes a switch across each integrating capacitor, so each OTA holds i
 
 ### 1.1 5 kHz mode
 
-A low-power mode halves the corner to 5 kHz and the analog current with it. It is selected by the pin sel_5k on dvdd, high for 5 kHz. The pin is a static configuration input that may change at any time, and each change costs a new settling with ready low.
+A low-power mode halves the corner to 5 kHz and the analog current with it. It is selected by the pin sel_5k on dvdd, high for 5 kHz. The pin is a static configuration input that may change at any time, and each change costs a new settling with ready low, except in the cases of section 2 at the crossings and at fs transistors in which a change into the 5 kHz mode does not end.
 
 Each integrator holds a second set of 20 capacitor units a side. Its bottom plates hang on the integrator's output, and its top plate reaches the virtual ground through switch S1 in the 5 kHz mode and the output through switch S2 in the 10 kHz mode, so the unused set holds no charge. Both capacitors double, so f0 halves while Q and the gain hold. Every resistor string of the bias doubles too (core, flag sense and avdd level), which halves every OTA current. The input pairs run in weak inversion, so the OTA bandwidth halves with f0 and the ratio of the two holds. The switches are listed below.
 
@@ -251,7 +251,7 @@ The CI of the landing before fc636fa took 149 CPU-minutes and 21 min 8 s. Four c
 
 thd_change_db is the change of THD between the run and one at tenfold tighter reltol and half the step, so its value follows the solver's rounding; THD itself agreed to the printed 0.01 dB in both modes. The .noise decks keep the default solver.
 
-The crossings of the corner ranges ran outside CI with `make crossings`, and crossings/results.md holds their figures, as printed, with the run that made them: the block benches, both integrators alone and the ac bench in both modes, the whole macro with a late avdd, without dvdd and through a mode change in both directions, and a brown-out with avdd returning over 1 ms in both modes at the fast, hot, 1.62 V crossing. The run on the sources of commit ebff448, with both integrators extracted, met every row at every crossing but three cases, which it lists: at x_slow_low_cold the start-up bench's mismatch sample 6 gave no bias_ok figure in either mode, and the change into the 5 kHz mode gave no settled output, and at x_fast_hot_low_supply the 1 ms brown-out in the 5 kHz mode let mode_5k return 15 times against once. All three are the faults of Haylet design failures, section 8.7, as in the run before: bias_ok's rise level lies within about 0.1 V of avdd at those crossings (above 1.62 V on sample 6), so the step to half current pulls the flag down and the mode cycles. The five corners of CI do not reach it, and the fix, in the bias, is not yet made. The -3 dB frequency at the crossings lies at 7.13 to 12.77 kHz in the 10 kHz mode and 3.55 to 6.35 kHz in the 5 kHz mode.
+The crossings of the corner ranges ran outside CI with `make crossings`, and crossings/results.md holds their figures, as printed, with the run that made them: the block benches, both integrators alone and the ac bench in both modes, the whole macro with a late avdd, without dvdd and through a mode change in both directions, and a brown-out with avdd returning over 1 ms in both modes at the fast, hot, 1.62 V crossing. The run on the sources of commit ebff448, with both integrators extracted, met every row at every crossing but three cases, which it lists: at x_slow_low_cold the start-up bench's mismatch sample 6 gave no bias_ok figure in either mode, and the change into the 5 kHz mode gave no settled output, and at x_fast_hot_low_supply the 1 ms brown-out in the 5 kHz mode let mode_5k return 15 times against once. All three are the faults of Haylet design failures, section 8.7, as in the run before: bias_ok's rise level lies within about 0.1 V of avdd at those crossings (above 1.62 V on sample 6), so the step to half current pulls the flag down and the mode cycles. The five corners of CI do not reach it, and the fix, in the bias, is not yet made. The same cause makes the filter fail to wake at fs transistors (fast NMOS, slow PMOS) with avdd and dvdd at 1.62 V, and there a change into the 5 kHz mode can fail to end; no corner, crossing or bench runs fs transistors, and the datasheet, section 12, describes those cases. The -3 dB frequency at the crossings lies at 7.13 to 12.77 kHz in the 10 kHz mode and 3.55 to 6.35 kHz in the 5 kHz mode.
 
 The Verilog-A model (model/haylet_filter.va, compiled by OpenVAF) is the filter with each OTA as its two stages, in either mode by its parameter sel_5k. The model bench fits it at each corner and in each mode from block simulations of the OTA, the bias and one unit of each passive, with its common-mode loop fitted to the OTA's common-mode bandwidth, and compares it with the transistor filter, both extracted integrators included, on the -3 dB frequency (rows model_f3db and model_f3db_5k, 3% or less), on THD at 1.0 Vpp and 1 kHz, and on the rejection from avdd at 10 kHz on one fixed-seed mismatch sample (stretch rows). Its decks are in benches/model/. In the clean-clone CI run of commit ebff448 its -3 dB frequency lies within 0.01 to 0.23% of the transistors' in the 10 kHz mode and 0.23 to 0.41% in the 5 kHz mode, its THD reads 1.7 dB lower to 5.6 dB higher than theirs in the 10 kHz mode and 1.7 to 8.5 dB higher in the 5 kHz mode, and its avdd rejection reads 6.5 to 11.4 dB under theirs; the datasheet, section 10, gives each corner. `make thd-sweep` runs THD against amplitude and frequency on the model at tt and ss_cold in both modes into model/thd_sweep.csv. The sequencer has a self-checking testbench and a reset test in Icarus (bench seq_sim), and one script takes it through the OpenROAD flow on sky130hd and times it at the slow and fast Liberty corners (bench seq_flow).
 

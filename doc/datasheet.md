@@ -4,7 +4,7 @@ Fully differential second-order Butterworth low-pass filter, 10 kHz with a 5 kHz
 
 ## 1 Description
 
-Haylet is a hard macro that filters audio ahead of the ADC of a hearing-aid and wearable chip. It is an active-RC Tow-Thomas biquad of two integrators with 0 dB passband gain and a -3 dB frequency near 9.4 kHz at the typical corner, inside a window of 7.0 to 13.0 kHz at every corner. It runs from an analog supply of 1.62 to 1.98 V between 0 and 70 C. A power-down pin stops all analog current, and a sequencer on its own logic supply brings the filter back from power-down and raises ready once the outputs are valid. A low-power mode, selected by the pin sel_5k, halves the corner to 5 kHz and the analog current with it (section 6).
+Haylet is a hard macro that filters audio ahead of the ADC of a hearing-aid and wearable chip. It is an active-RC Tow-Thomas biquad of two integrators with 0 dB passband gain and a -3 dB frequency near 9.4 kHz at the typical corner, inside a window of 7.0 to 13.0 kHz at every corner. It runs from an analog supply of 1.62 to 1.98 V between 0 and 70 C at the corners of section 3; section 8 gives the supply rules. A power-down pin stops all analog current, and a sequencer on its own logic supply brings the filter back from power-down and raises ready once the outputs are valid. A low-power mode, selected by the pin sel_5k, halves the corner to 5 kHz and the analog current with it (section 6).
 
 Integrator A is lossy and carries the input resistor R1, the damping resistor RQ and the feedback resistor R3. Integrator B is lossless and carries R2. The inverting stage of the single-ended circuit is replaced by crossing the differential wires from B back to A, and the outputs are those of B.
 
@@ -43,9 +43,9 @@ The macro pins are listed below. The analog pins sit on avdd and the logic pins 
 | outp, outn | output | avdd | Differential output, 5 pF load each |
 | vcm | input | avdd | Common-mode reference of 0.9 V |
 | clk | input | dvdd | 1 MHz clock |
-| rst_n | input | dvdd | Logic reset, active low, asynchronous |
+| rst_n | input | dvdd | Logic reset, active low, asynchronous. Hold rst_n low or pd high from power-up until dvdd is within its range and clk runs, since the sequencer has no power-on reset of its own (section 8) |
 | pd | input | dvdd | Power-down, active high, asynchronous |
-| sel_5k | input | dvdd | High selects the 5 kHz corner at half the current. It may change at any time, and each change costs a new settling with ready low |
+| sel_5k | input | dvdd | High selects the 5 kHz corner at half the current. It may change at any time, and each change costs a new settling with ready low, except in the cases of section 12 in which a change into the 5 kHz mode does not end |
 | settle_count[7:0] | input | dvdd | Cycles from bias_ok to the clamp's release, static |
 | ready_count[7:0] | input | dvdd | Cycles from the clamp's release to ready, static |
 | ready | output | dvdd | High once both outputs are valid |
@@ -230,7 +230,7 @@ The wake-up waveform at tt with the default counts comes from the wakeup bench o
 
 ## 6 5 kHz mode
 
-The pin sel_5k, on dvdd, selects the 5 kHz mode when high. It is a static configuration input that may change at any time; each change costs a new settling with ready low, and the figures of section 4 hold for each mode once ready is high.
+The pin sel_5k, on dvdd, selects the 5 kHz mode when high. It is a static configuration input that may change at any time; each change costs a new settling with ready low, and the figures of section 4 hold for each mode once ready is high. Section 12 lists the cases, outside the corners of section 3, in which a change into the 5 kHz mode does not end.
 
 In the mode each integrator switches a second set of 20 capacitor units a side across its OTA, so both integrating capacitors double and f0 halves while Q and the passband gain hold. Every resistor string of the bias doubles too, which halves every OTA current. The OTA input pairs run in weak inversion, so the OTA bandwidth halves with f0 and the ratio of the two, which sets how far finite bandwidth raises Q, holds. The Miller zero resistor of each OTA doubles as well, so the zero follows the second stage's gm as its current halves. The switches are listed below.
 
@@ -290,7 +290,7 @@ A fall of bias_ok shorter than a clock cycle takes the same path as a lasting on
 
 ## 8 Power-up and supply rules
 
-avdd and dvdd may come up in either order and may each lie anywhere in 1.62 to 1.98 V. With dvdd at 0 V the level shifters settle in the power-down state, and the filter drew 2.1 nA at most from avdd in the no_dvdd case of the crossings run (crossings/results.md, extracted core). With avdd at 0 V, bias_ok_d stays low, so ready never rises. vcm may stay at 0.9 V while avdd is at 0 V, and the filter then draws 1.07 nA at most from it (row vcm_with_avdd_off in section 4).
+avdd and dvdd may come up in either order and may each lie anywhere in 1.62 to 1.98 V at the corners of section 3. With fs transistors, which no corner runs, bias_ok's rise level can lie above 1.62 V, so at an avdd of 1.62 V the filter can fail to wake and a change into the 5 kHz mode can fail to end (section 12). Hold rst_n low or pd high from power-up until dvdd is within its range and clk runs. The sequencer has no power-on reset of its own, and without that hold it can start in a state that never raises bias_en: bias_en is set only on the step out of the off state, and the bias wait waits for bias_ok, which can't rise while the bias is off, so the filter stays clamped with ready low until pd or rst_n is pulsed. With dvdd at 0 V the level shifters settle in the power-down state, and the filter drew 2.1 nA at most from avdd in the no_dvdd case of the crossings run (crossings/results.md, extracted core). With avdd at 0 V, bias_ok_d stays low, so ready never rises. vcm may stay at 0.9 V while avdd is at 0 V, and the filter then draws 1.07 nA at most from it (row vcm_with_avdd_off in section 4).
 
 bias_ok requires avdd above a level with 45 to 70 mV of hysteresis (bias_level bench at the five corners, schematic, in the runs that the README names). On 1 ms and 10 ms ramps it rises at 1.54 V at most (1.58 V over eight mismatch samples, 1.59 V in the 5 kHz mode) and falls at 1.42 V at least (1.40 V in the 5 kHz mode), in the clean-clone CI run of commit ebff448, so on a slow ramp ready can rise before avdd reaches 1.62 V. The filter works there, but the figures of section 4 hold only from 1.62 V.
 
@@ -307,7 +307,7 @@ The sequencer is synthesised and routed by OpenROAD-flow-scripts on the kit's sk
 | Routing violations | 0 | 0 |
 | Logic cells, without taps and fillers | 239 | 239 |
 
-The self-checking testbench (benches/seq/haylet_seq_tb.sv) runs the RTL in Icarus around a behavioural model of the bias and the outputs, and checks every output on every clock edge against a cycle model of the sequence. It runs in both modes and covers reset, pd and rst_n with the clock stopped, pd toggled during both counts, bias_ok lost and glitched in each state and on the edges around the clamp's release, a late and an absent avdd, the counts at 0, 255 and each saturation edge, and changes of sel_5k in every state, shorter than a clock cycle and on the edges around each change of state. Monitors check that ready falls at least a clock cycle before the clamp closes on every cause but hold, and that mode_5k moves only with the clamp closed. The reset test holds the sequencer by rst_n and by pd with the other inputs at 0, unknown or random, and counts unknown outputs. Both report 0 in the same run.
+The self-checking testbench (benches/seq/haylet_seq_tb.sv) runs the RTL in Icarus around a behavioural model of the bias and the outputs, and checks every output on every clock edge against a cycle model of the sequence. It runs in both modes and covers reset, pd and rst_n with the clock stopped, pd toggled during both counts, bias_ok lost and glitched in each state and on the edges around the clamp's release, a late and an absent avdd, the counts at 0, 255 and each saturation edge, and changes of sel_5k in every state, shorter than a clock cycle and on the edges around each change of state. Monitors check that ready falls at least a clock cycle before the clamp closes on every cause but hold, and that mode_5k moves only with the clamp closed. The reset test holds the sequencer by rst_n and by pd with the other inputs at 0, unknown or random, and counts unknown outputs. Both report 0 in the same run. Both begin every run with a hold, so neither starts the flip-flops in the state that they come up in at power-up (section 8).
 
 ## 10 Behavioural model
 
@@ -385,4 +385,6 @@ Two rows are not met and are out of reach after three recorded attempts (signoff
 | ready falls before an output leaves 10 mV, avdd falling to 0 V in 1 us | at least 0 | -0.302 and -0.459 | us | ff_cold |
 | Worst clamped node from vcm within 5 us of the clamp closing, avdd falling in 1 us | at most 5 | 605 and 714 | mV | ss_hot |
 
-Every row of the 5 kHz mode is met in that run. At the crossings of the corner ranges, run outside CI (crossings/results.md), in the run on the sources of commit ebff448 with both integrators extracted, three cases are not met, and signoff/pending lists them: at x_slow_low_cold a change into the 5 kHz mode never ends and mismatch sample 6 puts bias_ok's rise level above 1.62 V, so bias_ok never rises, in both modes; at x_fast_hot_low_supply a brown-out in the 5 kHz mode with avdd returning over 1 ms lets mode_5k return 15 times before the filter settles, although the case's timing rows are met. Each comes from bias_ok's rise level lying within about 0.1 V of avdd at those crossings, where the step to half current pulls the flag down (Haylet design failures, section 8.7); the fix belongs in the bias and is not yet made. Every other row is met at the three crossings, with the -3 dB frequency at 7.13 to 12.77 kHz in the 10 kHz mode and 3.55 to 6.35 kHz in the 5 kHz mode. The bias, the power-down network and the sequencer are not drawn, so their figures come from their schematics. Noise is taken from .noise only, since ngspice's devices are silent in transient.
+Every row of the 5 kHz mode is met in that run. At the crossings of the corner ranges, run outside CI (crossings/results.md), in the run on the sources of commit ebff448 with both integrators extracted, three cases are not met, and signoff/pending lists them: at x_slow_low_cold a change into the 5 kHz mode never ends and mismatch sample 6 puts bias_ok's rise level above 1.62 V, so bias_ok never rises, in both modes; at x_fast_hot_low_supply a brown-out in the 5 kHz mode with avdd returning over 1 ms lets mode_5k return 15 times before the filter settles, although the case's timing rows are met. Each comes from bias_ok's rise level lying within about 0.1 V of avdd at those crossings, where the step to half current pulls the flag down (Haylet design failures, section 8.7); the fix belongs in the bias and is not yet made. The same cause makes the filter fail to wake at fs transistors with avdd at 1.62 V, as the next paragraph gives. Every other row is met at the three crossings, with the -3 dB frequency at 7.13 to 12.77 kHz in the 10 kHz mode and 3.55 to 6.35 kHz in the 5 kHz mode. The bias, the power-down network and the sequencer are not drawn, so their figures come from their schematics. Noise is taken from .noise only, since ngspice's devices are silent in transient.
+
+fs transistors (fast NMOS, slow PMOS) lie outside the corners of section 3, which take typical, slow and fast transistors, and no crossing or bench of the project runs them, so no row holds them. Simulations of the whole filter with fs transistors and avdd and dvdd at 1.62 V, outside the benches and not kept, failed as follows. At 27 C with typical passives and no mismatch, the clamp never opens after pd is released in the 10 kHz mode, so ready never rises. At 0 C with low passives and no mismatch, the same happens in both modes. At 0 C with high passives, some mismatch samples never raise bias_ok, both from power-down and on a slow avdd ramp with pd already low, and for some a change into the 5 kHz mode never ends, as mode_5k cycles and ready stays low.
