@@ -233,7 +233,7 @@ At slow transistors, 0 C and low passives (crossing x_slow_low_cold, 1.62 V) bia
 
 With the bias and two OTAs alone and the mode left at 5 kHz, the step to half current took bias_ok below avdd/2 for 2.0 us at x_slow_low_cold and 1.62 V, for 0.4 us at x_fast_hot_low_supply and 1.56 V, and for 2.4 us there at 1.50 V. It did not at 1.70 or 1.80 V at x_slow_low_cold, at 1.62 V at x_fast_hot_low_supply, or at 1.62 V at ss_cold. The step pulls the flag down whenever avdd lies less than about 0.1 V above the rise level, and the eight added level units of 8.6 leave only 30 to 45 mV at x_slow_low_cold.
 
-Fix: not yet made. It belongs in haylet_bias, whose flag must ride through the step to half current or whose levels must sit lower at that crossing, without losing the clamp error that 8.6 bought. The rows mode_change_returns_5k and brownout_ramp_returns_5k of the crossings configuration hold the mode to one return, and the crossings results list these cases as misses.
+Fix: not yet made. It belongs in haylet_bias, whose flag must ride through the step to half current or whose levels must sit lower at that crossing, without losing the clamp error that 8.6 bought. The rows mode_change_returns_5k and brownout_ramp_returns_5k of the crossings configuration hold the mode to one return, and the crossings results list these cases as misses. The same cause keeps the filter from waking at fs transistors with avdd at 1.62 V, which no corner, crossing or bench runs (Haylet datasheet, section 12).
 
 ### 8.8 The 5 kHz mode's phase margin fell under the target with integrator B extracted
 With one Miller zero resistor unit in both modes, the loop bench gave a differential margin of 61.9 degrees at ff_hot in the 5 kHz mode with integrator B from its schematic, and 56.3 degrees once integrator B ran from its extraction: the row's 45 degrees held, the 60 degrees that the plan targets did not. Rz does not scale with the current, so the zero 1/(2 pi Cc (Rz - 1/gm2)) moved up while the crossover halved.
